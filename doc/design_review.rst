@@ -1,0 +1,107 @@
+=====================
+Design review record
+=====================
+
+The plan was reviewed before any block was built, and each finding is kept here with the test or run that covers it. A row whose test or run does not exist yet says so, and its item stays in signoff/pending.
+
+1 First review
+==============
+
+The ten findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One common tail, LO only, 30 seeds at tt: worst LO-to-IF isolation 9.1 dB to 14.6 dB against 30 dB, because the kit gives each npn13G2 instance its own area factor of agauss(1, 0.1).
+     - high
+     - One sg13_hv tail for each transconductor side and a DC-blocking cap_cmim in series with the degeneration. Offset trim of the tails as the fallback. The quad is drawn in the order Q3 Q4 Q6 Q5, so a linear gradient gives both switching pairs the same offset, which cancels at the LO frequency (the kit's model has no gradient, so this helps silicon only).
+     - Not built yet: the 30-seed schematic feedthrough run and the row lo_if_isolation. The quad order is held by ``test_quad_gradient_offsets_cancel``.
+   * - R2
+     - Stack of 3.12 V on 2.97 V put the tail node at 0.14 V to 0.29 V.
+     - high
+     - RL equal to RC, so no DC current flows in RF. Tail drain at least 0.35 V at every corner and crossing.
+     - Not built yet: the headroom bench, which prints the least tail drain voltage, and the crossings.
+   * - R3
+     - Common-mode levels made as a current times rppd put the RF bases near 0.4 V at the slow corner.
+     - high
+     - Replica stacks of diode-connected npn13G2 and like resistors, fed by the bias block.
+     - Not built yet: the headroom and conversion benches with the real bias block.
+   * - R4
+     - Full LO and -10 dBm RF at fast_cold: Q7 at VCE 1.525 V, quad VCE 0.18 V, quad base-collector forward bias 0.63 V to 0.70 V.
+     - high
+     - RL equal to RC puts Q7 and Q8 near one Vbe. The LO common mode stays 0.3 V or more below the lowest quad output.
+     - Not built yet: the headroom bench and the row vce_max.
+   * - R5
+     - With the start-up circuit broken, the operating point and the ramp both rest at zero current, and their ratio of about 1 passed.
+     - medium
+     - Denominator from an operating point forced live with .nodeset, nothing printed below half the hand value, ramps of 1 us and 1 ms, and a planted fault that disconnects the start-up device.
+     - Not built yet: the startup bench and the fault. The locked list of open items has no row for this fault, so the reason of mixer:spec:startup names it.
+   * - R6
+     - Magic gives npn13G2 wires no resistance, so a 2 % leg check would compare 0 ohm with 0 ohm.
+     - medium
+     - Leg resistance traced with klayout.db and the kit's sheet resistances; a zero or missing R fails. Magic's gap stands as a 'tool:' row.
+     - Not built yet: the leg-matching check and its zero-R case. signoff's extraction of hbt_pair and quad reports 0 resistors of wiring, as the finding expects.
+   * - R7
+     - A shared-emitter pair cannot take RE and CE between the emitters.
+     - medium
+     - hbt_pair has a split mode that brings out E1 and E2.
+     - LVS of hbt_pair_split_nx2 and hbt_pair_shared_nx4 in ``signoff run signoff/mixer.toml`` (both pass), and ``test_split_mode_brings_out_each_emitter``.
+   * - R8
+     - (2/pi) RF/(RE + 1/gm) gave 19.5 dB where the schematic gave 14.1 dB at Nx 2; Nx 1 gave 9.2 dB at the slow corner.
+     - medium
+     - Emitter resistance for each Nx and corner, the rsil temperature coefficient and the loaded transimpedance in the hand analysis. Nx of 2 or more, 2 dB of margin at the slow corner. The primitives take Nx from 2 to 10.
+     - Not built yet: the hand analysis against the conversion bench. Nx limits by ``test_nx_out_of_range_fails``.
+   * - R9
+     - The CI budget had no line for faults or stretch benches. One dropped 10 um finger of a 1600 um tail is 0.6 %, inside LVS's 1 % tolerance.
+     - medium
+     - Budget lines replaced by measured times. Every tail finger over 2 % of its device.
+     - .ci/run prints the time of each stage (Section 3). Not built yet: the tail-finger fault, which comes with hv_mirror.
+   * - R10
+     - A full conversion run showed 4.2 dB of IF peaking near 9 GHz, a half-circuit none.
+     - low
+     - Peaking of at most 1 dB from the full response. The IF sweep runs to the real -3 dB point or prints its top as a lower bound.
+     - Not built yet: the IF sweep.
+
+2 Second review
+===============
+
+The second review read the plan and the specification without simulating. Its cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 20 40
+
+   * - Case
+     - Failing case
+     - Status
+     - Action
+   * - 1
+     - A self-biased sg13_hv reference is hardest to start at ss, 2.97 V and -40 C, which is no signed-off corner. The crossings run only each block's shortest bench, the headroom bench, which starts from an operating point that the solver can find live although a ramp leaves the reference dead.
+     - not built yet
+     - The startup bench, with both ramps, runs at every crossing besides each block's shortest bench, and ss, wcs, 2.97 V, -40 C is kept as a start-up check in CI once the bias block exists. Until then the rule stands in the reasons of mixer:spec:startup and release1:study:crossings in signoff/pending.
+
+3 Measured CI budget
+====================
+
+The first lines of the plan's CI budget are replaced by measured times in the following table. The times come from .ci/run on a clean clone on a machine of 8 cores, and the rest of the budget is not measured yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Item
+     - Budget on 2 cores
+     - Measured
+   * - Build and pytest
+     - 5 min
+     - see below
+   * - DRC, LVS and extraction of every cell
+     - 8 min
+     - see below

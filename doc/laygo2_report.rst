@@ -1,0 +1,67 @@
+==========================
+laygo2 on SG13G2: a report
+==========================
+
+The primitives hbt_pair and quad are placed and routed by laygo2 0.6.9 on templates made from the kit's SG13_dev PCells. This report records which laygo2 operations ran on SG13G2 and which parts fell back to klayout.db, each with a command that shows it. The other primitive kinds are not in it yet.
+
+1 Operations
+============
+
+The operations used by the two primitives are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 56
+
+   * - Operation
+     - Result
+     - Notes
+   * - ``NativeInstanceTemplate`` from a record of box and pins
+     - ran
+     - flowquad/tech.py reads build/templates/templates.json, which the KLayout script writes from each PCell.
+   * - ``PlacementGrid`` and ``Design.place``, transforms R0 and MY
+     - ran
+     - One device pitch per grid step. laygo2 mirrors an MY instance about its origin, so a mirrored device is placed by its right edge (one step further).
+   * - ``Design.place`` of via stacks on a 5 nm grid
+     - ran
+     - The pin stacks (Via1, Via2) sit on the PCell pin shapes, which are not on any routing track.
+   * - ``RoutingGrid`` with per-track widths and a via map
+     - ran
+     - Vertical Metal3 taps, horizontal Metal4 buses. The via map is a ``CircularMappingArray`` that gives a 2x2 Via3 to collector and emitter tracks and a single Via3 to base tracks.
+   * - ``Design.route`` with ``via_tag``
+     - ran
+     - Each tap runs from its pin row to its bus row with a via at the bus end only.
+   * - ``Pin`` and ``Rect`` objects
+     - ran
+     - Port pins on the Metal4 buses, the Metal2 patches and the substrate ring.
+   * - Kit PCells
+     - fell back
+     - The PCells are Python code of KLayout's PCell library and run only in KLayout. flowquad/kit_templates.py runs them in ``klayout -zz -r`` and writes static cells and their record.
+   * - GDS export
+     - fell back
+     - laygo2's ``interface.gdspy.export`` needs gdspy and writes every instance unmirrored (it warns that instance transforms are not implemented). flowquad/export.py writes the design with klayout.db and maps each laygo2 transform to a KLayout one.
+   * - Tap positions of a mirrored device
+     - project code
+     - The tracks are taken from the unmirrored template pins and mirrored about the device centre in flowquad/primitives/hbt_row.py. laygo2's own transformed pins were read once in a probe and agreed, but are not used.
+
+The default scale of ``interface.gdspy.export`` is computed as ``round(1 / scale * physical_unit / logical_unit)``, which is 1000 for the default arguments. That matches the plan's finding of coordinates 1000 times too large. It was read in the source, not run, because gdspy is not a dependency of the project.
+
+2 Commands
+==========
+
+The following commands show each result. They assume a built tree (``make``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Result
+     - Command
+   * - Templates read back from the GDS
+     - ``.venv/bin/python -m pytest -q tests/test_layout.py -k template``
+   * - Transforms written as laygo2 means them, mirrors kept
+     - ``.venv/bin/python -m pytest -q tests/test_layout.py -k "transform or mirror"``
+   * - gdspy export drops transforms
+     - ``grep -n "transform is not implemented" .venv/lib/python3.11/site-packages/laygo2/interface/gdspy.py``
+   * - The cells pass DRC, LVS and extraction
+     - ``signoff run signoff/mixer.toml --only drc,lvs,pex``

@@ -1,0 +1,70 @@
+# ==============================================================================
+# __main__.py  Command line: cell table to built primitives
+# ==============================================================================
+
+import argparse
+import sys
+import tomllib
+
+from .params import ParameterError
+from .primitives import build_cell, make_params
+from .tech import TemplateError
+
+
+def read_table(path):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except FileNotFoundError:
+        raise ParameterError("no cell table at %s" % path) from None
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError("cell table %s is not valid TOML: %s" % (path, error)) from None
+    cells = table.get("cell")
+    if not isinstance(cells, list) or not cells:
+        raise ParameterError("cell table %s has no [[cell]] entries" % path)
+    entries = []
+    for index, entry in enumerate(cells):
+        entry = dict(entry)
+        name = entry.pop("name", None)
+        primitive = entry.pop("primitive", None)
+        make_params(name, primitive, entry)
+        entries.append((name, primitive, entry))
+    names = [name for name, _, _ in entries]
+    if len(set(names)) != len(names):
+        raise ParameterError("cell table %s names a cell twice" % path)
+    return entries
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="flowquad")
+    commands = parser.add_subparsers(dest="command", required=True)
+    nx = commands.add_parser("nx", help="print the Nx values that the table uses")
+    nx.add_argument("--table", required=True)
+    build = commands.add_parser("build", help="build the cells of a table")
+    build.add_argument("--table", required=True)
+    build.add_argument("--templates", required=True)
+    build.add_argument("--out", required=True)
+    build.add_argument("--cell", action="append", help="build only this cell (repeatable)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        entries = read_table(arguments.table)
+        if arguments.command == "nx":
+            print(",".join(str(value) for value in sorted({entry[2]["nx"] for entry in entries})))
+            return 0
+        wanted = set(arguments.cell or [name for name, _, _ in entries])
+        unknown = wanted - {name for name, _, _ in entries}
+        if unknown:
+            raise ParameterError("no cell %s in %s" % (", ".join(sorted(unknown)), arguments.table))
+        for name, primitive, values in entries:
+            if name in wanted:
+                record = build_cell(name, primitive, values, arguments.templates, arguments.out)
+                print("built %-24s %9.1f um2" % (name, record["area_um2"]))
+    except (ParameterError, TemplateError) as error:
+        print("flowquad: %s" % error, file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+# ==============================================================================
+# kit_templates.py  Kit PCells to laygo2 template cells, run in KLayout
+# ==============================================================================
+# Run as: klayout -zz -rd out=DIR -rd nx=2,4 -r kit_templates.py
+# with KLAYOUT_PATH pointing at the kit's klayout folder.
+
+import json
+import os
+import sys
+
+import pya
+
+LIBRARY = "SG13_dev"
+
+# Pin and label layers of the kit's PCells (layer, datatype)
+PIN_LAYERS = {(8, 2): "Metal1", (10, 2): "Metal2", (30, 2): "Metal3"}
+TEXT_LAYER = (63, 0)
+
+# npn13G2 is characterised for one emitter geometry only
+EMITTER_LENGTH = "0.9u"
+EMITTER_WIDTH = "0.07u"
+
+# Via stacks used by the routing grids: name, bottom, top, columns, rows
+VIAS = [
+    ("via12_1x1", "Metal1", "Metal2", 1, 1),
+    ("via12_2x1", "Metal1", "Metal2", 2, 1),
+    ("via23_1x1", "Metal2", "Metal3", 1, 1),
+    ("via23_2x1", "Metal2", "Metal3", 2, 1),
+    ("via23_2x2", "Metal2", "Metal3", 2, 2),
+    ("via34_1x1", "Metal3", "Metal4", 1, 1),
+    ("via34_2x2", "Metal3", "Metal4", 2, 2),
+]
+
+
+def fail(message):
+    sys.stderr.write("kit_templates: " + message + "\n")
+    sys.exit(2)
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box_nm(box, dx=0, dy=0):
+    return [[nm(box.left) + dx, nm(box.bottom) + dy], [nm(box.right) + dx, nm(box.top) + dy]]
+
+
+def static_copy(layout, name, pcell, params):
+    """Make a PCell variant, turn it into a static cell and name it."""
+    variant = layout.create_cell(pcell, LIBRARY, params)
+    if variant is None:
+        fail("the kit has no PCell %s in %s (is KLAYOUT_PATH set?)" % (pcell, LIBRARY))
+    static_index = layout.convert_cell_to_static(variant.cell_index())
+    layout.delete_cell(variant.cell_index())
+    cell = layout.cell(static_index)
+    cell.name = "sg13_" + name
+    return cell
+
+
+def labelled_pins(layout, cell):
+    """Pin shapes of a kit cell, named by the text label that lies on each."""
+    labels = []
+    for shape in cell.shapes(layout.layer(*TEXT_LAYER)).each():
+        if shape.is_text():
+            labels.append((shape.text_string, shape.dtext.x, shape.dtext.y))
+    pins = {}
+    for (layer, datatype), metal in PIN_LAYERS.items():
+        for shape in cell.shapes(layout.layer(layer, datatype)).each():
+            box = shape.dbbox()
+            for text, x, y in labels:
+                if box.contains(pya.DPoint(x, y)):
+                    pins[text] = {"layer": metal, "box": box}
+    return pins
+
+
+# ------------------------------------------------------------------------------
+# Arguments
+# ------------------------------------------------------------------------------
+
+try:
+    out_dir = out  # noqa: F821  (set by klayout -rd)
+    nx_text = nx  # noqa: F821
+except NameError:
+    fail("usage: klayout -zz -rd out=DIR -rd nx=2,4 -r kit_templates.py")
+
+try:
+    nx_values = sorted({int(item) for item in nx_text.split(",") if item.strip()})
+except ValueError:
+    fail("nx must be a comma-separated list of integers, got %r" % nx_text)
+if not nx_values or any(value < 1 or value > 10 for value in nx_values):
+    fail("every Nx must be an integer from 1 to 10, got %r" % nx_text)
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+record = {"units": "nm", "dbu_um": 0.001, "cells": {}}
+
+# ------------------------------------------------------------------------------
+# npn13G2 devices, moved so that the box starts at the origin
+# ------------------------------------------------------------------------------
+
+for count in nx_values:
+    name = "npn13G2_nx%d" % count
+    params = {"Nx": count, "le": EMITTER_LENGTH, "we": EMITTER_WIDTH}
+    kit_cell = static_copy(layout, name, "npn13G2", params)
+    box = kit_cell.dbbox()
+    dx, dy = -nm(box.left), -nm(box.bottom)
+    wrapper = layout.create_cell("fq_" + name)
+    wrapper.insert(pya.CellInstArray(kit_cell.cell_index(), pya.Trans(pya.Vector(dx, dy))))
+    pins = labelled_pins(layout, kit_cell)
+    missing = {"C", "B", "E"} - set(pins)
+    if missing:
+        fail("%s: no pin shape found for %s" % (name, ", ".join(sorted(missing))))
+    record["cells"][name] = {
+        "gds_cell": wrapper.name,
+        "pcell": "npn13G2",
+        "params": {key: str(value) for key, value in params.items()},
+        "bbox": box_nm(box, dx, dy),
+        "pins": {key: {"layer": pin["layer"], "box": box_nm(pin["box"], dx, dy)} for key, pin in pins.items()},
+    }
+
+# ------------------------------------------------------------------------------
+# Via stacks, centred on the origin as laygo2 places vias
+# ------------------------------------------------------------------------------
+
+for name, bottom, top, columns, rows in VIAS:
+    params = {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows}
+    kit_cell = static_copy(layout, name, "via_stack", params)
+    box = kit_cell.dbbox()
+    record["cells"][name] = {
+        "gds_cell": kit_cell.name,
+        "pcell": "via_stack",
+        "params": {key: str(value) for key, value in params.items()},
+        "bbox": box_nm(box),
+        "pins": {},
+    }
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+os.makedirs(out_dir, exist_ok=True)
+layout.write(os.path.join(out_dir, "templates.gds"))
+with open(os.path.join(out_dir, "templates.json"), "w") as handle:
+    json.dump(record, handle, indent=1, sort_keys=True)
+    handle.write("\n")

@@ -1,0 +1,134 @@
+# ==============================================================================
+# tech.py  SG13G2 layers, rule values and laygo2 templates
+# ==============================================================================
+
+import json
+import os
+
+import numpy as np
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.physical import Pin
+from laygo2.object.template import NativeInstanceTemplate
+
+TEMPLATE_LIBRARY = "flowquad_templates"
+
+# ------------------------------------------------------------------------------
+# Layers (GDS layer, datatype) by laygo2 name and purpose
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    ("Activ", "drawing"): (1, 0),
+    ("pSD", "drawing"): (14, 0),
+    ("Cont", "drawing"): (6, 0),
+    ("Substrate", "drawing"): (40, 0),
+    ("Metal1", "drawing"): (8, 0),
+    ("Metal1", "pin"): (8, 2),
+    ("Metal1", "text"): (8, 25),
+    ("Metal2", "drawing"): (10, 0),
+    ("Metal2", "pin"): (10, 2),
+    ("Metal2", "text"): (10, 25),
+    ("Metal3", "drawing"): (30, 0),
+    ("Metal3", "pin"): (30, 2),
+    ("Metal3", "text"): (30, 25),
+    ("Metal4", "drawing"): (50, 0),
+    ("Metal4", "pin"): (50, 2),
+    ("Metal4", "text"): (50, 25),
+}
+
+# ------------------------------------------------------------------------------
+# Rule values used by drawn shapes (nm)
+# ------------------------------------------------------------------------------
+
+CONTACT_SIZE = 160          # Cnt.a
+CONTACT_SPACE = 180         # Cnt.b
+CONTACT_IN_ACTIV = 70       # Cnt.c
+PSD_OVER_ACTIV = 30         # pSD.c1
+MANUFACTURING_GRID = 5
+
+# npn13G2 model card is fitted for this emitter only
+EMITTER_LENGTH_UM = 0.9
+EMITTER_WIDTH_UM = 0.07
+
+
+class TemplateError(RuntimeError):
+    pass
+
+
+def load_templates(folder):
+    """laygo2 templates from the record that kit_templates.py wrote."""
+    path = os.path.join(folder, "templates.json")
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except FileNotFoundError:
+        raise TemplateError("no template record at %s; run make templates first" % path) from None
+    except json.JSONDecodeError as error:
+        raise TemplateError("template record %s is not valid JSON: %s" % (path, error)) from None
+
+    if record.get("units") != "nm" or not isinstance(record.get("cells"), dict):
+        raise TemplateError("template record %s lacks units = nm or its cells" % path)
+
+    templates = {}
+    for name, cell in record["cells"].items():
+        try:
+            pins = {
+                pin: Pin(xy=np.array(item["box"]), layer=[item["layer"], "pin"], netname=pin)
+                for pin, item in cell["pins"].items()
+            }
+            template = NativeInstanceTemplate(
+                libname=TEMPLATE_LIBRARY, cellname=cell["gds_cell"], bbox=np.array(cell["bbox"]), pins=pins
+            )
+        except (KeyError, TypeError, ValueError) as error:
+            raise TemplateError("template %s in %s is garbled: %s" % (name, path, error)) from None
+        templates[name] = template
+    return templates
+
+
+def template_gds(folder):
+    return os.path.join(folder, "templates.gds")
+
+
+# ------------------------------------------------------------------------------
+# Grids
+# ------------------------------------------------------------------------------
+
+def placement_grid(name, pitch_x, pitch_y, offset_y=0):
+    return PlacementGrid(
+        name=name,
+        vgrid=OneDimGrid(name=name + "_x", scope=[0, pitch_x], elements=[0]),
+        hgrid=OneDimGrid(name=name + "_y", scope=[0, pitch_y], elements=[offset_y]),
+    )
+
+
+def fine_grid():
+    """Manufacturing grid, for vias and pin stacks placed at pin shapes."""
+    return placement_grid("fine", MANUFACTURING_GRID, MANUFACTURING_GRID)
+
+
+def tap_grid(name, pitch, tracks, heights, vias):
+    """Routing grid of vertical Metal3 taps and horizontal Metal4 buses.
+
+    tracks: [(x, width)] of the taps within one device pitch.
+    heights: [(y, width)] of the bus rows, ascending.
+    vias: template for each tap track, used where a tap meets a bus.
+    """
+    xs = [x for x, _ in tracks]
+    ys = [y for y, _ in heights]
+    vertical = OneDimGrid(name=name + "_x", scope=[0, pitch], elements=xs)
+    horizontal = OneDimGrid(name=name + "_y", scope=[0, ys[-1] + 1], elements=ys)
+    count_x, count_y = len(xs), len(ys)
+    return RoutingGrid(
+        name=name,
+        vgrid=vertical,
+        hgrid=horizontal,
+        vwidth=CircularMapping([width for _, width in tracks]),
+        hwidth=CircularMapping([width for _, width in heights]),
+        vextension=CircularMapping([0] * count_x),
+        hextension=CircularMapping([width // 2 for _, width in heights]),
+        vlayer=CircularMapping([["Metal3", "drawing"]] * count_x, dtype=object),
+        hlayer=CircularMapping([["Metal4", "drawing"]] * count_y, dtype=object),
+        pin_vlayer=CircularMapping([["Metal3", "pin"]] * count_x, dtype=object),
+        pin_hlayer=CircularMapping([["Metal4", "pin"]] * count_y, dtype=object),
+        viamap=CircularMappingArray(elements=[[vias[index]] * count_y for index in range(count_x)], dtype=object),
+        primary_grid="vertical",
+    )

@@ -1,0 +1,4 @@
+# Cell table that is not TOML
+[[cell]
+name = "pair"
+nx = = 2

@@ -1,0 +1,46 @@
+# flow-quad
+
+flow-quad is a library of layout primitives for IHP SG13G2, built on laygo2 templates and grids, and the wideband Gilbert-cell mixer core that is drawn with it. Every layout and netlist is built from source by make, and the command `signoff` judges the result.
+
+## 1 Fresh machine
+
+The machine must hold the IHP SG13G2 kit under `$PDK_ROOT` and the tools of Section 3. Two commands are needed.
+
+| Purpose | Command |
+|---|---|
+| Main job: kit templates, every primitive's GDS, SPICE, pin list and JSON under build/ | `make` |
+| Tests: builds first, then runs pytest | `make test` |
+
+The first `make` creates a Python 3.11 environment in .venv and installs the package into it. A `make` on a fresh clone of this machine took 31 s, most of it in pip.
+
+## 2 Sign-off
+
+`signoff run signoff/mixer.toml` (or `make signoff`) judges what make built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell, fault and view of the specification that is not met or not built yet. CI (.ci/run) prints that list after each run, and no release is cut while it holds a row.
+
+## 3 Tools and packages
+
+The project needs the tools in the following table. They are found on PATH.
+
+| Tool | Used for |
+|---|---|
+| signoff | The project's sign-off: DRC, LVS, extraction, specification rows and faults |
+| KLayout | Runs the kit's SG13_dev PCells to make the device templates |
+| Magic, Netgen, ngspice | Called by signoff |
+| Python 3.11 | The primitive library |
+
+The Python packages are installed from PyPI by pyproject.toml. laygo2 is pinned at 0.6.9 as the plan names it, and PyPI serves that version. laygo2 0.6.9 imports matplotlib and PyYAML when it is loaded, so both are listed although the project draws no plots and reads no YAML. GDS is written by the klayout package, since laygo2's own writers need gdspy and drop instance transforms (doc/laygo2_report.rst).
+
+## 4 Repository
+
+The sources are arranged as in the following table.
+
+| Path | Contents |
+|---|---|
+| flowquad/kit_templates.py | KLayout script: kit PCells to template cells and their record of box and pins |
+| flowquad/tech.py | Layers, rule values, laygo2 templates and grids |
+| flowquad/primitives/ | hbt_pair and quad, drawn on one shared row builder |
+| flowquad/export.py | laygo2 design to GDS through klayout.db |
+| layout/cells.toml | The primitive cells that make builds and signoff judges |
+| signoff/ | Sign-off configuration, the locked specification table and the open items |
+| tests/ | pytest cases; tests/cases holds the project's own inputs |
+| doc/ | Design review table and the laygo2 report |
