@@ -87,7 +87,74 @@ The second review read the plan and the specification without simulating. Its ca
      - not built yet
      - The startup bench, with both ramps, runs at every crossing besides each block's shortest bench, and ss, wcs, 2.97 V, -40 C is kept as a start-up check in CI once the bias block exists. Until then the rule stands in the reasons of mixer:spec:startup and release1:study:crossings in signoff/pending.
 
-3 Measured CI budget
+3 Review of the change for case 1
+=================================
+
+The change of case 1 was reviewed by a reviewer who had only the startup row, its corners, its bench and the change. The reviewer ran 26 short ngspice decks on a generic self-biased sg13_hv reference with four start-up variants and a bare copy of the core as the planted fault. That reference is not the project's bias block, which does not exist yet, so its figures show what the bench can miss, not what the block does. The decks and their generator are in doc/review/startup_cold. Each deck runs as ``PDK=ihp-sg13g2 ngspice -b DECK`` beside a copy of the kit's .spiceinit. Deck r06 was run again from the repository and gave the same figures.
+
+The findings are listed in the following table. Each fix is adopted as a rule for the startup bench and the bias block. The rules were not reviewed a second time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 40 18
+
+   * - No.
+     - Failing case (deck)
+     - Severity
+     - Rule adopted
+     - Status
+   * - 1
+     - A start-up device that stays on gave a ratio of 1.00001 at fast_cold while the core ran 33 % above its start-up-free current, because the forced point carries the same error (r06, r07, r08).
+     - high
+     - The denominator comes from a forced point with the start-up device removed. The start-up branch current after settling is printed and held to a maximum. A second planted fault holds the start-up device on.
+     - not built yet
+   * - 2
+     - The bare core started by itself in the model at tt, slow_hot and fast_cold on both ramps, so the planted fault could fail only at ss, 2.97 V, -40 C (r01 to r04).
+     - high
+     - The bench adds a hold-down leakage sized from the kit's junction leakage at 125 C with margin (100 Mohm held the dead state in r13 and r14), and the planted fault must fail at each corner on its own.
+     - not built yet
+   * - 3
+     - Settling is not defined. At ss, 2.97 V, -40 C the bare core reached 95 % after 1.37 ms, so a long enough wait passes the planted fault (r10).
+     - high
+     - The current is read at a fixed time after the supply crosses 2.97 V, must be steady over a window before it, and the time to 95 % is printed as its own figure with a maximum. The allowed start-up time is still to be set.
+     - not built yet
+   * - 4
+     - A kick start-up passed both ramps but stayed dead after a 10 ms ramp and after a 20 us dip to 0 V (r15; hidden without the hold-down in r09).
+     - high
+     - The bench adds the slowest allowed ramp (10 ms unless a product requirement says otherwise), a short dip to 0 V and a dip to a middle voltage.
+     - not built yet
+   * - 5
+     - A start-up device hardest to turn off at high supply and cold left the core 6.0 % high at ss, 3.63 V, -40 C with a ratio of 1.00000 (r11), and 4.0 % high at sf (d03_turnoff_sf).
+     - medium
+     - The startup bench also runs at ss and sf at 3.63 V and -40 C, and at fs. The block's designer names the worst turn-off condition of the chosen start-up, which is kept beside the slow and cold check.
+     - not built yet
+   * - 6
+     - The guard on the forced point looks only at the low side and accepted a point 1.33 times the start-up-free value (r06). A second live state at a lower current was reasoned, not built.
+     - medium
+     - A two-sided window around the hand value of each corner, and the forced point started from more than one .nodeset, all of which must agree.
+     - not built yet
+   * - 7
+     - If the lower ratio counts as the worse one, a ramp that ends high is never judged against the maximum (reasoned).
+     - low
+     - The ratio farthest from 1 is printed.
+     - not built yet
+   * - 8
+     - Crossings run once, so a later change of the start-up device is rechecked only at the signed-off corners (reasoned).
+     - low
+     - The startup bench at the crossings runs in CI, since one corner took 0.7 s to 1.2 s on the reference (r01 to r16).
+     - not built yet
+   * - 9
+     - CI time of the change.
+     - low
+     - None needed. The reference took at most 3.0 s for its largest deck (r15), an estimate for the real block only.
+     - holds
+   * - 10
+     - Slow and cold as the start condition.
+     - low
+     - None needed. It was the only condition tried where the bare core stayed dead (r02), and a ramp pausing at 1.5 V and a dip to 1.2 V both recovered (r09, r15).
+     - holds
+
+4 Measured CI budget
 ====================
 
 The first lines of the plan's CI budget are replaced by measured times in the following table. The times come from .ci/run on a clean clone on a machine of 8 cores, and the rest of the budget is not measured yet.

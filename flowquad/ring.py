@@ -5,7 +5,7 @@
 import numpy as np
 from laygo2.object.physical import Pin, Rect
 
-from .tech import CONTACT_IN_ACTIV, CONTACT_SIZE, CONTACT_SPACE, PSD_OVER_ACTIV
+from .tech import CONTACT_IN_ACTIV, CONTACT_SIZE, CONTACT_SPACE, CONTACT_SPACE_ARRAY, PSD_OVER_ACTIV
 
 CONTACT_PITCH = CONTACT_SIZE + CONTACT_SPACE
 
@@ -14,21 +14,36 @@ def _rect(layer, x0, y0, x1, y1):
     return Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"])
 
 
+def _fit(length, space):
+    return (length + space) // (CONTACT_SIZE + space)
+
+
 def _contacts(x0, y0, x1, y1):
-    """Contact array centred in a box already inset from the Activ edge."""
+    """Contact array centred in a box already inset from the Activ edge.
+
+    An array of more than four rows and columns needs Cnt.b1 in one
+    direction, which is taken across the longer side.
+    """
     shapes = []
-    columns = (x1 - x0 + CONTACT_SPACE) // CONTACT_PITCH
-    rows = (y1 - y0 + CONTACT_SPACE) // CONTACT_PITCH
+    space_x = space_y = CONTACT_SPACE
+    columns, rows = _fit(x1 - x0, space_x), _fit(y1 - y0, space_y)
+    if columns > 4 and rows > 4:
+        if x1 - x0 >= y1 - y0:
+            space_y = CONTACT_SPACE_ARRAY
+        else:
+            space_x = CONTACT_SPACE_ARRAY
+        columns, rows = _fit(x1 - x0, space_x), _fit(y1 - y0, space_y)
     if columns < 1 or rows < 1:
         return shapes
-    start_x = x0 + ((x1 - x0) - (columns * CONTACT_PITCH - CONTACT_SPACE)) // 2
-    start_y = y0 + ((y1 - y0) - (rows * CONTACT_PITCH - CONTACT_SPACE)) // 2
+    pitch_x, pitch_y = CONTACT_SIZE + space_x, CONTACT_SIZE + space_y
+    start_x = x0 + ((x1 - x0) - (columns * pitch_x - space_x)) // 2
+    start_y = y0 + ((y1 - y0) - (rows * pitch_y - space_y)) // 2
     start_x -= start_x % 5
     start_y -= start_y % 5
     for column in range(columns):
         for row in range(rows):
-            x = start_x + column * CONTACT_PITCH
-            y = start_y + row * CONTACT_PITCH
+            x = start_x + column * pitch_x
+            y = start_y + row * pitch_y
             shapes.append(_rect("Cont", x, y, x + CONTACT_SIZE, y + CONTACT_SIZE))
     return shapes
 

@@ -41,6 +41,7 @@ LAYERS = {
 
 CONTACT_SIZE = 160          # Cnt.a
 CONTACT_SPACE = 180         # Cnt.b
+CONTACT_SPACE_ARRAY = 200   # Cnt.b1, arrays over 4 x 4
 CONTACT_IN_ACTIV = 70       # Cnt.c
 PSD_OVER_ACTIV = 30         # pSD.c1
 MANUFACTURING_GRID = 5

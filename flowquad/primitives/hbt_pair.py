@@ -5,29 +5,24 @@
 from dataclasses import dataclass
 
 from .. import params as check
-from .hbt_row import Device
-
-KIND = "hbt_pair"
+from .hbt_row import Device, HbtRowCell
 
 
 @dataclass(frozen=True)
-class HbtPair:
-    nx: int
-    emitter_length_um: float = 0.9
+class HbtPair(HbtRowCell):
     instances_per_side: int = 2
     emitters: str = "shared"
-    ring_width_um: float = 1.0
+
+    kind = "hbt_pair"
 
     def __post_init__(self):
-        check.integer(KIND, "nx", self.nx, 2, 10)
-        check.emitter_length(KIND, self.emitter_length_um)
-        count = check.integer(KIND, "instances_per_side", self.instances_per_side, 2, 8)
+        super().__post_init__()
+        count = check.integer(self.kind, "instances_per_side", self.instances_per_side, 2, 8)
         if count % 2:
             raise check.ParameterError(
-                "%s: instances_per_side must be even for a common-centroid row, got %d" % (KIND, count)
+                "%s: instances_per_side must be even for a common-centroid row, got %d" % (self.kind, count)
             )
-        check.choice(KIND, "emitters", self.emitters, ("shared", "split"))
-        check.length_um(KIND, "ring_width_um", self.ring_width_um, 0.3, 10.0)
+        check.choice(self.kind, "emitters", self.emitters, ("shared", "split"))
 
     @property
     def split(self):

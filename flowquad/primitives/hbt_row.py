@@ -13,6 +13,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
+from .. import params as check
 from .. import tech
 from ..ring import substrate_ring
 
@@ -33,6 +34,7 @@ BUS_CLEAR = 1000            # row box to the nearest bus edge
 RING_CLEAR = 1500           # buses and row box to the ring's inner edge
 PORT_LENGTH = 2000
 SEARCH_STEP = 10
+SEARCH_LIMIT = 200000
 
 
 @dataclass
@@ -60,15 +62,35 @@ class LayoutError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class HbtRowCell:
+    """Parameters that every primitive drawn as one HBT row takes."""
+
+    nx: int
+    emitter_length_um: float = 0.9
+    ring_width_um: float = 1.0
+
+    kind = "hbt_row"
+
+    def __post_init__(self):
+        check.integer(self.kind, "nx", self.nx, 2, 10)
+        check.emitter_length(self.kind, self.emitter_length_um)
+        check.length_um(self.kind, "ring_width_um", self.ring_width_um, 0.3, 10.0)
+
+
 # ------------------------------------------------------------------------------
 # Tap positions within one device
 # ------------------------------------------------------------------------------
 
-def tap_points(template):
-    """(x, y) of each tap in the unmirrored device, from the template pins."""
-    pins = template.pins()
+def tap_points(device, templates):
+    """(x, y) of each tap in the unmirrored device, from the template pins.
+
+    The collector stack sits at the left end of its strip and the base stack
+    at the right end, so the emitter tap runs between them at the centre.
+    """
+    pins = device.pins()
     collector, base, emitter = (np.sort(pins[name].xy, axis=0) for name in ("C", "B", "E"))
-    half = {name: tech_box_half(name) for name in ("C", "B")}
+    half = {pin: int(np.max(templates[PIN_VIAS[pin][0]].bbox()[:, 0])) for pin in ("C", "B")}
 
     def mid(low, high):
         return int(round((low + high) / 2 / tech.MANUFACTURING_GRID)) * tech.MANUFACTURING_GRID
@@ -78,10 +100,6 @@ def tap_points(template):
         "E": (mid(emitter[0][0], emitter[1][0]), mid(emitter[0][1], emitter[1][1])),
         "B": (int(base[1][0]) - half["B"], mid(base[0][1], base[1][1])),
     }
-
-
-def tech_box_half(pin):
-    return {"C": 350, "B": 145}[pin]
 
 
 # ------------------------------------------------------------------------------
@@ -103,23 +121,26 @@ def bus_heights(pairs, singles, pin_y, row_height):
         for index in order:
             pin = pairs[index][2]
             skew = 2 * pin_y[pin] - row_height
-            distance = max(least, least - skew)
-            while True:
+            start = max(least, least - skew)
+            for distance in range(start, start + SEARCH_LIMIT, SEARCH_STEP):
                 up = distance + skew
-                if up >= least and all(abs(up - other) >= pitch for other in above) and all(
+                if all(abs(up - other) >= pitch for other in above) and all(
                     abs(distance - other) >= pitch for other in below
                 ):
                     break
-                distance += SEARCH_STEP
+            else:
+                raise LayoutError("no bus height found for %s within %d nm" % (pairs[index][0], SEARCH_LIMIT))
             above.append(distance + skew)
             below.append(distance)
             placed[index] = (distance + skew, distance)
         singles_placed = []
         for net, pin, side in singles:
             taken = above if side == "above" else below
-            distance = least
-            while not all(abs(distance - other) >= pitch for other in taken):
-                distance += SEARCH_STEP
+            for distance in range(least, least + SEARCH_LIMIT, SEARCH_STEP):
+                if all(abs(distance - other) >= pitch for other in taken):
+                    break
+            else:
+                raise LayoutError("no bus height found for %s within %d nm" % (net, SEARCH_LIMIT))
             taken.append(distance)
             singles_placed.append(distance)
         size = max(above + [0]) + max(below + [0])
@@ -142,10 +163,10 @@ def build_row(cell_name, templates, device_template, devices, pairs, singles, ri
     device = templates[device_template]
     box = np.sort(device.bbox(), axis=0)
     width, height = int(box[1][0] - box[0][0]), int(box[1][1] - box[0][1])
-    taps = tap_points(device)
+    taps = tap_points(device, templates)
     pin_y = {pin: y for pin, (_, y) in taps.items()}
 
-    size, pair_heights, single_heights, base = bus_heights(pairs, singles, pin_y, height)
+    _, pair_heights, single_heights, base = bus_heights(pairs, singles, pin_y, height)
     row_bottom = base + BUS_WIDTH // 2 + RING_CLEAR
     row_top = row_bottom + height
 

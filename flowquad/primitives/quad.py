@@ -4,22 +4,12 @@
 
 from dataclasses import dataclass
 
-from .. import params as check
-from .hbt_row import Device
-
-KIND = "quad"
+from .hbt_row import Device, HbtRowCell
 
 
 @dataclass(frozen=True)
-class Quad:
-    nx: int
-    emitter_length_um: float = 0.9
-    ring_width_um: float = 1.0
-
-    def __post_init__(self):
-        check.integer(KIND, "nx", self.nx, 2, 10)
-        check.emitter_length(KIND, self.emitter_length_um)
-        check.length_um(KIND, "ring_width_um", self.ring_width_um, 0.3, 10.0)
+class Quad(HbtRowCell):
+    kind = "quad"
 
     def ports(self):
         return ["OUTP", "OUTN", "LOP", "LON", "EP", "EN", "VSS"]
