@@ -157,7 +157,7 @@ The findings are listed in the following table. Each fix is adopted as a rule fo
 4 Measured CI budget
 ====================
 
-The first lines of the plan's CI budget are replaced by measured times in the following table. The times come from .ci/run on a clean clone on a machine of 8 cores, and the rest of the budget is not measured yet.
+The first lines of the plan's CI budget are replaced by measured times in the following table. The times come from one run of .ci/run on a clean clone with an empty HOME, held to two cores with taskset. The other lines of the budget have nothing to measure yet.
 
 .. list-table::
    :header-rows: 1
@@ -165,10 +165,10 @@ The first lines of the plan's CI budget are replaced by measured times in the fo
 
    * - Item
      - Budget on 2 cores
-     - Measured
-   * - Build and pytest
+     - Measured on 2 cores
+   * - Build and pytest (make, with the Python environment, then make test)
      - 5 min
-     - see below
-   * - DRC, LVS and extraction of every cell
+     - 34 s
+   * - DRC, LVS and extraction of every cell (five primitive cells)
      - 8 min
-     - see below
+     - 13 s
