@@ -90,7 +90,7 @@ The second review read the plan and the specification without simulating. Its ca
 3 Review of the change for case 1
 =================================
 
-The change of case 1 was reviewed by a reviewer who had only the startup row, its corners, its bench and the change. The reviewer ran 26 short ngspice decks on a generic self-biased sg13_hv reference with four start-up variants and a bare copy of the core as the planted fault. That reference is not the project's bias block, which does not exist yet, so its figures show what the bench can miss, not what the block does. The decks and their generator are in doc/review/startup_cold. Each deck runs as ``PDK=ihp-sg13g2 ngspice -b DECK`` beside a copy of the kit's .spiceinit. Deck r06 was run again from the repository and gave the same figures.
+The change of case 1 was reviewed by a reviewer who had only the startup row, its corners, its bench and the change. The reviewer made 26 short ngspice runs on a generic self-biased sg13_hv reference with four start-up variants and a bare copy of the core as the planted fault. That reference is not the project's bias block, which does not exist yet, so its figures show what the bench can miss, not what the block does. The decks and their generator are in doc/review/startup_cold. Each deck runs as ``PDK=ihp-sg13g2 ngspice -b DECK`` beside a copy of the kit's .spiceinit. Deck r06 was run again from the repository and gave the same figures.
 
 The findings are listed in the following table. Each fix is adopted as a rule for the startup bench and the bias block. The rules were not reviewed a second time.
 

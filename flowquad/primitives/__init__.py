@@ -63,7 +63,7 @@ def build_cell(name, primitive, values, templates_dir, out_dir):
     item = make_params(name, primitive, values)
     templates = tech.load_templates(templates_dir)
 
-    design, buses, ring_box = build_row(
+    design = build_row(
         name,
         templates,
         "npn13G2_nx%d" % item.nx,

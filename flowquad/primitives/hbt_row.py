@@ -7,7 +7,7 @@
 # legs carry the same wire and via count.
 
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from laygo2.object.database import Design
@@ -55,7 +55,6 @@ class Bus:
     pin: str
     side: str
     y: int = 0
-    taps: list = field(default_factory=list)
 
 
 class LayoutError(RuntimeError):
@@ -225,7 +224,6 @@ def build_row(cell_name, templates, device_template, devices, pairs, singles, ri
 
             m = slot * len(track_order) + track_index[(pin, item.mirrored)]
             design.route(grid=grid, mn=[[m, row_index[y]], [m, row_index[bus.y]]], via_tag=[False, True])
-            bus.taps.append(x)
 
     # buses across the whole row, ports at the left end
     last = len(devices) * len(track_order) - 1
@@ -247,4 +245,4 @@ def build_row(cell_name, templates, device_template, devices, pairs, singles, ri
     for shape in substrate_ring(low_x, low_y, high_x, high_y, ring_width, "VSS"):
         design.append(shape)
 
-    return design, buses, (low_x, low_y, high_x, high_y)
+    return design
