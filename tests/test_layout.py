@@ -217,3 +217,12 @@ def test_pair_taps_equal_and_buses_apart(heights):
         side.sort()
         assert side[0] >= BUS_WIDTH // 2
         assert all(b - a >= BUS_WIDTH + BUS_SPACE for a, b in zip(side, side[1:]))
+
+
+def test_quad_width_by_hand():
+    """Four 8.55 um devices, 1.5 um to the ring, a 1 um ring and 30 nm of pSD
+    each side: 34.2 + 3.0 + 2.0 + 0.06 = 39.26 um."""
+    record = json.load(open(os.path.join(BUILD, "json", "quad_nx2.json")))
+    left, bottom, right, top = record["box_um"]
+    assert right - left == pytest.approx(39.26, abs=0.001)
+    assert record["area_um2"] == pytest.approx((right - left) * (top - bottom), rel=1e-4)
