@@ -14,7 +14,7 @@ from laygo2.util.transform import Mt
 from flowquad.export import TRANSFORMS, klayout_trans
 from flowquad.primitives import build_cell
 from flowquad.primitives.hbt_pair import HbtPair
-from flowquad.primitives.hbt_row import BUS_SPACE, BUS_WIDTH, bus_heights
+from flowquad.primitives.hbt_row import BUS_SPACE, BUS_WIDTH, bus_heights, stack_buses
 from flowquad.primitives.quad import Quad
 
 from conftest import BUILD, ROOT
@@ -226,3 +226,16 @@ def test_quad_width_by_hand():
     left, bottom, right, top = record["box_um"]
     assert right - left == pytest.approx(39.26, abs=0.001)
     assert record["area_um2"] == pytest.approx((right - left) * (top - bottom), rel=1e-4)
+
+
+def test_bus_search_keeps_least_height_in_either_order():
+    """The stacking orders differ in height; the search keeps the least
+    whichever order the pairs are given in."""
+    import itertools
+
+    heights = {"C": 4570, "E": 3320, "B": 2190}
+    pairs = [("C1", "C2", "C"), ("B1", "B2", "B"), ("E1", "E2", "E")]
+    sizes = [stack_buses(pairs, [], heights, 7110, order)[0] for order in itertools.permutations(range(3))]
+    assert len(set(sizes)) > 1
+    assert bus_heights(pairs, [], heights, 7110)[0] == min(sizes)
+    assert bus_heights(pairs[::-1], [], heights, 7110)[0] == min(sizes)

@@ -105,47 +105,48 @@ def tap_points(device, templates):
 # Bus heights
 # ------------------------------------------------------------------------------
 
-def bus_heights(pairs, singles, pin_y, row_height):
-    """Distances of the buses from the row box, above and below.
+def stack_buses(pairs, singles, pin_y, row_height, order):
+    """Bus distances from the row box for one order of the pairs.
 
     A pair puts its first net above and its second below, with equal tap
     lengths, so a = b + 2 h - H for pin height h in a row of height H.
-    Every order of the pairs is tried and the lowest total height is kept.
+    Returns (total height, {pair: (above, below)}, [single], deepest below).
     """
     pitch = BUS_WIDTH + BUS_SPACE
     least = BUS_CLEAR + BUS_WIDTH // 2
-    best = None
-    for order in itertools.permutations(range(len(pairs))):
-        above, below, placed = [], [], {}
-        for index in order:
-            pin = pairs[index][2]
-            skew = 2 * pin_y[pin] - row_height
-            start = max(least, least - skew)
-            for distance in range(start, start + SEARCH_LIMIT, SEARCH_STEP):
-                up = distance + skew
-                if all(abs(up - other) >= pitch for other in above) and all(
-                    abs(distance - other) >= pitch for other in below
-                ):
-                    break
-            else:
-                raise LayoutError("no bus height found for %s within %d nm" % (pairs[index][0], SEARCH_LIMIT))
-            above.append(distance + skew)
-            below.append(distance)
-            placed[index] = (distance + skew, distance)
-        singles_placed = []
-        for net, pin, side in singles:
-            taken = above if side == "above" else below
-            for distance in range(least, least + SEARCH_LIMIT, SEARCH_STEP):
-                if all(abs(distance - other) >= pitch for other in taken):
-                    break
-            else:
-                raise LayoutError("no bus height found for %s within %d nm" % (net, SEARCH_LIMIT))
-            taken.append(distance)
-            singles_placed.append(distance)
-        size = max(above + [0]) + max(below + [0])
-        if best is None or size < best[0]:
-            best = (size, dict(placed), list(singles_placed), max(below + [0]))
-    return best
+    above, below, placed = [], [], {}
+    for index in order:
+        skew = 2 * pin_y[pairs[index][2]] - row_height
+        start = max(least, least - skew)
+        for distance in range(start, start + SEARCH_LIMIT, SEARCH_STEP):
+            up = distance + skew
+            if all(abs(up - other) >= pitch for other in above) and all(
+                abs(distance - other) >= pitch for other in below
+            ):
+                break
+        else:
+            raise LayoutError("no bus height found for %s within %d nm" % (pairs[index][0], SEARCH_LIMIT))
+        above.append(distance + skew)
+        below.append(distance)
+        placed[index] = (distance + skew, distance)
+    singles_placed = []
+    for net, pin, side in singles:
+        taken = above if side == "above" else below
+        for distance in range(least, least + SEARCH_LIMIT, SEARCH_STEP):
+            if all(abs(distance - other) >= pitch for other in taken):
+                break
+        else:
+            raise LayoutError("no bus height found for %s within %d nm" % (net, SEARCH_LIMIT))
+        taken.append(distance)
+        singles_placed.append(distance)
+    return max(above + [0]) + max(below + [0]), placed, singles_placed, max(below + [0])
+
+
+def bus_heights(pairs, singles, pin_y, row_height):
+    """The order of the pairs that gives the lowest total height."""
+    stacks = [stack_buses(pairs, singles, pin_y, row_height, order)
+              for order in itertools.permutations(range(len(pairs)))]
+    return min(stacks, key=lambda stack: stack[0])
 
 
 # ------------------------------------------------------------------------------
