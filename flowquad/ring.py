@@ -7,8 +7,6 @@ from laygo2.object.physical import Pin, Rect
 
 from .tech import CONTACT_IN_ACTIV, CONTACT_SIZE, CONTACT_SPACE, CONTACT_SPACE_ARRAY, PSD_OVER_ACTIV
 
-CONTACT_PITCH = CONTACT_SIZE + CONTACT_SPACE
-
 
 def _rect(layer, x0, y0, x1, y1):
     return Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"])

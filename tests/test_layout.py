@@ -14,7 +14,7 @@ from laygo2.util.transform import Mt
 from flowquad.export import TRANSFORMS, klayout_trans
 from flowquad.primitives import build_cell
 from flowquad.primitives.hbt_pair import HbtPair
-from flowquad.primitives.hbt_row import BUS_SPACE, BUS_WIDTH, bus_heights, stack_buses
+from flowquad.primitives.hbt_row import BUS_CLEAR, BUS_SPACE, BUS_WIDTH, bus_heights, stack_buses
 from flowquad.primitives.quad import Quad
 
 from conftest import BUILD, ROOT
@@ -215,7 +215,7 @@ def test_pair_taps_equal_and_buses_apart(heights):
         below.append(down)
     for side in (above, below):
         side.sort()
-        assert side[0] >= BUS_WIDTH // 2
+        assert side[0] >= BUS_CLEAR + BUS_WIDTH // 2
         assert all(b - a >= BUS_WIDTH + BUS_SPACE for a, b in zip(side, side[1:]))
 
 

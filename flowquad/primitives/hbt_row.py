@@ -52,9 +52,7 @@ class Device:
 @dataclass
 class Bus:
     net: str
-    pin: str
-    side: str
-    y: int = 0
+    y: int
 
 
 class LayoutError(RuntimeError):
@@ -173,10 +171,10 @@ def build_row(cell_name, templates, device_template, devices, pairs, singles, ri
     buses = []
     for index, (net_above, net_below, pin) in enumerate(pairs):
         up, down = pair_heights[index]
-        buses.append(Bus(net_above, pin, "above", row_top + up))
-        buses.append(Bus(net_below, pin, "below", row_bottom - down))
-    for (net, pin, side), distance in zip(singles, single_heights):
-        buses.append(Bus(net, pin, side, row_top + distance if side == "above" else row_bottom - distance))
+        buses.append(Bus(net_above, row_top + up))
+        buses.append(Bus(net_below, row_bottom - down))
+    for (net, _, side), distance in zip(singles, single_heights):
+        buses.append(Bus(net, row_top + distance if side == "above" else row_bottom - distance))
     by_net = {bus.net: bus for bus in buses}
 
     # tap tracks within one device pitch, unmirrored and mirrored
