@@ -8,13 +8,17 @@ PYTHON      := $(VENV)/bin/python
 TABLE       := layout/cells.toml
 TEMPLATES   := build/templates
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KIT_XSCHEM  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem
 
 CELLS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(TABLE))
 GDS   := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all cells templates test signoff clean
+SCHEMATIC_CELLS := mixer_bias mixer_core
+SCHEMATIC_FILES := $(foreach cell,$(SCHEMATIC_CELLS),schematic/$(cell).sch schematic/$(cell).sym)
 
-all: cells
+.PHONY: all cells templates schematic symbols test signoff clean
+
+all: cells schematic
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -42,13 +46,48 @@ build/gds/%.gds: $(TEMPLATES)/templates.json $(TABLE) $(wildcard flowquad/*.py f
 	$(PYTHON) -m flowquad build --table $(TABLE) --templates $(TEMPLATES) --out build --cell $*
 
 # ------------------------------------------------------------------------------
+# Schematic netlist
+# ------------------------------------------------------------------------------
+
+schematic: build/spice/mixer_core.spice build/benches/headroom_probes.inc
+
+# Every symbol must list exactly the ports of its schematic, in the same order,
+# because the symbol fixes the .subckt port order that xschem writes.
+symbols:
+	@for cell in $(SCHEMATIC_CELLS); do \
+	  sym=$$(echo $$(sed -n 's/^B 5 .*[{ ]name=\([^ }]*\).*/\1/p' schematic/$$cell.sym)); \
+	  sch=$$(echo $$(sed -n 's/^C {[io]*pin\.sym} .*[{ ]lab=\([^ }]*\).*/\1/p' schematic/$$cell.sch)); \
+	  test -n "$$sym" && test "$$sym" = "$$sch" || \
+	    { echo "schematic/$$cell.sym pins ($$sym) differ from schematic/$$cell.sch ports ($$sch)"; exit 1; }; \
+	done
+
+# xschem can exit 0 with a symbol missing, so its output is checked before the
+# netlist is moved into place.
+build/spice/mixer_core.spice: $(SCHEMATIC_FILES) | symbols
+	@test -f "$(KIT_XSCHEM)/xschemrc" || { echo "PDK_ROOT must hold ihp-sg13g2 (no $(KIT_XSCHEM)/xschemrc)"; exit 2; }
+	mkdir -p "$(HOME)/.xschem" build/spice
+	PDK=ihp-sg13g2 XSCHEM_USER_LIBRARY_PATH="$(CURDIR)/schematic" \
+	  xschem -n -s -q -x --rcfile "$(KIT_XSCHEM)/xschemrc" \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o "$(CURDIR)/build/spice" -N mixer_core.spice.new schematic/mixer_core.sch
+	@grep -q '^\.subckt mixer_core ' $@.new && grep -q '^\.subckt mixer_bias ' $@.new && ! grep -q 'IS MISSING' $@.new || \
+	  { echo "$@.new: xschem wrote an incomplete netlist"; exit 1; }
+	mv $@.new $@
+
+# The headroom bench probes every npn13G2 that the netlist holds
+build/benches/headroom_probes.inc: build/spice/mixer_core.spice flowquad/hbt_probes.py | $(VENV)/ready
+	mkdir -p build/benches
+	$(PYTHON) -m flowquad.hbt_probes write $< --top mixer_core --prefix xdut \
+	  --nets vcc,0,rfp,rfn,lop,lon,ifp,ifn --out $@
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
-test: cells
+test: cells schematic
 	$(PYTHON) -m pytest -q
 
-signoff: cells
+signoff: cells schematic
 	signoff run signoff/mixer.toml
 
 clean:
