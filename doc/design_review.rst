@@ -22,22 +22,22 @@ The ten findings of the first review are listed in the following table.
      - One common tail, LO only, 30 seeds at tt: worst LO-to-IF isolation 9.1 dB to 14.6 dB against 30 dB, because the kit gives each npn13G2 instance its own area factor of agauss(1, 0.1).
      - high
      - One sg13_hv tail for each transconductor side and a DC-blocking cap_cmim in series with the degeneration. Offset trim of the tails as the fallback. The quad is drawn in the order Q3 Q4 Q6 Q5, so a linear gradient gives both switching pairs the same offset, which cancels at the LO frequency (the kit's model has no gradient, so this helps silicon only).
-     - Not built yet: the 30-seed schematic feedthrough run and the row lo_if_isolation. The quad order is held by ``test_quad_gradient_offsets_cancel``.
+     - The feedthrough bench and the row lo_if_isolation, run on the schematic over 30 mismatch samples at each corner. The gate before layout at tt gave a worst of 32.2 dB and a median of 40.6 dB with 400 um / 1 um tails, and 37.2 dB and 45.4 dB after the tails were enlarged to 800 um / 2 um (the mixer core sizing record, Section 4). The offset trim is not needed. The quad order is held by ``test_quad_gradient_offsets_cancel``. The row after extraction waits for the core layout.
    * - R2
      - Stack of 3.12 V on 2.97 V put the tail node at 0.14 V to 0.29 V.
      - high
      - RL equal to RC, so no DC current flows in RF. Tail drain at least 0.35 V at every corner and crossing.
-     - Not built yet: the headroom bench, which prints the least tail drain voltage, and the crossings.
+     - The headroom bench prints the least tail drain, held by the project row tail_headroom: 0.422 V at slow_hot on the schematic, and 0.394 V and 0.569 V at the two crossings run once (the mixer core sizing record, Sections 3 and 7). The passive crossings wait for the crossings study.
    * - R3
      - Common-mode levels made as a current times rppd put the RF bases near 0.4 V at the slow corner.
      - high
      - Replica stacks of diode-connected npn13G2 and like resistors, fed by the bias block.
-     - Not built yet: the headroom and conversion benches with the real bias block.
+     - The bias block's replica stack (RLO and the diode QD) feeds both common modes, and the headroom and conversion benches run with it at the three corners on the schematic. The crossings of passives against transistors are not run yet.
    * - R4
      - Full LO and -10 dBm RF at fast_cold: Q7 at VCE 1.525 V, quad VCE 0.18 V, quad base-collector forward bias 0.63 V to 0.70 V.
      - high
      - RL equal to RC puts Q7 and Q8 near one Vbe. The LO common mode stays 0.3 V or more below the lowest quad output.
-     - Not built yet: the headroom bench and the row vce_max.
+     - The headroom bench and the row vce_max: 1.319 V at fast_cold on the schematic, with the quad VCE at least 0.588 V and the quad forward bias at most 0.257 V (project rows quad_vce and quad_bc_forward). The row after extraction waits for the core layout.
    * - R5
      - With the start-up circuit broken, the operating point and the ramp both rest at zero current, and their ratio of about 1 passed.
      - medium
@@ -57,12 +57,12 @@ The ten findings of the first review are listed in the following table.
      - (2/pi) RF/(RE + 1/gm) gave 19.5 dB where the schematic gave 14.1 dB at Nx 2; Nx 1 gave 9.2 dB at the slow corner.
      - medium
      - Emitter resistance for each Nx and corner, the rsil temperature coefficient and the loaded transimpedance in the hand analysis. Nx of 2 or more, 2 dB of margin at the slow corner. The primitives take Nx from 2 to 10.
-     - Not built yet: the hand analysis against the conversion bench. Nx limits by ``test_nx_out_of_range_fails``.
+     - Not built yet: the hand analysis against the conversion bench. A first estimate gives 15.9 dB against 15.13 dB simulated at tt, and the halved-RF fault is predicted at -5.25 dB against -5.20 dB simulated (the mixer core sizing record, Sections 5 and 6). The schematic keeps 1.9 dB over 12 dB at slow_hot with Nx = 2. Nx limits by ``test_nx_out_of_range_fails``.
    * - R9
      - The CI budget had no line for faults or stretch benches. One dropped 10 um finger of a 1600 um tail is 0.6 %, inside LVS's 1 % tolerance.
      - medium
      - Budget lines replaced by measured times. Every tail finger over 2 % of its device.
-     - .ci/run prints the time of each stage (Section 3). Not built yet: the tail-finger fault, which comes with hv_mirror.
+     - .ci/run prints the time of each stage (Section 4). The schematic's tails and mirrors on vbn have at most 40 fingers, each 2.5 % or more of its device, held by ``test_mirror_fingers_over_two_percent``. Not built yet: the tail-finger fault, which comes with hv_mirror and the layout.
    * - R10
      - A full conversion run showed 4.2 dB of IF peaking near 9 GHz, a half-circuit none.
      - low

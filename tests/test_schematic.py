@@ -158,3 +158,34 @@ def test_every_hbt_has_nx(netlist):
     bare = ["%s: %s" % (name, instance.line) for name, instance in hbts if not instance.params.get("nx")]
     if bare:
         pytest.fail("npn13G2 without Nx:\n" + "\n".join(bare))
+
+
+# ------------------------------------------------------------------------------
+# Mirror fingers
+# ------------------------------------------------------------------------------
+
+def thin_fingers(instances):
+    """Mirror devices (gate on vbn) with a finger of 2 % or less of the device."""
+    thin = []
+    for instance in instances:
+        if instance.model != "sg13_hv_nmos" or instance.nodes[1:2] != ["vbn"]:
+            continue
+        fingers = int(instance.params.get("ng", "1"))
+        if 100.0 / fingers <= 2.0:
+            thin.append(instance.line)
+    return thin
+
+
+def test_mirror_fingers_over_two_percent(netlist):
+    mirrors = [instance for _, instance in all_instances(netlist) if instance.nodes[1:2] == ["vbn"]]
+    if len(mirrors) < 5:
+        pytest.fail("expected the tails MT1 to MT3 and MNB, MNR on vbn, found %d devices" % len(mirrors))
+    thin = thin_fingers(mirrors)
+    if thin:
+        pytest.fail("mirror fingers of 2 % or less, below what LVS can catch when one is dropped:\n" + "\n".join(thin))
+
+
+@pytest.mark.parametrize("fingers, thin", [(49, False), (50, True), (51, True)])
+def test_finger_rule_at_its_edge(fingers, thin):
+    line = "XMT1 e1 vbn gnd gnd sg13_hv_nmos w=%du l=2u ng=%d m=1" % (20 * fingers, fingers)
+    assert bool(thin_fingers([Instance(line)])) == thin

@@ -1,6 +1,6 @@
 # flow-quad
 
-flow-quad is a library of layout primitives for IHP SG13G2, built on laygo2 templates and grids, and the wideband Gilbert-cell mixer core that is drawn with it. Every layout and netlist is built from source by make, and the command `signoff` judges the result.
+flow-quad is a library of layout primitives for IHP SG13G2, built on laygo2 templates and grids, and the wideband Gilbert-cell mixer core that is drawn with it. The mixer core and its bias block exist as xschem schematics, sized at the three corners of the specification (the mixer core sizing record), and their layout is not drawn yet. Every layout and netlist is built from source by make, and the command `signoff` judges the result.
 
 ## 1 Fresh machine
 
@@ -8,7 +8,7 @@ The machine must hold the IHP SG13G2 kit under `$PDK_ROOT` and the tools of Sect
 
 | Purpose | Command |
 |---|---|
-| Main job: kit templates, every primitive's GDS, SPICE, pin list and JSON under build/ | `make` |
+| Main job: kit templates, every primitive's GDS, SPICE, pin list and JSON, and the mixer netlist from the schematics, under build/ | `make` |
 | Tests: builds first, then runs pytest | `make test` |
 
 The first `make` creates a Python 3.11 environment in .venv and installs the package into it. On a fresh clone with an empty HOME, held to two cores, `make` took 28 s, most of it in pip.
@@ -25,7 +25,9 @@ The project needs the tools in the following table. They are found on PATH.
 |---|---|
 | signoff | The project's sign-off: DRC, LVS, extraction, specification rows and faults |
 | KLayout | Runs the kit's SG13_dev PCells to make the device templates |
-| Magic, Netgen, ngspice | Called by signoff |
+| xschem | Netlists schematic/ into build/spice/mixer_core.spice with the kit's xschemrc |
+| Magic, Netgen | Called by signoff |
+| ngspice | Called by signoff for the benches, and by the tests of the FFT and probe scripts |
 | Python 3.11 | The primitive library |
 
 The Python packages are installed from PyPI by pyproject.toml. laygo2 is pinned at 0.6.9 as the plan names it, and PyPI serves that version. laygo2 0.6.9 imports matplotlib and PyYAML when it is loaded, so both are listed although the project draws no plots and reads no YAML. GDS is written by the klayout package, since laygo2's own writers need gdspy and drop instance transforms (doc/laygo2_report.rst).
@@ -40,7 +42,11 @@ The sources are arranged as in the following table.
 | flowquad/tech.py | Layers, rule values, laygo2 templates and grids |
 | flowquad/primitives/ | hbt_pair and quad, drawn on one shared row builder |
 | flowquad/export.py | laygo2 design to GDS through klayout.db |
+| flowquad/fft.py | Post script of the benches: tone amplitudes from a coherent window |
+| flowquad/hbt_probes.py | The headroom bench's list of every npn13G2, from the netlist, and its check |
+| schematic/ | xschem schematics and symbols of mixer_core and mixer_bias |
+| benches/ | ngspice decks of the benches that signoff runs |
 | layout/cells.toml | The primitive cells that make builds and signoff judges |
 | signoff/ | Sign-off configuration, the locked specification table and the open items |
-| tests/ | pytest cases; tests/cases holds the project's own inputs |
-| doc/ | Design review table and the laygo2 report |
+| tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
+| doc/ | Design review record, the mixer core sizing record and the laygo2 report |
