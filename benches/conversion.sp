@@ -15,7 +15,8 @@ Cif2 ifn  0  100f
 * LO and RF, 50 ohm per side, coupled through bench capacitors
 * ------------------------------------------------------------------------------
 * The LO source is set for 0.30 V peak per side at the core pins at tt;
-* lo_pin_v reports what reaches the pins at each corner.
+* lo_pin_v reports what reaches the pins at each corner. The RF source gives
+* -30 dBm at the pins, well inside the transconductor's linear range.
 .param lo_source = 0.3075
 .param rf_source = 7.07m
 Vlo1 slop 0 sin(0 {lo_source} 2e9)

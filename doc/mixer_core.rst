@@ -168,7 +168,7 @@ The load tail runs 2 % to 4 % above twice a transconductor tail, because its dra
 3 Figures on the schematic
 ==========================
 
-The figures of the benches at the three corners are listed in the following table. They come from the sign-off run of this revision (``signoff run signoff/mixer.toml``, build/signoff/mixer/report.json) and from ``signoff sim`` of each bench with ``--schematic``. The conversion bench drives the RF pins at about -37 dBm, and the headroom bench at -10 dBm with the full LO.
+The figures of the benches at the three corners are listed in the following table. They come from the sign-off run of this revision (``signoff run signoff/mixer.toml``, build/signoff/mixer/report.json) and from ``signoff sim`` of each bench with ``--schematic``. The conversion bench drives the RF pins at -30 dBm (13.8 mV peak differential at tt), and the headroom bench at -10 dBm with the full LO.
 
 .. list-table::
    :header-rows: 1
