@@ -22,22 +22,22 @@ The ten findings of the first review are listed in the following table.
      - One common tail, LO only, 30 seeds at tt: worst LO-to-IF isolation 9.1 dB to 14.6 dB against 30 dB, because the kit gives each npn13G2 instance its own area factor of agauss(1, 0.1).
      - high
      - One sg13_hv tail for each transconductor side and a DC-blocking cap_cmim in series with the degeneration. Offset trim of the tails as the fallback. The quad is drawn in the order Q3 Q4 Q6 Q5, so a linear gradient gives both switching pairs the same offset, which cancels at the LO frequency (the kit's model has no gradient, so this helps silicon only).
-     - The feedthrough bench and the row lo_if_isolation, run on the schematic over 30 mismatch samples at each corner. The gate before layout at tt gave a worst of 32.2 dB and a median of 40.6 dB with 400 um / 1 um tails, and 37.2 dB and 45.4 dB after the tails were enlarged to 800 um / 2 um (the mixer core sizing record, Section 4). The offset trim is not needed. The quad order is held by ``test_quad_gradient_offsets_cancel``. The row after extraction waits for the core layout.
+     - The feedthrough bench and the row lo_if_isolation, run on the schematic over 30 mismatch samples at each corner. The gate before layout at tt gave a worst of 32.2 dB and a median of 40.6 dB with 400 um / 1 um tails, 37.2 dB and 45.4 dB after the tails were enlarged to 800 um / 2 um, and 35.0 dB and 42.7 dB at the present sizing, whose worst corner is slow_hot at 34.4 dB (the mixer core sizing record, Section 4). The offset trim is not needed. The quad order is held by ``test_quad_gradient_offsets_cancel``. The row after extraction waits for the core layout.
    * - R2
      - Stack of 3.12 V on 2.97 V put the tail node at 0.14 V to 0.29 V.
      - high
      - RL equal to RC, so no DC current flows in RF. Tail drain at least 0.35 V at every corner and crossing.
-     - The headroom bench prints the least tail drain, held by the project row tail_headroom: 0.422 V at slow_hot on the schematic, and 0.394 V and 0.569 V at the two crossings run once (the mixer core sizing record, Sections 3 and 7). The passive crossings wait for the crossings study.
+     - The headroom bench prints the least tail drain, held by the project row tail_headroom: 0.495 V at slow_hot on the schematic, and at least 0.387 V at the ten crossing conditions run once (the mixer core sizing record, Sections 3 and 7). Under mismatch at ss, bcs, 125 C, 2.97 V the worst of 30 samples is 0.348 V.
    * - R3
      - Common-mode levels made as a current times rppd put the RF bases near 0.4 V at the slow corner.
      - high
      - Replica stacks of diode-connected npn13G2 and like resistors, fed by the bias block.
-     - The bias block's replica stack (RLO and the diode QD) feeds both common modes, and the headroom and conversion benches run with it at the three corners on the schematic. The crossings of passives against transistors are not run yet.
+     - The bias block's replica stack (RLO and the diode QD) feeds both common modes, and the headroom and conversion benches run with it at the three corners on the schematic and once at ten crossing conditions, passives against transistors among them. The LO drop still moves as 1/R with the resistor corner (Section 5, finding 1).
    * - R4
      - Full LO and -10 dBm RF at fast_cold: Q7 at VCE 1.525 V, quad VCE 0.18 V, quad base-collector forward bias 0.63 V to 0.70 V.
      - high
      - RL equal to RC puts Q7 and Q8 near one Vbe. The LO common mode stays 0.3 V or more below the lowest quad output.
-     - The headroom bench and the row vce_max: 1.319 V at fast_cold on the schematic, with the quad VCE at least 0.588 V and the quad forward bias at most 0.257 V (project rows quad_vce and quad_bc_forward). The row after extraction waits for the core layout.
+     - The headroom bench and the row vce_max: 1.367 V at fast_cold on the schematic, with the quad VCE at least 0.600 V and the quad forward bias at most 0.234 V (project rows quad_vce and quad_bc_forward), and 1.394 V, 0.593 V and 0.246 V at the worst crossings. The row after extraction waits for the core layout.
    * - R5
      - With the start-up circuit broken, the operating point and the ramp both rest at zero current, and their ratio of about 1 passed.
      - medium
@@ -57,7 +57,7 @@ The ten findings of the first review are listed in the following table.
      - (2/pi) RF/(RE + 1/gm) gave 19.5 dB where the schematic gave 14.1 dB at Nx 2; Nx 1 gave 9.2 dB at the slow corner.
      - medium
      - Emitter resistance for each Nx and corner, the rsil temperature coefficient and the loaded transimpedance in the hand analysis. Nx of 2 or more, 2 dB of margin at the slow corner. The primitives take Nx from 2 to 10.
-     - Not built yet: the hand analysis against the conversion bench. A first estimate gives 15.9 dB against 15.13 dB simulated at tt, and the halved-RF fault is predicted at -5.25 dB against -5.20 dB simulated (the mixer core sizing record, Sections 5 and 6). The schematic keeps 1.9 dB over 12 dB at slow_hot with Nx = 2. Nx limits by ``test_nx_out_of_range_fails``.
+     - Not built yet: the hand analysis against the conversion bench. A first estimate gives 16.4 dB against 15.82 dB simulated at tt, and the halved-RF fault is predicted at -5.08 dB against -5.03 dB simulated (the mixer core sizing record, Sections 5 and 6). The schematic keeps 2.4 dB over 12 dB at slow_hot, with Q1 and Q2 at Nx = 4 and the other HBTs at Nx = 2. Nx limits by ``test_nx_out_of_range_fails``.
    * - R9
      - The CI budget had no line for faults or stretch benches. One dropped 10 um finger of a 1600 um tail is 0.6 %, inside LVS's 1 % tolerance.
      - medium
@@ -178,3 +178,72 @@ The lines of the plan's CI budget that have a part to run are replaced by measur
    * - Planted faults on copies (feedback_resistor_halved)
      - 10 min
      - 5 s
+
+5 Review of the schematic sizing
+================================
+
+The schematic sizing of the mixer core and bias block was reviewed by a reviewer who had only the specification, the plan's targets and the sizing change (the 5 pF blocking capacitor, one replica stack for both common modes, the beta-multiplier reference, RF near 1 kohm and the benches' drive). The reviewer ran the operating-point, conversion and headroom benches over every combination of MOS corner, passive corner, three temperatures and three supplies (135 points each), and short decks for each finding. The revision reviewed is fa75bfb. The finding decks are kept in doc/review/sizing, and each runs as ``PDK=ihp-sg13g2 ngspice -b DECK`` with ROOT set to the repository, beside a copy of the kit's .spiceinit and a netlist made by make at that revision (f7 takes it with XMSU removed). The reviewer ran f1 a second time and got the same figure.
+
+The findings are listed in the following table, each with what was done. The figures of the failing cases are of the revision reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case (deck)
+     - Severity
+     - Action
+     - Status
+   * - 1
+     - The tail drain fell to 0.322 V at ss MOS with bcs passives, 125 C, 2.97 V (f1), under the 0.35 V target. The beta multiplier's current goes as 1/R squared, so the LO drop goes as 1/R.
+     - high
+     - Q1, Q2 and QD to Nx = 4 and RL = RC from 299 ohm to 271 ohm. The crossing now gives 0.387 V, and the quad forward bias at ff, wcs, -40 C stays at 0.246 V (the mixer core sizing record, Section 7).
+     - mended at nominal; 0.348 V in the worst of 30 samples there
+   * - 2
+     - The reference's own mismatch moved the tail drain by up to 63 mV; worst of 30 samples 0.358 V at slow_hot (f2) and 0.260 V at ss, bcs, 125 C (f2b).
+     - medium
+     - M1 to M5 and MNB four times larger in area at the same W/L. The worst of 30 is now 0.457 V at slow_hot and 0.348 V at ss, bcs, 125 C.
+     - mended at the corners; the crossing sample is recorded
+   * - 3
+     - The supply current reached 11.20 mA at ss, bcs, 125 C, 3.63 V, and 11.77 mA in the worst of 30 samples (f3), against 12 mA.
+     - low
+     - None yet. The cause is that of finding 1. A reference whose current times an rppd resistance does not move with the resistor corner would remove both.
+     - open (11.21 mA at the present sizing, no spec corner above 7.66 mA)
+   * - 4
+     - Supply rejection at 100 MHz, slow_hot, came within 0.8 dB of 40 dB in the worst of 130 samples (f4); the worst of 30 at each corner was 43.3 dB to 52.7 dB.
+     - medium
+     - The ripple bench is not built yet. It must find the part that sets the figure.
+     - open (mixer:spec:supply_rejection)
+   * - 5
+     - IF peaking of 1.6 dB at slow_hot (f5) against the 1 dB stretch row.
+     - low
+     - The IF sweep is not built yet. The peaking capacitors CE are the first suspect.
+     - open (release1:stretch:if_peaking)
+   * - 6
+     - At IF points on even multiples of 1 GHz a (2k+1) LO - RF product lands in the same bin, and the reading was 2.2 dB high at 2 GHz and 1.2 dB high at 4 GHz (f6).
+     - high
+     - Rule for the IF sweep: every point lies off n fLO and off the bins of low-order products, and the bench checks that no such product shares a measured bin.
+     - open until the IF sweep exists
+   * - 7
+     - With MSU removed the core still starts at tt and slow_hot (f7); it stays dead only at ss, wcs, 2.97 V, -40 C.
+     - medium
+     - Confirms case 2 of Section 3 on the real block. The startup bench takes the hold-down leakage and the slow and cold condition.
+     - open (mixer:spec:startup)
+   * - 8
+     - 66 of 540 supply-ramp runs aborted with 'timestep too small' at ss, wcs, 3.63 V, -40 C (f8).
+     - medium
+     - The startup bench must count an abort as a failed run, never drop it.
+     - open (mixer:spec:startup)
+   * - 9
+     - The reasons in signoff/pending gave figures of an earlier run.
+     - low
+     - Each reason now gives the figure of the present sizing.
+     - mended
+   * - 10
+     - The LO second harmonic at 4 GHz reaches the IF output at 20.3 dB below the LO in the worst sample, from the stored feedthrough waveforms.
+     - low
+     - No row of the specification covers it. Recorded for the datasheet.
+     - recorded
+
+The review found no failure at the three signed-off corners: the least gain over its grid was 13.55 dB, the largest VCE 1.336 V, and the IF response had no -3 dB point below 15 GHz at tt, slow_hot and fast_cold. These figures are of the revision reviewed.

@@ -21,7 +21,7 @@ The devices of the core are listed in the following table. Resistances and capac
      - Function
    * - Q1, Q2
      - npn13G2
-     - Nx = 2
+     - Nx = 4
      - transconductor
    * - MT1, MT2
      - sg13_hv_nmos
@@ -45,7 +45,7 @@ The devices of the core are listed in the following table. Resistances and capac
      - switching quad
    * - RL1, RL2, RC1, RC2
      - rppd
-     - 6 um x 6.65 um, 299 ohm
+     - 6 um x 6.0 um, 271 ohm
      - quad loads and collector loads
    * - RF1, RF2
      - rppd
@@ -76,11 +76,11 @@ The devices of the bias block are listed in the following table.
      - Function
    * - M1, M2, RS
      - sg13_hv_nmos, rppd
-     - 4 um / 2 um and 16 um / 2 um (K = 4), RS 1 um x 32 um (8.29 kohm)
+     - 8 um / 4 um and 32 um / 4 um (K = 4), RS 1 um x 32 um (8.29 kohm)
      - beta multiplier, 24 uA at tt
    * - M3, M4
      - sg13_hv_pmos
-     - 8 um / 2 um
+     - 16 um / 4 um
      - reference mirror
    * - MPU, MSN, MSU
      - sg13_hv_pmos, sg13_hv_nmos
@@ -88,11 +88,11 @@ The devices of the bias block are listed in the following table.
      - start-up: MSU injects into M1 until MSN pulls its gate down
    * - M5
      - sg13_hv_pmos
-     - 24 um / 2 um, 3 fingers
-     - 72 uA into MNB
+     - 96 um / 4 um, 6 fingers
+     - 144 uA into MNB
    * - MNB
      - sg13_hv_nmos
-     - 40 um / 2 um, 2 fingers
+     - 80 um / 2 um, 4 fingers
      - tail reference diode (vbn)
    * - MNR
      - sg13_hv_nmos
@@ -101,13 +101,13 @@ The devices of the bias block are listed in the following table.
    * - RLO
      - rppd
      - 6 um x 22 um, 963 ohm
-     - LO common mode, VCC minus 0.73 V at tt
+     - LO common mode, VCC minus 0.72 V at tt
    * - QD
      - npn13G2
-     - Nx = 2, diode
+     - Nx = 4, diode
      - RF common mode one Vbe below the LO common mode
 
-Every tail and mirror device is made of equal fingers, each 2.5 % or more of its device, so a dropped finger is outside LVS's 1 % size tolerance. The replica stack tracks the core because RLO is the same rppd width as RL and carries a current from the same diode, and QD is the same device as Q1. The tail drain is then VCC less the LO drop and two Vbe, so the tails absorb the supply change and every HBT keeps its VCE.
+Every tail and mirror device is made of equal fingers, each 2.5 % or more of its device, so a dropped finger is outside LVS's 1 % size tolerance. The replica stack tracks the core because RLO is the same rppd width as RL and carries a current from the same diode, and QD is the same device as Q1, Nx = 4 like Q1 and Q2. The tail drain is then VCC less the LO drop and two Vbe, so the tails absorb the supply change and every HBT keeps its VCE.
 
 2 Operating point
 =================
@@ -123,47 +123,47 @@ The DC levels at the three corners are listed in the following table. They come 
      - slow_hot
      - fast_cold
    * - Supply current (mA)
-     - 6.73
-     - 7.57
-     - 6.74
+     - 6.80
+     - 7.66
+     - 6.79
    * - Transconductor tail, each side (mA)
-     - 1.449
-     - 1.619
-     - 1.450
+     - 1.448
+     - 1.626
+     - 1.447
    * - Load tail (mA)
-     - 2.968
-     - 3.354
-     - 2.965
+     - 2.963
+     - 3.350
+     - 2.958
    * - Reference (uA)
-     - 24.1
+     - 24.0
      - 27.5
-     - 23.7
+     - 23.6
    * - LO common mode (V)
-     - 2.575
-     - 2.037
-     - 2.986
+     - 2.577
+     - 2.040
+     - 2.988
    * - RF common mode (V)
-     - 1.742
-     - 1.272
-     - 2.105
+     - 1.768
+     - 1.308
+     - 2.126
    * - Tail drain (V)
-     - 0.876
-     - 0.453
-     - 1.203
+     - 0.932
+     - 0.530
+     - 1.245
    * - Quad emitters (V)
-     - 1.740
-     - 1.261
-     - 2.106
+     - 1.742
+     - 1.264
+     - 2.108
    * - Quad outputs (V)
-     - 2.865
-     - 2.429
-     - 3.239
+     - 2.906
+     - 2.478
+     - 3.276
    * - IF outputs (V)
-     - 2.859
-     - 2.417
-     - 3.233
+     - 2.901
+     - 2.469
+     - 3.271
 
-The load tail runs 2 % to 4 % above twice a transconductor tail, because its drain sits at about 2 V and theirs below 1.3 V. The difference flows in RF and shows as the 6 mV to 12 mV between the quad outputs and the IF outputs.
+The load tail runs 2 % to 4 % above twice a transconductor tail, because its drain sits at about 2 V and theirs below 1.3 V. The difference flows in RF and shows as the 5 mV to 9 mV between the quad outputs and the IF outputs.
 
 3 Figures on the schematic
 ==========================
@@ -181,34 +181,34 @@ The figures of the benches at the three corners are listed in the following tabl
      - fast_cold
    * - conversion.gain_db (dB)
      - at least 10
-     - 15.13
-     - 13.87
-     - 17.01
+     - 15.82
+     - 14.41
+     - 17.81
    * - conversion.icore_ma (mA)
      - at most 12
-     - 6.74
-     - 7.57
-     - 6.74
+     - 6.80
+     - 7.66
+     - 6.79
    * - headroom.vce_max_v (V)
      - at most 1.5
-     - 1.282
-     - 1.294
-     - 1.319
+     - 1.343
+     - 1.365
+     - 1.367
    * - headroom.quad_vce_min_v (V)
      - at least 0.4
-     - 0.628
-     - 0.718
-     - 0.588
+     - 0.639
+     - 0.738
+     - 0.600
    * - headroom.quad_vbc_max_v (V)
      - at most 0.3
-     - 0.182
-     - 0.038
-     - 0.257
+     - 0.162
+     - 0.010
+     - 0.234
    * - headroom.tail_vd_min_v (V)
      - at least 0.35
-     - 0.848
-     - 0.422
-     - 1.176
+     - 0.901
+     - 0.495
+     - 1.215
    * - conversion.lo_pin_v (V)
      - 0.57 to 0.63
      - 0.600
@@ -220,50 +220,58 @@ The figures of the benches at the three corners are listed in the following tabl
      - 0.142
      - 0.141
 
-The design target of 12 dB at slow_hot before extraction is met with 1.9 dB to spare. The largest VCE is that of a quad device at fast_cold. The quad base-collector forward bias and the tail drain pull against each other through the LO drop. With RLO at 21 um the headroom bench gave 0.286 V of forward bias at fast_cold and 0.462 V of tail drain at slow_hot, and 22 um gives 0.257 V and 0.422 V.
+The design target of 12 dB at slow_hot before extraction is met with 2.4 dB to spare. The largest VCE is that of a quad device at fast_cold. The quad base-collector forward bias and the tail drain pull against each other through the LO drop, and both are set against the crossings of Section 7 rather than the three corners, where the margins are wider.
 
 4 LO-to-IF isolation
 ====================
 
-The LO-to-IF isolation over 30 mismatch samples at each corner is listed in the following table. The samples come from ``signoff sim signoff/mixer.toml feedthrough --schematic --samples 30``, the same draw that the row lo_if_isolation uses.
+The LO-to-IF isolation over 30 mismatch samples at each corner is listed in the following table for the three sizings that were run. The samples come from ``signoff sim signoff/mixer.toml feedthrough --schematic --samples 30``, the same draw that the row lo_if_isolation uses, on the schematic as it stood for each sizing.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - Tails
+   * - Sizing
      - Corner
      - Worst (dB)
      - Median (dB)
-   * - 400 um / 1 um, 40 fingers (first sizing)
+   * - Tails 400 um / 1 um, Q1 and Q2 at Nx = 2
      - tt
      - 32.2
      - 40.6
-   * - 400 um / 1 um, 40 fingers (first sizing)
+   * - Tails 400 um / 1 um, Q1 and Q2 at Nx = 2
      - fast_cold
      - 31.1
      - 40.1
-   * - 800 um / 2 um, 40 fingers
+   * - Tails 800 um / 2 um, Q1 and Q2 at Nx = 2
      - tt
      - 37.2
      - 45.4
-   * - 800 um / 2 um, 40 fingers
-     - slow_hot
-     - 38.2
-     - 44.1
-   * - 800 um / 2 um, 40 fingers
+   * - Tails 800 um / 2 um, Q1 and Q2 at Nx = 2
      - fast_cold
      - 36.7
      - 45.8
+   * - Present sizing (Q1 and Q2 at Nx = 4, RL = RC = 271 ohm)
+     - tt
+     - 35.0
+     - 42.7
+   * - Present sizing
+     - slow_hot
+     - 34.4
+     - 42.5
+   * - Present sizing
+     - fast_cold
+     - 34.7
+     - 42.5
 
-The first sizing, measured with the same command on the schematic with those tails, met 30 dB with only 1 dB to spare at fast_cold. The tails were made four times larger in area at the same W/L, so their overdrive and the headroom stayed the same, and the worst isolation rose by about 5 dB. The offset trim of the tails is not needed.
+The first sizing met 30 dB with only 1 dB to spare at fast_cold, and the tail pair set the figure. The tails were made four times larger in area at the same W/L, so their overdrive and the headroom stayed the same, and the worst isolation rose by about 5 dB. The changes of Section 7 then took back about 2.3 dB. The offset trim of the tails is not needed.
 
-The part of the mismatch that sets the figure is shown by twelve samples at tt of the present sizing, run by doc/review/isolation_split/run_split.sh with only one kind of mismatch at a time. All mismatch together gave a worst of 39.9 dB, the MOS mismatch alone 40.6 dB and the HBT mismatch alone 45.1 dB, so the tail pair still sets the isolation and the quad offsets come second.
+The part of the mismatch that sets the figure is shown by twelve samples at tt of the present sizing, run by doc/review/isolation_split/run_split.sh with one kind of mismatch at a time. All mismatch together gave a worst of 35.1 dB, the MOS mismatch alone 41.1 dB and the HBT mismatch alone 39.2 dB. The tail pair and the HBTs now count about equally. The same script on the sizing before Section 7 (Q1 and Q2 at Nx = 2) gave 45.1 dB for the HBTs alone, so the last sizing step raised the HBT part. Which device or capacitance carries it was not isolated.
 
 5 Feedback-resistor fault
 =========================
 
-The fault feedback_resistor_halved halves RF1 and RF2 (998 ohm to 499 ohm) in the schematic, and sign-off catches it on conversion_gain at slow_hot. The drop that the shunt-feedback equation predicts is compared with the simulated drop in the following table.
+The fault feedback_resistor_halved halves RF1 and RF2 (998 ohm to 499 ohm) in the schematic, and sign-off catches it on conversion_gain at slow_hot, where the gain falls to 9.41 dB. The gain stays above 10 dB at tt (10.80 dB) and fast_cold (12.74 dB), so the catch rests on slow_hot alone. The drop that the shunt-feedback equation predicts is compared with the simulated drop in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -274,46 +282,113 @@ The fault feedback_resistor_halved halves RF1 and RF2 (998 ohm to 499 ohm) in th
      - slow_hot
      - fast_cold
    * - Simulated (conversion bench, plain and patched)
-     - -5.20 dB
-     - -5.17 dB
-     - -5.24 dB
+     - -5.03 dB
+     - -5.00 dB
+     - -5.07 dB
    * - Shunt-feedback equation
-     - -5.25 dB
+     - -5.08 dB
      - not computed
      - not computed
 
-The prediction takes the half circuit of one load side. The quad current enters the base node of Q7, which holds RL and r_pi to AC ground and RF to the collector, and the collector holds RC. With G_B = 1/RL + 1/r_pi + 1/RF, G_C = 1/RC + 1/RF and g = gm/(1 + gm re), the transimpedance is Z_t = (g - 1/RF) / (G_C G_B + (g - 1/RF)/RF). The values at tt are gm = Ic/(nf VT) = 56.4 mS at Ic = 1.484 mA (half the load tail), the model card's re = 7.13 ohm x 4/Nx = 14.26 ohm, RL = RC = 299.3 ohm, and a beta of 570. Z_t is 610 ohm with RF = 998 ohm and 333 ohm with 499 ohm. A beta from 300 to 1000 moves the predicted drop by less than 0.03 dB.
+The prediction takes the half circuit of one load side. The quad current enters the base node of Q7, which holds RL and r_pi to AC ground and RF to the collector, and the collector holds RC. With G_B = 1/RL + 1/r_pi + 1/RF, G_C = 1/RC + 1/RF and g = gm/(1 + gm re), the transimpedance is Z_t = (g - 1/RF) / (G_C G_B + (g - 1/RF)/RF). The values at tt are gm = Ic/(nf VT) = 56.3 mS at Ic = 1.481 mA (half the load tail), the model card's re = 7.13 ohm x 4/Nx = 14.26 ohm for Q7 at Nx = 2, RL = RC = 271.2 ohm, and a beta of 570. Z_t is 573 ohm with RF = 998 ohm and 319 ohm with 499 ohm. A beta from 300 to 1000 moves the predicted drop by less than 0.03 dB.
 
 6 Gain against the hand analysis
 ================================
 
-The conversion-matrix analysis of the project is not built yet, so the simulated gain is not compared with it yet. A first estimate is (2/pi) Z_t / Z_e, with Z_e = RE + re + 1/gm = 30.1 + 14.26 + 18.2 = 62.5 ohm for Q1 at 1.449 mA and Z_t = 610 ohm from Section 5. It gives 15.9 dB against the simulated 15.13 dB at tt. The estimate leaves out the blocking capacitor, the quad's own loss beyond 2/pi and every device capacitance, so it is a check against gross errors only.
+The conversion-matrix analysis of the project is not built yet, so the simulated gain is not compared with it yet. A first estimate is (2/pi) Z_t / Z_e, with Z_e = RE + re + 1/gm = 30.1 + 7.13 + 18.2 = 55.4 ohm for Q1 at Nx = 4 and 1.448 mA, and Z_t = 573 ohm from Section 5. It gives 16.4 dB against the simulated 15.82 dB at tt. The estimate leaves out the blocking capacitor, the quad's own loss beyond 2/pi and every device capacitance, so it is a check against gross errors only.
 
 7 Crossings run once
 ====================
 
-The headroom bench was run once outside CI at two crossings of the plan, with ``signoff sim signoff/mixer.toml headroom --schematic --corner C --at temp=T --at vdd=V``. The figures are listed in the following table.
+The headroom and conversion benches were run once outside CI at the crossings of the plan, by doc/review/crossings/run_crossings.sh, which builds each deck as signoff does and takes the HBT corner with the passives. The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 28 12 12 12 12 12 12
 
-   * - Crossing
+   * - Crossing (MOS, passives and HBT, temperature, supply)
      - vce_max_v
+     - quad_vce_min_v
      - quad_vbc_max_v
      - tail_vd_min_v
-   * - ss, wcs, 2.97 V, -40 C (slow_hot at -40 C)
-     - 1.294
-     - 0.254
-     - 0.569
-   * - ff, bcs, 2.97 V, 125 C (fast_cold at 125 C and 2.97 V)
-     - 1.283
-     - 0.042
-     - 0.394
+     - gain_db
+     - icore_ma
+   * - ss, wcs, -40 C, 2.97 V
+     - 1.342
+     - 0.604
+     - 0.238
+     - 0.601
+     - 16.26
+     - 5.03
+   * - ff, bcs, 125 C, 2.97 V
+     - 1.353
+     - 0.730
+     - 0.009
+     - 0.466
+     - 15.52
+     - 10.15
+   * - ss, bcs, 125 C, 2.97 V
+     - 1.394
+     - 0.767
+     - -0.024
+     - 0.387
+     - 16.01
+     - 10.85
+   * - ss, bcs, 125 C, 3.63 V
+     - 1.394
+     - 0.781
+     - -0.033
+     - 1.015
+     - 15.87
+     - 11.21
+   * - ss, bcs, -40 C, 2.97 V
+     - 1.377
+     - 0.607
+     - 0.228
+     - 0.538
+     - 17.95
+     - 6.94
+   * - ss, bcs, -40 C, 3.63 V
+     - 1.391
+     - 0.613
+     - 0.225
+     - 1.175
+     - 18.09
+     - 7.18
+   * - ff, wcs, -40 C, 2.97 V
+     - 1.319
+     - 0.593
+     - 0.246
+     - 0.635
+     - 15.99
+     - 4.77
+   * - ff, wcs, -40 C, 3.63 V
+     - 1.335
+     - 0.600
+     - 0.241
+     - 1.272
+     - 16.16
+     - 4.96
+   * - ff, wcs, 125 C, 2.97 V
+     - 1.332
+     - 0.707
+     - 0.037
+     - 0.560
+     - 14.06
+     - 7.19
+   * - ff, wcs, 125 C, 3.63 V
+     - 1.342
+     - 0.720
+     - 0.027
+     - 1.193
+     - 14.12
+     - 7.40
 
-The supply current reached 10.1 mA at ff, bcs, 2.97 V and 125 C, because the beta multiplier's current rises as the rppd resistance falls. The crossings of passives against transistors and the startup bench at the crossings are not run yet.
+The same script runs the headroom bench over 30 mismatch samples where the tail drain is least. At slow_hot the worst of 30 is 0.457 V (median 0.500 V), and at ss, bcs, 125 C, 2.97 V it is 0.348 V (median 0.394 V), 2 mV under the target. The target is a nominal one in the plan, so that sample is recorded and not mended.
+
+The crossing of ss MOS with bcs passives at 125 C and 2.97 V set the last sizing step. The beta multiplier's current goes as 1/R squared, so the LO drop, a current times an rppd resistance, goes as 1/R, and the bcs resistors at 125 C gave the largest drop. With Q1, Q2 and QD at Nx = 2 and RL = RC = 299 ohm that crossing gave a tail drain of 0.322 V (the design review record, Section 5). The larger Q1, Q2 and QD lowered the two Vbe under the tail, and the shorter RL and RC made room for the LO drop at -40 C, where the forward bias is largest. The supply current of 11.21 mA at ss, bcs, 125 C and 3.63 V has the same cause and is the closest that any condition comes to the 12 mA limit. The startup bench at the crossings is not run yet.
 
 8 Sizing notes
 ==============
 
-The blocking capacitor is 5 pF rather than the plan's 10 pF, because one cap_cmim PCell holds at most 8 pF. Its 13 ohm at 2.4 GHz adds in quadrature to the 125 ohm emitter path and costs less than 0.1 dB. RF was raised from 700 ohm to 998 ohm to give the gain margin at slow_hot, which also raises the LO feedthrough in proportion to the transimpedance. Nx is 2 for every HBT, the least that the plan allows, which keeps the ohmic emitter resistance at 14 ohm and the quad's capacitance low.
+The blocking capacitor is 5 pF rather than the plan's 10 pF, because one cap_cmim PCell holds at most 8 pF. Its 13 ohm at 2.4 GHz adds in quadrature to the 111 ohm emitter path and costs less than 0.1 dB. RF was raised from 700 ohm to 998 ohm to give the gain margin at slow_hot, which also raises the LO feedthrough in proportion to the transimpedance. Q1, Q2 and QD are at Nx = 4 for the tail headroom and the gain, and the quad and the shunt-feedback pair stay at Nx = 2, the least that the plan allows, which keeps the quad's capacitance low. The bias devices M1 to M5 and MNB were made four times larger in area at the same W/L after the review of Section 5 of the design review record found that the reference's mismatch moved the tail drain by up to 63 mV.

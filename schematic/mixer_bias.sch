@@ -83,10 +83,10 @@ C {lab_pin.sym} -320 160 2 0 {name=l9 lab=gnd}
 C {lab_wire.sym} -300 -60 0 0 {name=l10 lab=x}
 C {lab_pin.sym} -180 -120 1 0 {name=l11 lab=p1}
 C {lab_pin.sym} -120 -60 2 0 {name=l12 lab=gnd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 20 -200 0 1 {name=M3 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 160 -200 0 0 {name=M4 w=8u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 20 60 0 1 {name=M1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 160 60 0 0 {name=M2 w=16u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -200 0 1 {name=M3 w=16u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 160 -200 0 0 {name=M4 w=16u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 20 60 0 1 {name=M1 w=8u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 60 0 0 {name=M2 w=32u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 180 180 0 0 {name=RS w=1u l=32u b=0 m=1 body=gnd model=rppd spiceprefix=X}
 C {lab_pin.sym} -60 -200 0 0 {name=l13 lab=vcc}
 C {lab_pin.sym} 240 -200 2 0 {name=l14 lab=vcc}
@@ -95,13 +95,13 @@ C {lab_wire.sym} 45 0 0 0 {name=l16 lab=n1}
 C {lab_pin.sym} -60 60 0 0 {name=l17 lab=gnd}
 C {lab_pin.sym} 240 60 2 0 {name=l18 lab=gnd}
 C {lab_pin.sym} 180 120 2 0 {name=l19 lab=s1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M5 w=24u l=2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MNB w=40u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M5 w=96u l=4u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MNB w=80u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -200 0 0 {name=l20 lab=p1}
 C {lab_pin.sym} 480 -200 2 0 {name=l21 lab=vcc}
 C {lab_pin.sym} 480 60 2 0 {name=l22 lab=gnd}
 C {sg13g2_pr/rppd.sym} 640 -200 0 0 {name=RLO w=6u l=22u b=0 m=1 body=gnd model=rppd spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 620 -80 0 0 {name=QD Nx=2 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 620 -80 0 0 {name=QD Nx=4 model=npn13G2 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 100 0 0 {name=MNR w=400u l=2u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -80 2 0 {name=l23 lab=gnd}
 C {lab_wire.sym} 490 -20 0 0 {name=l24 lab=vbn}

@@ -119,8 +119,8 @@ C {lab_pin.sym} -300 90 1 0 {name=l16 lab=rfp}
 C {lab_pin.sym} -200 90 1 0 {name=l17 lab=rfn}
 C {lab_wire.sym} -250 -40 0 0 {name=l18 lab=locm}
 C {lab_wire.sym} -250 200 0 0 {name=l19 lab=rfcm}
-C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q1 Nx=2 model=npn13G2 spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 700 200 0 1 {name=Q2 Nx=2 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q1 Nx=4 model=npn13G2 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 700 200 0 1 {name=Q2 Nx=4 model=npn13G2 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 420 0 0 {name=MT1 w=800u l=2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 420 0 1 {name=MT2 w=800u l=2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 280 290 0 0 {name=RE1 w=4u l=16u b=0 m=1 body=gnd model=rsil spiceprefix=X}
@@ -153,15 +153,15 @@ C {lab_pin.sym} 620 0 2 0 {name=l37 lab=gnd}
 C {lab_pin.sym} 760 0 0 0 {name=l38 lab=gnd}
 C {lab_wire.sym} 180 80 0 0 {name=l39 lab=c1}
 C {lab_wire.sym} 640 80 0 0 {name=l40 lab=c2}
-C {sg13g2_pr/rppd.sym} 140 -200 0 0 {name=RL1 w=6u l=6.65u b=0 m=1 body=gnd model=rppd spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 780 -200 0 0 {name=RL2 w=6u l=6.65u b=0 m=1 body=gnd model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 140 -200 0 0 {name=RL1 w=6u l=6.0u b=0 m=1 body=gnd model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 780 -200 0 0 {name=RL2 w=6u l=6.0u b=0 m=1 body=gnd model=rppd spiceprefix=X}
 C {lab_wire.sym} 370 -120 0 0 {name=l41 lab=outp}
 C {lab_wire.sym} 700 -80 0 0 {name=l42 lab=outn}
 C {sg13g2_pr/npn13G2.sym} 1000 -40 0 0 {name=Q7 Nx=2 model=npn13G2 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1240 -40 0 1 {name=Q8 Nx=2 model=npn13G2 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 120 0 0 {name=MT3 w=1600u l=2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1020 -200 0 0 {name=RC1 w=6u l=6.65u b=0 m=1 body=gnd model=rppd spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1220 -200 0 0 {name=RC2 w=6u l=6.65u b=0 m=1 body=gnd model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1020 -200 0 0 {name=RC1 w=6u l=6.0u b=0 m=1 body=gnd model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1220 -200 0 0 {name=RC2 w=6u l=6.0u b=0 m=1 body=gnd model=rppd spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 940 -110 0 0 {name=RF1 w=6u l=22.8u b=0 m=1 body=gnd model=rppd spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1300 -110 0 0 {name=RF2 w=6u l=22.8u b=0 m=1 body=gnd model=rppd spiceprefix=X}
 C {lab_pin.sym} 1040 -40 2 0 {name=l43 lab=gnd}
