@@ -157,7 +157,7 @@ The findings are listed in the following table. Each fix is adopted as a rule fo
 4 Measured CI budget
 ====================
 
-The lines of the plan's CI budget that have a part to run are replaced by measured times in the following table. The times come from one run of .ci/run on a clean clone with an empty HOME, held to two cores with taskset, which took 2 min 5 s in all. signoff reports the spec check as one time, so the binding benches and the mismatch runs share a line. The lines for the stretch benches and the margin have nothing to measure yet.
+The lines of the plan's CI budget that have a part to run are replaced by measured times in the following table. The times come from one run of .ci/run on a clean clone with an empty HOME, held to two cores with taskset, which took 2 min 20 s in all. signoff reports the spec check as one time, so the binding benches and the mismatch runs share a line. The lines for the stretch benches and the margin have nothing to measure yet.
 
 .. list-table::
    :header-rows: 1
@@ -171,10 +171,10 @@ The lines of the plan's CI budget that have a part to run are replaced by measur
      - 37 s
    * - DRC, LVS and extraction of every cell (five primitive cells; the mixer core has no layout yet)
      - 8 min
-     - 26 s
+     - 27 s
    * - Binding benches at 3 corners (conversion, headroom) and the mismatch runs (90 of feedthrough, none of ripple yet), on the schematic
      - 5 min and 12 min
-     - 82 s
+     - 97 s
    * - Planted faults on copies (feedback_resistor_halved)
      - 10 min
      - 5 s
