@@ -392,3 +392,40 @@ The crossing of ss MOS with bcs passives at 125 C and 2.97 V set the last sizing
 ==============
 
 The blocking capacitor is 5 pF rather than the plan's 10 pF, because one cap_cmim PCell holds at most 8 pF. Its 13 ohm at 2.4 GHz adds in quadrature to the 111 ohm emitter path and costs less than 0.1 dB. RF was raised from 700 ohm to 998 ohm to give the gain margin at slow_hot, which also raises the LO feedthrough in proportion to the transimpedance. Q1, Q2 and QD are at Nx = 4 for the tail headroom and the gain, and the quad and the shunt-feedback pair stay at Nx = 2, the least that the plan allows, which keeps the quad's capacitance low. The bias devices M1 to M5 and MNB were made four times larger in area at the same W/L after the review of Section 5 of the design review record found that the reference's mismatch moved the tail drain by up to 63 mV.
+
+9 Supply path below 1 MHz
+=========================
+
+The ripple bench is not built yet. The plan lets a short form, the LO-averaged output at two supply values, stand in for the 1 us window at 1 MHz only if nothing in the supply path moves between DC and 1 MHz with the LO frozen. That condition does not hold for the present sizing. The frozen-LO AC run of doc/review/ripple_ac/run_ac.sh (tt, one mismatch sample, Q3 and Q6 on, the bench capacitors on the pins) gives the responses to the supply that are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Frequency
+     - IF differential (V/V)
+     - vbn (V/V)
+     - LO common mode (V/V)
+     - RF common mode (V/V)
+   * - 1 Hz
+     - 2.03e-4
+     - 2.53e-3
+     - 0.969
+     - 0.967
+   * - 100 kHz
+     - 2.05e-4
+     - 2.71e-3
+     - 0.966
+     - 0.965
+   * - 1 MHz
+     - 3.15e-4
+     - 8.67e-3
+     - 0.788
+     - 0.784
+   * - 10 MHz
+     - 4.01e-4
+     - 1.68e-2
+     - 0.353
+     - 0.335
+
+The differential response is 3.8 dB higher at 1 MHz than at DC. The tail gate line vbn moves 3.4 times more, and the common modes fall by a fifth as the bench capacitors begin to hold the pins. For the same mismatch sample, doc/review/ripple_ac/run_compare.sh gave 59.1 dB of rejection at 1 MHz from a full 1 us transient (10 mV of ripple) and 58.8 dB from the two-supply short form, so the two agreed for that sample although the condition fails. The full transient took about 2.5 minutes on one core, which is too long for 90 samples in CI. The ripple bench must therefore take a method that the frozen response allows, or the supply path must be made flat to 1 MHz first.
