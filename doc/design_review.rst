@@ -246,4 +246,4 @@ The findings are listed in the following table, each with what was done. The fig
      - No row of the specification covers it. Recorded for the datasheet.
      - recorded
 
-The review found no failure at the three signed-off corners: the least gain over its grid was 13.55 dB, the largest VCE 1.336 V, and the IF response had no -3 dB point below 15 GHz at tt, slow_hot and fast_cold. These figures are of the revision reviewed.
+The sizing after these actions was not reviewed a second time; its figures are in the mixer core sizing record. The review found no failure at the three signed-off corners: the least gain over its grid was 13.55 dB, the largest VCE 1.336 V, and the IF response had no -3 dB point below 15 GHz at tt, slow_hot and fast_cold. These figures are of the revision reviewed.
