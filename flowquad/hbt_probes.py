@@ -26,6 +26,7 @@ class Instance:
     nodes: list
     subckt: str
     line: int
+    params: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -34,6 +35,7 @@ class Subckt:
     ports: list
     line: int
     instances: list = field(default_factory=list)
+    elements: list = field(default_factory=list)    # (line, statement) of lines not starting with X
 
 
 @dataclass
@@ -41,6 +43,7 @@ class Netlist:
     path: str
     subckts: dict
     global_nets: set
+    outside: list = field(default_factory=list)     # (line, statement) outside every .subckt
 
 
 @dataclass
@@ -136,14 +139,18 @@ def parse_instance(path, number, words):
             break
     if end < 2:
         raise ProbeError("%s:%d: instance %s names no subcircuit" % (path, number, words[0]))
+    params = {}
     for word in words[end:]:
         if "=" not in word and word != "params:":
             raise ProbeError("%s:%d: instance %s has %r among its parameters" % (path, number, words[0], word))
-    return Instance(words[0], words[1:end - 1], words[end - 1], number)
+        if "=" in word:
+            key, value = word.split("=", 1)
+            params[key] = value
+    return Instance(words[0], words[1:end - 1], words[end - 1], number, params)
 
 
 def parse_netlist(path):
-    subckts, global_nets = {}, set()
+    subckts, global_nets, outside = {}, set(), []
     current = None
     in_control = False
 
@@ -157,6 +164,7 @@ def parse_netlist(path):
             continue
         if keyword == ".control":
             in_control = True
+            outside.append((number, statement))
             continue
 
         if keyword == ".subckt":
@@ -182,16 +190,20 @@ def parse_netlist(path):
             current = None
         elif keyword == ".global":
             global_nets.update(words[1:])
-        elif keyword == ".end":
-            break
-        elif current is not None and keyword.startswith("x"):
+        elif current is None:
+            outside.append((number, statement))
+            if keyword == ".end":
+                break
+        elif keyword.startswith("x"):
             current.instances.append(parse_instance(path, number, words))
+        else:
+            current.elements.append((number, statement))
 
     if current is not None:
         raise ProbeError("%s:%d: .subckt %s has no .ends" % (path, current.line, current.name))
     if in_control:
         raise ProbeError("%s: .control has no .endc" % path)
-    return Netlist(path, subckts, global_nets)
+    return Netlist(path, subckts, global_nets, outside)
 
 
 # ------------------------------------------------------------------------------

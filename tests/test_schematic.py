@@ -7,6 +7,7 @@ import os
 import pytest
 
 from conftest import BUILD
+from flowquad.hbt_probes import ProbeError, parse_instance, parse_netlist, tokens
 
 NETLIST = os.path.join(BUILD, "spice", "mixer_core.spice")
 
@@ -15,90 +16,46 @@ PORTS = {
     "mixer_core": ["vcc", "gnd", "rfp", "rfn", "lop", "lon", "ifp", "ifn"],
 }
 KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "npn13g2", "rppd", "rsil", "cap_cmim"}
-IDEAL_PREFIXES = set("RCLVIEGFHB")
-
-
-class Instance:
-    def __init__(self, line):
-        tokens = line.split()
-        positional = [token for token in tokens if "=" not in token]
-        self.line = line
-        self.name = tokens[0]
-        self.nodes = positional[1:-1]
-        self.model = positional[-1].lower() if len(positional) > 1 else ""
-        self.params = {}
-        for token in tokens:
-            if "=" in token:
-                key, value = token.split("=", 1)
-                self.params[key.lower()] = value
 
 
 # ------------------------------------------------------------------------------
 # Netlist reader
 # ------------------------------------------------------------------------------
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_netlist(text):
+def read_netlist(path):
     """Subcircuits by name, or a list of what is wrong with the file."""
-    subcircuits = {}
+    try:
+        netlist = parse_netlist(path)
+    except ProbeError as error:
+        return {}, [str(error)]
     problems = []
-    current = None
-    for line in logical_lines(text):
-        keyword = line.split()[0].lower()
-        if keyword == ".subckt":
-            fields = line.split()
-            if current is not None:
-                problems.append("nested .subckt %s inside %s" % (fields[1], current))
-            if len(fields) < 2:
-                problems.append("unnamed .subckt")
-                continue
-            current = fields[1].lower()
-            subcircuits[current] = {"ports": [port.lower() for port in fields[2:]], "instances": []}
-        elif keyword == ".ends":
-            if current is None:
-                problems.append(".ends without .subckt")
-            current = None
-        elif keyword.startswith("."):
-            problems.append("control line %r would break inclusion" % line)
-        elif current is None:
-            problems.append("top-level element %r" % line)
-        else:
-            subcircuits[current]["instances"].append(Instance(line))
-    if current is not None:
-        problems.append(".subckt %s has no .ends" % current)
+    for number, statement in netlist.outside:
+        kind = "control line" if statement.startswith(".") else "top-level element"
+        problems.append("%s %r at line %d would break inclusion" % (kind, statement, number))
     for name in PORTS:
-        if name not in subcircuits:
+        if name not in netlist.subckts:
             problems.append("no .subckt %s" % name)
-        elif not subcircuits[name]["instances"]:
+        elif not netlist.subckts[name].instances:
             problems.append(".subckt %s holds no instances" % name)
-    return subcircuits, problems
+    return netlist.subckts, problems
 
 
 @pytest.fixture(scope="module")
 def netlist():
     if not os.path.isfile(NETLIST):
         pytest.fail("%s not found; run make" % NETLIST)
-    with open(NETLIST) as handle:
-        subcircuits, problems = read_netlist(handle.read())
+    subcircuits, problems = read_netlist(NETLIST)
     if problems:
         pytest.fail("%s is not a clean subcircuit netlist: %s" % (NETLIST, "; ".join(problems)))
     return subcircuits
 
 
 def all_instances(netlist):
-    return [(name, instance) for name, body in netlist.items() for instance in body["instances"]]
+    return [(name, instance) for name, body in netlist.items() for instance in body.instances]
+
+
+def where(name, instance):
+    return "%s: %s at line %d" % (name, instance.name, instance.line)
 
 
 # ------------------------------------------------------------------------------
@@ -107,13 +64,13 @@ def all_instances(netlist):
 
 @pytest.mark.parametrize("name", sorted(PORTS))
 def test_port_order(netlist, name):
-    ports = netlist[name]["ports"]
+    ports = netlist[name].ports
     if ports != PORTS[name]:
         pytest.fail(".subckt %s has ports %s, expected %s" % (name, " ".join(ports), " ".join(PORTS[name])))
 
 
 def test_core_holds_bias(netlist):
-    users = [instance.name for instance in netlist["mixer_core"]["instances"] if instance.model == "mixer_bias"]
+    users = [instance.name for instance in netlist["mixer_core"].instances if instance.subckt == "mixer_bias"]
     if len(users) != 1:
         pytest.fail("mixer_core must instantiate mixer_bias once, found %d" % len(users))
 
@@ -123,39 +80,38 @@ def test_core_holds_bias(netlist):
 # ------------------------------------------------------------------------------
 
 def test_no_ideal_elements(netlist):
-    ideal = ["%s: %s" % (name, instance.line) for name, instance in all_instances(netlist)
-             if instance.name[0].upper() in IDEAL_PREFIXES]
+    ideal = ["%s: %r at line %d" % (name, statement, number)
+             for name, body in netlist.items() for number, statement in body.elements]
     if ideal:
-        pytest.fail("ideal elements in the netlist:\n" + "\n".join(ideal))
+        pytest.fail("elements other than subcircuit instances (ideal or unknown):\n" + "\n".join(ideal))
 
 
 def test_only_kit_devices_and_own_subcircuits(netlist):
     known = KIT_DEVICES | set(netlist)
-    foreign = ["%s: %s" % (name, instance.line) for name, instance in all_instances(netlist)
-               if not instance.name.upper().startswith("X") or instance.model not in known]
+    foreign = [where(name, instance) for name, instance in all_instances(netlist) if instance.subckt not in known]
     if foreign:
         pytest.fail("instances that are neither kit devices nor subcircuits of this file:\n" + "\n".join(foreign))
 
 
 def test_no_multiplier_on_subcircuits(netlist):
-    scaled = ["%s: %s" % (name, instance.line) for name, instance in all_instances(netlist)
-              if instance.model in netlist and "m" in instance.params]
+    scaled = [where(name, instance) for name, instance in all_instances(netlist)
+              if instance.subckt in netlist and "m" in instance.params]
     if scaled:
         pytest.fail("m= on subcircuit instances:\n" + "\n".join(scaled))
 
 
 def test_kit_multiplier_is_one(netlist):
-    scaled = ["%s: %s" % (name, instance.line) for name, instance in all_instances(netlist)
-              if instance.model in KIT_DEVICES and instance.params.get("m", "1") != "1"]
+    scaled = [where(name, instance) for name, instance in all_instances(netlist)
+              if instance.subckt in KIT_DEVICES and instance.params.get("m", "1") != "1"]
     if scaled:
         pytest.fail("kit devices with m other than 1:\n" + "\n".join(scaled))
 
 
 def test_every_hbt_has_nx(netlist):
-    hbts = [(name, instance) for name, instance in all_instances(netlist) if instance.model == "npn13g2"]
+    hbts = [(name, instance) for name, instance in all_instances(netlist) if instance.subckt == "npn13g2"]
     if not hbts:
         pytest.fail("no npn13G2 in %s" % NETLIST)
-    bare = ["%s: %s" % (name, instance.line) for name, instance in hbts if not instance.params.get("nx")]
+    bare = [where(name, instance) for name, instance in hbts if not instance.params.get("nx")]
     if bare:
         pytest.fail("npn13G2 without Nx:\n" + "\n".join(bare))
 
@@ -168,11 +124,11 @@ def thin_fingers(instances):
     """Mirror devices (gate on vbn) with a finger of 2 % or less of the device."""
     thin = []
     for instance in instances:
-        if instance.model != "sg13_hv_nmos" or instance.nodes[1:2] != ["vbn"]:
+        if instance.subckt != "sg13_hv_nmos" or instance.nodes[1:2] != ["vbn"]:
             continue
         fingers = int(instance.params.get("ng", "1"))
         if 100.0 / fingers <= 2.0:
-            thin.append(instance.line)
+            thin.append("%s ng=%d" % (instance.name, fingers))
     return thin
 
 
@@ -187,5 +143,49 @@ def test_mirror_fingers_over_two_percent(netlist):
 
 @pytest.mark.parametrize("fingers, thin", [(49, False), (50, True), (51, True)])
 def test_finger_rule_at_its_edge(fingers, thin):
-    line = "XMT1 e1 vbn gnd gnd sg13_hv_nmos w=%du l=2u ng=%d m=1" % (20 * fingers, fingers)
-    assert bool(thin_fingers([Instance(line)])) == thin
+    line = "xmt1 e1 vbn gnd gnd sg13_hv_nmos w=%du l=2u ng=%d m=1" % (20 * fingers, fingers)
+    instance = parse_instance("case", 1, tokens("case", 1, line))
+    assert bool(thin_fingers([instance])) == thin
+
+
+# ------------------------------------------------------------------------------
+# The reader on broken netlists
+# ------------------------------------------------------------------------------
+
+CLEAN = """\
+.subckt mixer_bias vcc gnd vbn locm rfcm
+XM1 n1 n1 gnd gnd sg13_hv_nmos w=4u l=2u ng=1 m=1
+.ends
+.subckt mixer_core vcc gnd rfp rfn lop lon ifp ifn
+XB vcc gnd vbn locm rfcm mixer_bias
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, message", [
+    (CLEAN.replace(".ends\n.subckt mixer_core", ".subckt mixer_core"), "inside .subckt"),
+    (CLEAN + "XQ9 a b c gnd npn13G2 Nx=2\n", "top-level element"),
+    (CLEAN + ".end\n", "control line '.end'"),
+    (CLEAN.replace(".subckt mixer_bias vcc gnd vbn locm rfcm\nXM1 n1 n1 gnd gnd sg13_hv_nmos w=4u l=2u ng=1 m=1\n.ends\n", ""),
+     "no .subckt mixer_bias"),
+    (CLEAN[:-len(".ends\n")], "has no .ends"),
+])
+def test_reader_names_what_is_wrong(tmp_path, text, message):
+    path = tmp_path / "netlist.spice"
+    path.write_text(text)
+    subcircuits, problems = read_netlist(str(path))
+    assert any(message in problem for problem in problems), problems
+
+
+def test_reader_passes_a_clean_netlist(tmp_path):
+    path = tmp_path / "netlist.spice"
+    path.write_text(CLEAN)
+    assert read_netlist(str(path))[1] == []
+
+
+def test_ideal_element_is_kept_for_the_check(tmp_path):
+    path = tmp_path / "netlist.spice"
+    path.write_text(CLEAN.replace("XB vcc", "R1 vcc gnd 1k\nXB vcc"))
+    subcircuits, problems = read_netlist(str(path))
+    assert problems == []
+    assert subcircuits["mixer_core"].elements == [(5, "R1 vcc gnd 1k")]
