@@ -16,7 +16,7 @@ GDS   := $(CELLS:%=build/gds/%.gds)
 SCHEMATIC_CELLS := mixer_bias mixer_core
 SCHEMATIC_FILES := $(foreach cell,$(SCHEMATIC_CELLS),schematic/$(cell).sch schematic/$(cell).sym)
 
-.PHONY: all cells templates schematic symbols test signoff clean
+.PHONY: all cells templates schematic symbols rings test signoff clean
 
 all: cells schematic
 
@@ -38,7 +38,9 @@ templates: $(TEMPLATES)/templates.json
 $(TEMPLATES)/templates.json: flowquad/kit_templates.py $(TABLE) | $(VENV)/ready
 	@test -d "$(KIT_KLAYOUT)" || { echo "PDK_ROOT must hold ihp-sg13g2 (no $(KIT_KLAYOUT))"; exit 2; }
 	nx=$$($(PYTHON) -m flowquad nx --table $(TABLE)) && \
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd out=$(TEMPLATES) -rd nx=$$nx -r flowquad/kit_templates.py
+	strips=$$($(PYTHON) -m flowquad strips --table $(TABLE)) && \
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd out=$(TEMPLATES) -rd nx=$$nx -rd resistors=$$strips \
+	  -r flowquad/kit_templates.py
 
 cells: $(GDS)
 
@@ -84,7 +86,11 @@ build/benches/headroom_probes.inc: build/spice/mixer_core.spice flowquad/hbt_pro
 # Checks
 # ------------------------------------------------------------------------------
 
-test: cells schematic
+# Every ring drawn, closed in each of its layers, from the GDS and the record
+rings: cells
+	$(PYTHON) -m flowquad.ring_check $(CELLS:%=build/json/%.json)
+
+test: cells schematic rings
 	$(PYTHON) -m pytest -q
 
 signoff: cells schematic

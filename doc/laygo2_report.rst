@@ -2,12 +2,12 @@
 laygo2 on SG13G2: a report
 ==========================
 
-The primitives hbt_pair and quad are placed and routed by laygo2 0.6.9 on templates made from the kit's SG13_dev PCells. This report records which laygo2 operations ran on SG13G2 and which parts fell back to klayout.db, each with a command that shows it. The other primitive kinds are not in it yet.
+The primitives hbt_pair, quad, rppd_array, rsil_array and guard_ring are drawn with laygo2 0.6.9 on templates made from the kit's SG13_dev PCells. This report records which laygo2 operations ran on SG13G2 and which parts fell back to klayout.db, each with a command that shows it. The primitives hv_mirror and diff_route are not built yet, so they are not in it.
 
 1 Operations
 ============
 
-The operations used by the two primitives are listed in the following table.
+The operations used by the primitives are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -34,9 +34,18 @@ The operations used by the two primitives are listed in the following table.
    * - ``Pin`` and ``Rect`` objects
      - ran
      - Port pins on the Metal4 buses, the Metal2 patches and the substrate ring.
+   * - ``PlacementGrid`` for resistor strips
+     - ran
+     - rppd_array and rsil_array place one straight strip template per grid step, the pitch being the strip width and 1 um.
+   * - ``Rect`` for the resistor tracks, taps and vias
+     - ran
+     - The tracks of an array differ in span and height, so they are packed by the project's own left-edge assignment and drawn as ``Rect`` objects, not routed on a ``RoutingGrid``. Via1 and Via2 arrays are drawn as ``Rect`` objects sized to each head.
+   * - ``Rect`` and ``Pin`` for the guard ring
+     - ran
+     - guard_ring draws Activ, Metal1, Cont and pSD or NWell as ``Rect`` objects and its port as a ``Pin``. A ring that encloses another cell is appended to that cell's own ``Design``, so both are written as one top cell.
    * - Kit PCells
      - fell back
-     - The PCells are Python code of KLayout's PCell library and run only in KLayout. flowquad/kit_templates.py runs them in ``klayout -zz -r`` and writes static cells and their record.
+     - The PCells are Python code of KLayout's PCell library and run only in KLayout. flowquad/kit_templates.py runs them in ``klayout -zz -r`` and writes static cells and their record. The kit's resistor pins carry no label, so the lower head of each strip is recorded as PLUS and the upper one as MINUS.
    * - GDS export
      - fell back
      - laygo2's ``interface.gdspy.export`` needs gdspy and writes every instance unmirrored (it warns that instance transforms are not implemented). flowquad/export.py writes the design with klayout.db and maps each laygo2 transform to a KLayout one.
@@ -65,3 +74,7 @@ The following commands show each result. They assume a built tree (``make``).
      - ``grep -n "transform is not implemented" .venv/lib/python3.11/site-packages/laygo2/interface/gdspy.py``
    * - The cells pass DRC, LVS and extraction
      - ``signoff run signoff/mixer.toml --only drc,lvs,pex``
+   * - Every ring of every cell is closed
+     - ``make rings``
+   * - Array placement, chains and track lengths
+     - ``.venv/bin/python -m pytest -q tests/test_passives.py``

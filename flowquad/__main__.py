@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 from .params import ParameterError
-from .primitives import build_cell, make_params
+from .primitives import build_cell, make_params, resolve
 from .tech import TemplateError
 
 
@@ -32,6 +32,9 @@ def read_table(path):
     names = [name for name, _, _ in entries]
     if len(set(names)) != len(names):
         raise ParameterError("cell table %s names a cell twice" % path)
+    table = {name: (primitive, values) for name, primitive, values in entries}
+    for name, primitive, values in entries:
+        resolve(name, make_params(name, primitive, values), table)
     return entries
 
 
@@ -40,6 +43,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     nx = commands.add_parser("nx", help="print the Nx values that the table uses")
     nx.add_argument("--table", required=True)
+    strips = commands.add_parser("strips", help="print the resistor strips (kind:w:l) that the table uses")
+    strips.add_argument("--table", required=True)
     build = commands.add_parser("build", help="build the cells of a table")
     build.add_argument("--table", required=True)
     build.add_argument("--templates", required=True)
@@ -50,15 +55,20 @@ def main(argv=None):
     try:
         entries = read_table(arguments.table)
         if arguments.command == "nx":
-            print(",".join(str(value) for value in sorted({entry[2]["nx"] for entry in entries})))
+            print(",".join(str(value) for value in sorted({entry[2]["nx"] for entry in entries if "nx" in entry[2]})))
+            return 0
+        if arguments.command == "strips":
+            items = {make_params(*entry).strip() for entry in entries if entry[1].endswith("_array")}
+            print(",".join("%s:%g:%g" % item for item in sorted(items)))
             return 0
         wanted = set(arguments.cell or [name for name, _, _ in entries])
         unknown = wanted - {name for name, _, _ in entries}
         if unknown:
             raise ParameterError("no cell %s in %s" % (", ".join(sorted(unknown)), arguments.table))
+        table = {name: (primitive, values) for name, primitive, values in entries}
         for name, primitive, values in entries:
             if name in wanted:
-                record = build_cell(name, primitive, values, arguments.templates, arguments.out)
+                record = build_cell(name, primitive, values, arguments.templates, arguments.out, table)
                 print("built %-24s %9.1f um2" % (name, record["area_um2"]))
     except (ParameterError, TemplateError) as error:
         print("flowquad: %s" % error, file=sys.stderr)

@@ -1,8 +1,9 @@
 # ==============================================================================
 # kit_templates.py  Kit PCells to laygo2 template cells, run in KLayout
 # ==============================================================================
-# Run as: klayout -zz -rd out=DIR -rd nx=2,4 -r kit_templates.py
-# with KLAYOUT_PATH pointing at the kit's klayout folder.
+# Run as: klayout -zz -rd out=DIR -rd nx=2,4 -rd resistors=rppd:6:3,rsil:4:8 -r kit_templates.py
+# with KLAYOUT_PATH pointing at the kit's klayout folder. A resistor strip is
+# KIND:WIDTH:LENGTH in um, one straight segment with no bend.
 
 import json
 import os
@@ -15,6 +16,8 @@ LIBRARY = "SG13_dev"
 # Pin and label layers of the kit's PCells (layer, datatype)
 PIN_LAYERS = {(8, 2): "Metal1", (10, 2): "Metal2", (30, 2): "Metal3"}
 TEXT_LAYER = (63, 0)
+
+RESISTOR_KINDS = ("rppd", "rsil")
 
 # npn13G2 is characterised for one emitter geometry only
 EMITTER_LENGTH = "0.9u"
@@ -81,7 +84,11 @@ try:
     out_dir = out  # noqa: F821  (set by klayout -rd)
     nx_text = nx  # noqa: F821
 except NameError:
-    fail("usage: klayout -zz -rd out=DIR -rd nx=2,4 -r kit_templates.py")
+    fail("usage: klayout -zz -rd out=DIR -rd nx=2,4 [-rd resistors=rppd:6:3] -r kit_templates.py")
+try:
+    resistor_text = resistors  # noqa: F821
+except NameError:
+    resistor_text = ""
 
 try:
     nx_values = sorted({int(item) for item in nx_text.split(",") if item.strip()})
@@ -89,6 +96,18 @@ except ValueError:
     fail("nx must be a comma-separated list of integers, got %r" % nx_text)
 if not nx_values or any(value < 1 or value > 10 for value in nx_values):
     fail("every Nx must be an integer from 1 to 10, got %r" % nx_text)
+
+strips = []
+for item in resistor_text.split(","):
+    if not item.strip():
+        continue
+    fields = item.strip().split(":")
+    if len(fields) != 3 or fields[0] not in RESISTOR_KINDS:
+        fail("a resistor strip must be rppd:W:L or rsil:W:L in um, got %r" % item)
+    try:
+        strips.append((fields[0], float(fields[1]), float(fields[2])))
+    except ValueError:
+        fail("resistor strip %r has a width or length that is not a number" % item)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -117,6 +136,44 @@ for count in nx_values:
         "params": {key: str(value) for key, value in params.items()},
         "bbox": box_nm(box, dx, dy),
         "pins": {key: {"layer": pin["layer"], "box": box_nm(pin["box"], dx, dy)} for key, pin in pins.items()},
+    }
+
+# ------------------------------------------------------------------------------
+# Resistor strips, moved so that the box starts at the origin
+# ------------------------------------------------------------------------------
+# The kit's resistor pins carry no label, so the lower head is named PLUS
+# and the upper one MINUS, as the PCell draws them.
+
+def strip_name(kind, width, length):
+    return "%s_w%d_l%d" % (kind, nm(width), nm(length))
+
+
+for kind, width, length in strips:
+    name = strip_name(kind, width, length)
+    params = {"w": "%gu" % width, "l": "%gu" % length, "b": 0, "ps": "0.18u", "NumberOfSegments": 1}
+    if kind == "rsil":
+        del params["b"]
+    kit_cell = static_copy(layout, name, kind, params)
+    box = kit_cell.dbbox()
+    dx, dy = -nm(box.left), -nm(box.bottom)
+    wrapper = layout.create_cell("fq_" + name)
+    wrapper.insert(pya.CellInstArray(kit_cell.cell_index(), pya.Trans(pya.Vector(dx, dy))))
+    heads = sorted((shape.dbbox() for shape in kit_cell.shapes(layout.layer(8, 2)).each()), key=lambda item: item.bottom)
+    if len(heads) != 2:
+        fail("%s: expected two Metal1 pin shapes, found %d" % (name, len(heads)))
+    body = [shape.dbbox() for shape in kit_cell.shapes(layout.layer(128, 0)).each()]
+    if len(body) != 1:
+        fail("%s: expected one PolyRes body, found %d" % (name, len(body)))
+    record["cells"][name] = {
+        "gds_cell": wrapper.name,
+        "pcell": kind,
+        "params": {key: str(value) for key, value in params.items()},
+        "bbox": box_nm(box, dx, dy),
+        "body": box_nm(body[0], dx, dy),
+        "pins": {
+            "PLUS": {"layer": "Metal1", "box": box_nm(heads[0], dx, dy)},
+            "MINUS": {"layer": "Metal1", "box": box_nm(heads[1], dx, dy)},
+        },
     }
 
 # ------------------------------------------------------------------------------

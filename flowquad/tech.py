@@ -19,14 +19,17 @@ TEMPLATE_LIBRARY = "flowquad_templates"
 LAYERS = {
     ("Activ", "drawing"): (1, 0),
     ("pSD", "drawing"): (14, 0),
+    ("NWell", "drawing"): (31, 0),
     ("Cont", "drawing"): (6, 0),
     ("Substrate", "drawing"): (40, 0),
     ("Metal1", "drawing"): (8, 0),
     ("Metal1", "pin"): (8, 2),
     ("Metal1", "text"): (8, 25),
+    ("Via1", "drawing"): (19, 0),
     ("Metal2", "drawing"): (10, 0),
     ("Metal2", "pin"): (10, 2),
     ("Metal2", "text"): (10, 25),
+    ("Via2", "drawing"): (29, 0),
     ("Metal3", "drawing"): (30, 0),
     ("Metal3", "pin"): (30, 2),
     ("Metal3", "text"): (30, 25),
@@ -44,6 +47,10 @@ CONTACT_SPACE = 180         # Cnt.b
 CONTACT_SPACE_ARRAY = 200   # Cnt.b1, arrays over 4 x 4
 CONTACT_IN_ACTIV = 70       # Cnt.c
 PSD_OVER_ACTIV = 30         # pSD.c1
+NWELL_OVER_ACTIV = 240      # NW.e
+VIA_SIZE = 190              # V1.a, Vn.a
+VIA_SPACE = 220             # V1.b, Vn.b
+VIA_END = 50                # V1.c1, Vn.c1 endcap enclosure
 MANUFACTURING_GRID = 5
 
 # npn13G2 model card is fitted for this emitter only

@@ -12,11 +12,18 @@ import tempfile
 from .. import tech
 from ..export import write_gds
 from ..params import ParameterError
+from .guard_ring import Enclosed, GuardRing
 from .hbt_pair import HbtPair
-from .hbt_row import build_row
 from .quad import Quad
+from .resistor_array import RppdArray, RsilArray
 
-PRIMITIVES = {"hbt_pair": HbtPair, "quad": Quad}
+PRIMITIVES = {
+    "hbt_pair": HbtPair,
+    "quad": Quad,
+    "rppd_array": RppdArray,
+    "rsil_array": RsilArray,
+    "guard_ring": GuardRing,
+}
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]{0,47}$")
 OUTPUTS = {"gds": ".gds", "spice": ".spice", "pins": ".pins", "json": ".json"}
 
@@ -44,8 +51,7 @@ def spice_text(name, primitive, item):
         "* %s: %s, written by flowquad from layout/cells.toml" % (name, primitive),
         ".subckt %s %s" % (name, " ".join(item.ports())),
     ]
-    for device in item.devices():
-        lines.append("X%s %s %s %s VSS npn13G2 Nx=%d" % (device.name, device.collector, device.base, device.emitter, item.nx))
+    lines += item.netlist()
     lines.append(".ends %s" % name)
     return "\n".join(lines) + "\n"
 
@@ -58,20 +64,28 @@ def pins_text(name, design):
     return "\n".join(lines) + "\n"
 
 
-def build_cell(name, primitive, values, templates_dir, out_dir):
+def resolve(name, item, table):
+    """The object that draws a cell: a ring that encloses another cell of
+    the table is drawn together with it. table: {name: (primitive, values)}."""
+    if not isinstance(item, GuardRing) or not item.encloses:
+        return item
+    if item.encloses == name:
+        raise ParameterError("%s: a ring cannot enclose itself" % name)
+    if item.encloses not in (table or {}):
+        raise ParameterError("%s: encloses %s, which is not a cell of the table" % (name, item.encloses))
+    primitive, values = table[item.encloses]
+    inner = make_params(item.encloses, primitive, values)
+    if isinstance(inner, GuardRing):
+        raise ParameterError("%s: encloses %s, which is a guard ring; enclose the cell inside it" % (name, item.encloses))
+    return Enclosed(item, inner, item.encloses)
+
+
+def build_cell(name, primitive, values, templates_dir, out_dir, table=None):
     """Check, draw and write one cell; nothing in out_dir changes on failure."""
-    item = make_params(name, primitive, values)
+    item = resolve(name, make_params(name, primitive, values), table)
     templates = tech.load_templates(templates_dir)
 
-    design = build_row(
-        name,
-        templates,
-        "npn13G2_nx%d" % item.nx,
-        item.devices(),
-        item.pairs(),
-        item.singles(),
-        int(round(item.ring_width_um * 1000)),
-    )
+    design, rings = item.draw(name, templates)
     ports = sorted({pin.netname for pin in design.pins.values()})
     if ports != sorted(item.ports()):
         raise RuntimeError("%s: drawn ports %s differ from the netlist's %s" % (name, ports, sorted(item.ports())))
@@ -89,10 +103,11 @@ def build_cell(name, primitive, values, templates_dir, out_dir):
         record = {
             "cell": name,
             "primitive": primitive,
-            "parameters": dataclasses.asdict(item),
+            "parameters": dataclasses.asdict(make_params(name, primitive, values)),
             "box_um": [round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)],
             "area_um2": round(box.width() * box.height(), 3),
             "guarantees": item.guarantees(),
+            "rings": [ring.record() for ring in rings],
             "written_by": "flowquad from layout/cells.toml",
         }
         with open(paths["json"], "w") as handle:

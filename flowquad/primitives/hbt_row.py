@@ -15,7 +15,7 @@ from laygo2.object.physical import Pin, Rect
 
 from .. import params as check
 from .. import tech
-from ..ring import substrate_ring
+from .guard_ring import Ring, ring_shapes
 
 # ------------------------------------------------------------------------------
 # Drawing values (nm)
@@ -73,6 +73,27 @@ class HbtRowCell:
         check.integer(self.kind, "nx", self.nx, 2, 10)
         check.emitter_length(self.kind, self.emitter_length_um)
         check.length_um(self.kind, "ring_width_um", self.ring_width_um, 0.3, 10.0)
+
+    @property
+    def template(self):
+        return "npn13G2_nx%d" % self.nx
+
+    def draw(self, cell_name, templates):
+        return build_row(
+            cell_name,
+            templates,
+            self.template,
+            self.devices(),
+            self.pairs(),
+            self.singles(),
+            int(round(self.ring_width_um * 1000)),
+        )
+
+    def netlist(self):
+        return [
+            "X%s %s %s %s VSS npn13G2 Nx=%d" % (device.name, device.collector, device.base, device.emitter, self.nx)
+            for device in self.devices()
+        ]
 
 
 # ------------------------------------------------------------------------------
@@ -152,7 +173,8 @@ def bus_heights(pairs, singles, pin_y, row_height):
 # ------------------------------------------------------------------------------
 
 def build_row(cell_name, templates, device_template, devices, pairs, singles, ring_width):
-    """laygo2 Design of a device row, its buses and its substrate ring.
+    """laygo2 Design of a device row, its buses and its substrate ring,
+    with the ring as drawn.
 
     pairs: [(net above, net below, pin)], singles: [(net, pin, side)].
     """
@@ -241,7 +263,7 @@ def build_row(cell_name, templates, device_template, devices, pairs, singles, ri
     high_x = max(int(grid.abs2phy[[last, 0]][0]) + BUS_WIDTH // 2, len(devices) * width) + RING_CLEAR
     low_y = min(bus.y for bus in buses) - BUS_WIDTH // 2 - RING_CLEAR
     high_y = max(bus.y for bus in buses) + BUS_WIDTH // 2 + RING_CLEAR
-    for shape in substrate_ring(low_x, low_y, high_x, high_y, ring_width, "VSS"):
+    for shape in ring_shapes(low_x, low_y, high_x, high_y, ring_width, "ptap", "VSS"):
         design.append(shape)
 
-    return design
+    return design, [Ring("ring", "ptap", (low_x, low_y, high_x, high_y), ring_width)]

@@ -1,0 +1,319 @@
+# ==============================================================================
+# resistor_array.py  Common-centroid rppd and rsil arrays with dummies
+# ==============================================================================
+# Every resistor is a series chain of equal straight strips. The strips of
+# all resistors share one row, the right half the mirror image of the left,
+# with dummy strips at both ends tied to the ring. Port A of every resistor
+# leaves at the left edge and port B at the right, and the chain runs left to
+# right, so each leg carries the same length of Metal3 track.
+
+from dataclasses import dataclass
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect
+
+from .. import params as check
+from .. import tech
+from .guard_ring import Ring, ring_shapes
+
+# ------------------------------------------------------------------------------
+# Drawing values (nm)
+# ------------------------------------------------------------------------------
+
+# Body to body. The kit's pSD, SalBlock and EXTBlock stand 0.18 um to 0.2 um
+# beyond each body, so a space under 0.82 um brings pSD.b, Sal.b and EXTB.b
+# into play.
+STRIP_SPACE = 1000
+TRACK_WIDTH = 1000
+TRACK_SPACE = 500
+TRACK_END_SPACE = 1000      # two tracks on one height, end to end
+TRACK_CLEAR = 500           # strip box to the nearest track edge
+PORT_LENGTH = 2000
+RING_CLEAR = 1500           # ports, tracks and strips to the ring's inner edge
+
+
+class ArrayError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Interval:
+    net: str
+    side: str
+    left: int
+    right: int
+    slots: tuple
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ResistorArray:
+    resistors: int
+    segments: int
+    width_um: float
+    length_um: float
+    dummies: int = 1
+    ring_width_um: float = 1.0
+
+    kind = "resistor_array"
+    device = ""
+
+    def __post_init__(self):
+        check.integer(self.kind, "resistors", self.resistors, 2, 4)
+        check.integer(self.kind, "segments", self.segments, 2, 8)
+        if self.segments % 2:
+            raise check.ParameterError(
+                "%s: segments must be even, so that both ports of a resistor sit below the row, got %d"
+                % (self.kind, self.segments)
+            )
+        check.length_um(self.kind, "width_um", self.width_um, 0.5, 10.0)
+        check.length_um(self.kind, "length_um", self.length_um, 0.5, 50.0)
+        check.integer(self.kind, "dummies", self.dummies, 1, 2)
+        check.length_um(self.kind, "ring_width_um", self.ring_width_um, 0.3, 10.0)
+
+    @property
+    def template(self):
+        return "%s_w%d_l%d" % (self.device, round(self.width_um * 1000), round(self.length_um * 1000))
+
+    def strip(self):
+        return (self.device, self.width_um, self.length_um)
+
+    def ports(self):
+        ports = []
+        for index in range(1, self.resistors + 1):
+            ports += ["A%d" % index, "B%d" % index]
+        return ports + ["VSS"]
+
+    # --------------------------------------------------------------------------
+    # Placement: the left half cycles through the resistors, turning at each
+    # pass, and the right half mirrors it
+    # --------------------------------------------------------------------------
+
+    def pattern(self):
+        """Resistor number (1 up) of each active slot, left to right."""
+        half = []
+        for turn in range(self.segments // 2):
+            order = list(range(1, self.resistors + 1))
+            half += order if turn % 2 == 0 else order[::-1]
+        return half + half[::-1]
+
+    def row(self):
+        """Every slot of the row, with 0 for a dummy."""
+        return [0] * self.dummies + self.pattern() + [0] * self.dummies
+
+    def chains(self):
+        """{resistor: [slot of segment 1, 2, ...]} in row slots, left to right."""
+        chains = {index: [] for index in range(1, self.resistors + 1)}
+        for slot, owner in enumerate(self.row()):
+            if owner:
+                chains[owner].append(slot)
+        return chains
+
+    def segment_nets(self, resistor, segment):
+        """(lower head net, upper head net) of one segment, counted from 1.
+
+        Odd segments are entered at the lower head and even ones at the
+        upper head, so the chain ends at a lower head again.
+        """
+        def node(step):
+            if step == 0:
+                return "A%d" % resistor
+            if step == self.segments:
+                return "B%d" % resistor
+            return "R%d_%d" % (resistor, step)
+
+        entry, exit = node(segment - 1), node(segment)
+        return (entry, exit) if segment % 2 else (exit, entry)
+
+    def netlist(self):
+        lines = []
+        size = "w=%gu l=%gu b=0" % (self.width_um, self.length_um)
+        for resistor in range(1, self.resistors + 1):
+            for segment in range(1, self.segments + 1):
+                lower, upper = self.segment_nets(resistor, segment)
+                lines.append("XR%d_%d %s %s VSS %s %s" % (resistor, segment, lower, upper, self.device, size))
+        return lines
+
+    def guarantees(self):
+        letters = "".join("D" if owner == 0 else "ABCD"[owner - 1] for owner in self.row())
+        return {
+            "placement": "common centroid, left half mirrored into the right half",
+            "row": " ".join(letters),
+            "centroid_slot": {
+                "R%d" % resistor: float(np.mean(slots)) for resistor, slots in sorted(self.chains().items())
+            },
+            "dummies_per_edge": self.dummies,
+            "dummies": "both heads tied to the ring (VSS)",
+            "segments_per_resistor": self.segments,
+            "legs": "port A at the left edge and port B at the right of every resistor, chain left to right, "
+                    "so each leg has the same Metal3 track length, the same head and via count",
+        }
+
+    def tracks(self, head, port_left, port_right):
+        """Horizontal span of every track, from head(slot, side) boxes.
+
+        Each resistor's chain runs left to right from port A to port B, so
+        the spans of one resistor add up to the same length for all.
+        """
+        intervals = []
+        for resistor, slots in self.chains().items():
+            first, last = slots[0], slots[-1]
+            intervals.append(Interval("A%d" % resistor, "lower", port_left, head(first, "lower")[2], (first,)))
+            intervals.append(Interval("B%d" % resistor, "lower", head(last, "lower")[0], port_right, (last,)))
+            for step in range(1, self.segments):
+                side = "upper" if step % 2 else "lower"
+                left, right = slots[step - 1], slots[step]
+                intervals.append(
+                    Interval("R%d_%d" % (resistor, step), side, head(left, side)[0], head(right, side)[2], (left, right))
+                )
+        return intervals
+
+    # --------------------------------------------------------------------------
+    # Drawing
+    # --------------------------------------------------------------------------
+
+    def draw(self, cell_name, templates):
+        if self.template not in templates:
+            raise ArrayError("%s: template %s is missing; rebuild the templates" % (cell_name, self.template))
+        strip = templates[self.template]
+        box = np.sort(strip.bbox(), axis=0)
+        strip_width, strip_height = int(box[1][0] - box[0][0]), int(box[1][1] - box[0][1])
+        pins = {name: np.sort(pin.xy, axis=0) for name, pin in strip.pins().items()}
+        heads = {"lower": pins["PLUS"], "upper": pins["MINUS"]}
+        pitch = int(round(self.width_um * 1000)) + STRIP_SPACE
+        row = self.row()
+
+        design = Design(name=cell_name, libname="flowquad")
+        grid = tech.placement_grid(cell_name + "_strips", pitch, strip_height + 1)
+        for slot, owner in enumerate(row):
+            name = "D%d" % slot if owner == 0 else "S%d" % slot
+            design.place(inst=strip.generate(name=name), grid=grid, mn=[slot, 0])
+
+        def head(slot, side):
+            (x0, y0), (x1, y1) = heads[side]
+            return slot * pitch + int(x0), int(y0), slot * pitch + int(x1), int(y1)
+
+        row_right = (len(row) - 1) * pitch + strip_width
+        port_left, port_right = -PORT_LENGTH, row_right + PORT_LENGTH
+
+        # taps and the tracks they reach
+        intervals = self.tracks(head, port_left, port_right)
+        levels = pack_tracks(intervals)
+
+        track_pitch = TRACK_WIDTH + TRACK_SPACE
+        track_y = {}
+        for item in intervals:
+            level = levels[item]
+            if item.side == "lower":
+                track_y[item] = -TRACK_CLEAR - TRACK_WIDTH // 2 - level * track_pitch
+            else:
+                track_y[item] = strip_height + TRACK_CLEAR + TRACK_WIDTH // 2 + level * track_pitch
+
+        for item in intervals:
+            y = track_y[item]
+            design.append(_rect("Metal3", item.left, y - TRACK_WIDTH // 2, item.right, y + TRACK_WIDTH // 2))
+            for slot in item.slots:
+                x0, y0, x1, y1 = head(slot, item.side)
+                for shape in _via_row("Via1", x0, y0, x1, y1):
+                    design.append(shape)
+                if item.side == "lower":
+                    tap = (x0, y - TRACK_WIDTH // 2, x1, y1)
+                else:
+                    tap = (x0, y0, x1, y + TRACK_WIDTH // 2)
+                design.append(_rect("Metal2", *tap))
+                for shape in _via_row("Via2", x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2):
+                    design.append(shape)
+            if item.net.startswith(("A", "B")):
+                left = port_left if item.net.startswith("A") else port_right - PORT_LENGTH
+                design.append(
+                    Pin(
+                        xy=np.array([[left, y - TRACK_WIDTH // 2], [left + PORT_LENGTH, y + TRACK_WIDTH // 2]]),
+                        layer=["Metal3", "pin"],
+                        netname=item.net,
+                    )
+                )
+
+        # ring around ports, tracks and strips
+        low_y = min(track_y.values()) - TRACK_WIDTH // 2 - RING_CLEAR
+        high_y = max(track_y.values()) + TRACK_WIDTH // 2 + RING_CLEAR
+        low_x, high_x = port_left - RING_CLEAR, port_right + RING_CLEAR
+        width = int(round(self.ring_width_um * 1000))
+        for shape in ring_shapes(low_x, low_y, high_x, high_y, width, "ptap", "VSS"):
+            design.append(shape)
+
+        # dummy heads strapped to the ring sides in Metal1
+        for side in ("lower", "upper"):
+            inner_left = head(self.dummies - 1, side)
+            inner_right = head(len(row) - self.dummies, side)
+            design.append(_rect("Metal1", low_x, inner_left[1], inner_left[2], inner_left[3]))
+            design.append(_rect("Metal1", inner_right[0], inner_right[1], high_x, inner_right[3]))
+
+        return design, [Ring("ring", "ptap", (low_x, low_y, high_x, high_y), width)]
+
+
+@dataclass(frozen=True)
+class RppdArray(ResistorArray):
+    kind = "rppd_array"
+    device = "rppd"
+
+
+@dataclass(frozen=True)
+class RsilArray(ResistorArray):
+    kind = "rsil_array"
+    device = "rsil"
+
+
+# ------------------------------------------------------------------------------
+# Track heights and vias
+# ------------------------------------------------------------------------------
+
+def pack_tracks(intervals):
+    """Level of each interval on its side, least levels first (left edge)."""
+    levels = {}
+    for side in ("lower", "upper"):
+        ends = []
+        for item in sorted((item for item in intervals if item.side == side), key=lambda item: (item.left, item.right)):
+            for level, end in enumerate(ends):
+                if item.left >= end + TRACK_END_SPACE:
+                    ends[level] = item.right
+                    levels[item] = level
+                    break
+            else:
+                levels[item] = len(ends)
+                ends.append(item.right)
+    return levels
+
+
+def _rect(layer, x0, y0, x1, y1):
+    return Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"])
+
+
+def _via_row(layer, x0, y0, x1, y1):
+    """Vias centred in a box, VIA_END inside it on every side."""
+    size, space = tech.VIA_SIZE, tech.VIA_SPACE
+    inner_x, inner_y = (x1 - x0) - 2 * tech.VIA_END, (y1 - y0) - 2 * tech.VIA_END
+    columns = max(0, (inner_x + space) // (size + space))
+    rows = max(0, (inner_y + space) // (size + space))
+    if columns < 1 or rows < 1:
+        # a head too small for a via with endcaps on every side
+        inner_y = (y1 - y0) - 20
+        rows = 1 if inner_y >= size else 0
+    if columns < 1 or rows < 1:
+        raise ArrayError("no %s fits in the box %d x %d nm" % (layer, x1 - x0, y1 - y0))
+    if columns > 3 and rows > 3:
+        raise ArrayError("a %s array over 3 x 3 needs the wider array space" % layer)
+    pitch = size + space
+    start_x = x0 + ((x1 - x0) - (columns * pitch - space)) // 2
+    start_y = y0 + ((y1 - y0) - (rows * pitch - space)) // 2
+    start_x -= start_x % tech.MANUFACTURING_GRID
+    start_y -= start_y % tech.MANUFACTURING_GRID
+    shapes = []
+    for column in range(columns):
+        for row in range(rows):
+            x, y = start_x + column * pitch, start_y + row * pitch
+            shapes.append(_rect(layer, x, y, x + size, y + size))
+    return shapes

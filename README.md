@@ -9,7 +9,7 @@ The machine must hold the IHP SG13G2 kit under `$PDK_ROOT` and the tools of Sect
 | Purpose | Command |
 |---|---|
 | Main job: kit templates, every primitive's GDS, SPICE, pin list and JSON, and the mixer netlist from the schematics, under build/ | `make` |
-| Tests: builds first, then runs pytest | `make test` |
+| Tests: builds first, checks that every guard ring is closed, then runs pytest | `make test` |
 
 The first `make` creates a Python 3.11 environment in .venv and installs the package into it. On a fresh clone with an empty HOME, held to two cores, `make` took 26 s to 28 s, most of it in pip, and the whole of .ci/run 2 min 20 s.
 
@@ -40,7 +40,8 @@ The sources are arranged as in the following table.
 |---|---|
 | flowquad/kit_templates.py | KLayout script: kit PCells to template cells and their record of box and pins |
 | flowquad/tech.py | Layers, rule values, laygo2 templates and grids |
-| flowquad/primitives/ | hbt_pair and quad, drawn on one shared row builder |
+| flowquad/primitives/ | hbt_pair and quad on one shared row builder, rppd_array and rsil_array, and guard_ring |
+| flowquad/ring_check.py | Ring-closure check: every ring of a cell's record covered by its tap layers in the GDS (`make rings`) |
 | flowquad/export.py | laygo2 design to GDS through klayout.db |
 | flowquad/fft.py | Post script of the benches: tone amplitudes from a coherent window |
 | flowquad/hbt_probes.py | The headroom bench's list of every npn13G2, from the netlist, and its check |
