@@ -27,14 +27,13 @@ def read_table(path):
         entry = dict(entry)
         name = entry.pop("name", None)
         primitive = entry.pop("primitive", None)
-        make_params(name, primitive, entry)
-        entries.append((name, primitive, entry))
-    names = [name for name, _, _ in entries]
+        entries.append((name, primitive, entry, make_params(name, primitive, entry)))
+    names = [entry[0] for entry in entries]
     if len(set(names)) != len(names):
         raise ParameterError("cell table %s names a cell twice" % path)
-    table = {name: (primitive, values) for name, primitive, values in entries}
-    for name, primitive, values in entries:
-        resolve(name, make_params(name, primitive, values), table)
+    table = {name: (primitive, values) for name, primitive, values, _ in entries}
+    for name, _, _, item in entries:
+        resolve(name, item, table)
     return entries
 
 
@@ -55,18 +54,18 @@ def main(argv=None):
     try:
         entries = read_table(arguments.table)
         if arguments.command == "nx":
-            print(",".join(str(value) for value in sorted({entry[2]["nx"] for entry in entries if "nx" in entry[2]})))
+            print(",".join(str(value) for value in sorted({item.nx for *_, item in entries if hasattr(item, "nx")})))
             return 0
         if arguments.command == "strips":
-            items = {make_params(*entry).strip() for entry in entries if entry[1].endswith("_array")}
-            print(",".join("%s:%g:%g" % item for item in sorted(items)))
+            strips = {item.strip() for *_, item in entries if hasattr(item, "strip")}
+            print(",".join("%s:%g:%g" % strip for strip in sorted(strips)))
             return 0
-        wanted = set(arguments.cell or [name for name, _, _ in entries])
-        unknown = wanted - {name for name, _, _ in entries}
+        wanted = set(arguments.cell or [entry[0] for entry in entries])
+        unknown = wanted - {entry[0] for entry in entries}
         if unknown:
             raise ParameterError("no cell %s in %s" % (", ".join(sorted(unknown)), arguments.table))
-        table = {name: (primitive, values) for name, primitive, values in entries}
-        for name, primitive, values in entries:
+        table = {name: (primitive, values) for name, primitive, values, _ in entries}
+        for name, primitive, values, _ in entries:
             if name in wanted:
                 record = build_cell(name, primitive, values, arguments.templates, arguments.out, table)
                 print("built %-24s %9.1f um2" % (name, record["area_um2"]))

@@ -82,7 +82,8 @@ def resolve(name, item, table):
 
 def build_cell(name, primitive, values, templates_dir, out_dir, table=None):
     """Check, draw and write one cell; nothing in out_dir changes on failure."""
-    item = resolve(name, make_params(name, primitive, values), table)
+    params = make_params(name, primitive, values)
+    item = resolve(name, params, table)
     templates = tech.load_templates(templates_dir)
 
     design, rings = item.draw(name, templates)
@@ -103,7 +104,7 @@ def build_cell(name, primitive, values, templates_dir, out_dir, table=None):
         record = {
             "cell": name,
             "primitive": primitive,
-            "parameters": dataclasses.asdict(make_params(name, primitive, values)),
+            "parameters": dataclasses.asdict(params),
             "box_um": [round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)],
             "area_um2": round(box.width() * box.height(), 3),
             "guarantees": item.guarantees(),
