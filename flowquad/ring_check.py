@@ -11,18 +11,15 @@ import sys
 
 import klayout.db as kdb
 
+from .tech import LAYERS as TECH_LAYERS
+
 GRID_NM     = 5
 DBU_UM      = 0.001
 GDS_HEADER  = b"\x00\x06\x00\x02"     # first record of every GDSII stream
 RING_KEYS   = ("name", "tap", "inner_um", "width_um")
 SIDES       = ("bottom", "top", "left", "right")
 
-LAYERS = {
-    "Activ":  (1, 0),
-    "pSD":    (14, 0),
-    "NWell":  (31, 0),
-    "Metal1": (8, 0),
-}
+LAYERS = {name: TECH_LAYERS[(name, "drawing")] for name in ("Activ", "pSD", "NWell", "Metal1")}
 
 TAP_LAYERS = {
     "ptap": ("Activ", "pSD", "Metal1"),

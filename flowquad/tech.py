@@ -7,7 +7,7 @@ import os
 
 import numpy as np
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
-from laygo2.object.physical import Pin
+from laygo2.object.physical import Pin, Rect
 from laygo2.object.template import NativeInstanceTemplate
 
 TEMPLATE_LIBRARY = "flowquad_templates"
@@ -60,6 +60,29 @@ EMITTER_WIDTH_UM = 0.07
 
 class TemplateError(RuntimeError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Drawn shapes (nm)
+# ------------------------------------------------------------------------------
+
+def rect(layer, x0, y0, x1, y1):
+    return Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"])
+
+
+def square_array(layer, x0, y0, x1, y1, size, space_x, space_y, columns, rows):
+    """columns x rows squares centred in a box, the corner snapped down to the grid."""
+    pitch_x, pitch_y = size + space_x, size + space_y
+    start_x = x0 + ((x1 - x0) - (columns * pitch_x - space_x)) // 2
+    start_y = y0 + ((y1 - y0) - (rows * pitch_y - space_y)) // 2
+    start_x -= start_x % MANUFACTURING_GRID
+    start_y -= start_y % MANUFACTURING_GRID
+    return [
+        rect(layer, start_x + column * pitch_x, start_y + row * pitch_y,
+             start_x + column * pitch_x + size, start_y + row * pitch_y + size)
+        for column in range(columns)
+        for row in range(rows)
+    ]
 
 
 def load_templates(folder):

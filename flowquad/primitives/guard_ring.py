@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
 from .. import params as check
 from ..tech import (
@@ -17,6 +17,8 @@ from ..tech import (
     CONTACT_SPACE_ARRAY,
     NWELL_OVER_ACTIV,
     PSD_OVER_ACTIV,
+    rect,
+    square_array,
 )
 
 TAPS = ("ptap", "ntap")
@@ -41,10 +43,6 @@ class Ring:
         }
 
 
-def _rect(layer, x0, y0, x1, y1):
-    return Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"])
-
-
 def _fit(length, space):
     return (length + space) // (CONTACT_SIZE + space)
 
@@ -55,7 +53,6 @@ def _contacts(x0, y0, x1, y1):
     An array of more than four rows and columns needs Cnt.b1 in one
     direction, which is taken across the longer side.
     """
-    shapes = []
     space_x = space_y = CONTACT_SPACE
     columns, rows = _fit(x1 - x0, space_x), _fit(y1 - y0, space_y)
     if columns > 4 and rows > 4:
@@ -65,21 +62,11 @@ def _contacts(x0, y0, x1, y1):
             space_x = CONTACT_SPACE_ARRAY
         columns, rows = _fit(x1 - x0, space_x), _fit(y1 - y0, space_y)
     if columns < 1 or rows < 1:
-        return shapes
-    pitch_x, pitch_y = CONTACT_SIZE + space_x, CONTACT_SIZE + space_y
-    start_x = x0 + ((x1 - x0) - (columns * pitch_x - space_x)) // 2
-    start_y = y0 + ((y1 - y0) - (rows * pitch_y - space_y)) // 2
-    start_x -= start_x % 5
-    start_y -= start_y % 5
-    for column in range(columns):
-        for row in range(rows):
-            x = start_x + column * pitch_x
-            y = start_y + row * pitch_y
-            shapes.append(_rect("Cont", x, y, x + CONTACT_SIZE, y + CONTACT_SIZE))
-    return shapes
+        return []
+    return square_array("Cont", x0, y0, x1, y1, CONTACT_SIZE, space_x, space_y, columns, rows)
 
 
-def ring_shapes(x0, y0, x1, y1, width, tap="ptap", net=None):
+def ring_shapes(x0, y0, x1, y1, width, tap="ptap", net=None, port=True):
     """Shapes of a ring whose inner edge is the box (x0, y0, x1, y1).
 
     The bottom and top sides run the full outer width; the left and right
@@ -97,8 +84,8 @@ def ring_shapes(x0, y0, x1, y1, width, tap="ptap", net=None):
     ]
     shapes = []
     for index, (left, bottom, right, top) in enumerate(sides):
-        shapes.append(_rect("Activ", left, bottom, right, top))
-        shapes.append(_rect("Metal1", left, bottom, right, top))
+        shapes.append(rect("Activ", left, bottom, right, top))
+        shapes.append(rect("Metal1", left, bottom, right, top))
         inset = CONTACT_IN_ACTIV
         if index < 2:
             shapes += _contacts(left + inset, bottom + inset, right - inset, top - inset)
@@ -109,25 +96,26 @@ def ring_shapes(x0, y0, x1, y1, width, tap="ptap", net=None):
     if tap == "ptap":
         grow = PSD_OVER_ACTIV
         for left, bottom, right, top in sides:
-            shapes.append(_rect("pSD", left - grow, bottom - grow, right + grow, top + grow))
+            shapes.append(rect("pSD", left - grow, bottom - grow, right + grow, top + grow))
     else:
         grow = NWELL_OVER_ACTIV
         well = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
         hole = (x0 + grow, y0 + grow, x1 - grow, y1 - grow)
         shapes += [
-            _rect("NWell", well[0], well[1], well[2], hole[1]),
-            _rect("NWell", well[0], hole[3], well[2], well[3]),
-            _rect("NWell", well[0], hole[1], hole[0], hole[3]),
-            _rect("NWell", hole[2], hole[1], well[2], hole[3]),
+            rect("NWell", well[0], well[1], well[2], hole[1]),
+            rect("NWell", well[0], hole[3], well[2], well[3]),
+            rect("NWell", well[0], hole[1], hole[0], hole[3]),
+            rect("NWell", hole[2], hole[1], well[2], hole[3]),
         ]
 
-    shapes.append(
-        Pin(
-            xy=np.array([[outer[0], outer[1]], [outer[0] + 2 * width, y0]]),
-            layer=["Metal1", "pin"],
-            netname=net or TAP_NET[tap],
+    if port:
+        shapes.append(
+            Pin(
+                xy=np.array([[outer[0], outer[1]], [outer[0] + 2 * width, y0]]),
+                layer=["Metal1", "pin"],
+                netname=net or TAP_NET[tap],
+            )
         )
-    )
     return shapes
 
 
@@ -228,9 +216,7 @@ class Enclosed:
             max(box[3] for box in boxes) + RING_CLEAR,
         )
         width = int(round(self.ring.ring_width_um * 1000))
-        for shape in ring_shapes(*inner, width, self.ring.tap):
-            if isinstance(shape, Pin) and self.ring.tap == "ptap":
-                continue
+        for shape in ring_shapes(*inner, width, self.ring.tap, port=self.ring.tap == "ntap"):
             design.append(shape)
         return design, rings + [Ring("outer_ring", self.ring.tap, inner, width)]
 

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 
 from .. import params as check
 from .. import tech
@@ -215,7 +215,7 @@ class ResistorArray:
 
         for item in intervals:
             y = track_y[item]
-            design.append(_rect("Metal3", item.left, y - TRACK_WIDTH // 2, item.right, y + TRACK_WIDTH // 2))
+            design.append(tech.rect("Metal3", item.left, y - TRACK_WIDTH // 2, item.right, y + TRACK_WIDTH // 2))
             for slot in item.slots:
                 x0, y0, x1, y1 = head(slot, item.side)
                 for shape in _via_row("Via1", x0, y0, x1, y1):
@@ -224,7 +224,7 @@ class ResistorArray:
                     tap = (x0, y - TRACK_WIDTH // 2, x1, y1)
                 else:
                     tap = (x0, y0, x1, y + TRACK_WIDTH // 2)
-                design.append(_rect("Metal2", *tap))
+                design.append(tech.rect("Metal2", *tap))
                 for shape in _via_row("Via2", x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2):
                     design.append(shape)
             if item.net.startswith(("A", "B")):
@@ -249,8 +249,8 @@ class ResistorArray:
         for side in ("lower", "upper"):
             inner_left = head(self.dummies - 1, side)
             inner_right = head(len(row) - self.dummies, side)
-            design.append(_rect("Metal1", low_x, inner_left[1], inner_left[2], inner_left[3]))
-            design.append(_rect("Metal1", inner_right[0], inner_right[1], high_x, inner_right[3]))
+            design.append(tech.rect("Metal1", low_x, inner_left[1], inner_left[2], inner_left[3]))
+            design.append(tech.rect("Metal1", inner_right[0], inner_right[1], high_x, inner_right[3]))
 
         return design, [Ring("ring", "ptap", (low_x, low_y, high_x, high_y), width)]
 
@@ -288,10 +288,6 @@ def pack_tracks(intervals):
     return levels
 
 
-def _rect(layer, x0, y0, x1, y1):
-    return Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"])
-
-
 def _via_row(layer, x0, y0, x1, y1):
     """Vias centred in a box, VIA_END inside it on every side."""
     size, space = tech.VIA_SIZE, tech.VIA_SPACE
@@ -306,14 +302,4 @@ def _via_row(layer, x0, y0, x1, y1):
         raise ArrayError("no %s fits in the box %d x %d nm" % (layer, x1 - x0, y1 - y0))
     if columns > 3 and rows > 3:
         raise ArrayError("a %s array over 3 x 3 needs the wider array space" % layer)
-    pitch = size + space
-    start_x = x0 + ((x1 - x0) - (columns * pitch - space)) // 2
-    start_y = y0 + ((y1 - y0) - (rows * pitch - space)) // 2
-    start_x -= start_x % tech.MANUFACTURING_GRID
-    start_y -= start_y % tech.MANUFACTURING_GRID
-    shapes = []
-    for column in range(columns):
-        for row in range(rows):
-            x, y = start_x + column * pitch, start_y + row * pitch
-            shapes.append(_rect(layer, x, y, x + size, y + size))
-    return shapes
+    return tech.square_array(layer, x0, y0, x1, y1, size, space, space, columns, rows)
