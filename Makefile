@@ -16,7 +16,7 @@ GDS   := $(CELLS:%=build/gds/%.gds)
 SCHEMATIC_CELLS := mixer_bias mixer_core
 SCHEMATIC_FILES := $(foreach cell,$(SCHEMATIC_CELLS),schematic/$(cell).sch schematic/$(cell).sym)
 
-.PHONY: all cells templates schematic symbols rings test signoff clean
+.PHONY: all cells templates schematic symbols rings extracted legs test signoff clean
 
 all: cells schematic
 
@@ -90,7 +90,15 @@ build/benches/headroom_probes.inc: build/spice/mixer_core.spice flowquad/hbt_pro
 rings: cells
 	$(PYTHON) -m flowquad.ring_check $(CELLS:%=build/json/%.json)
 
-test: cells schematic rings
+# Magic's netlists with wiring R and C, which the leg check reads
+extracted: cells
+	signoff extract signoff/mixer.toml $(CELLS)
+
+# Differential legs equal in R and C; pytest runs the same check cell by cell
+legs: extracted
+	$(PYTHON) -m flowquad.leg_check $(CELLS)
+
+test: cells schematic rings extracted
 	$(PYTHON) -m pytest -q
 
 signoff: cells schematic

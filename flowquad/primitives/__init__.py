@@ -108,6 +108,7 @@ def build_cell(name, primitive, values, templates_dir, out_dir, table=None):
             "box_um": [round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)],
             "area_um2": round(box.width() * box.height(), 3),
             "guarantees": item.guarantees(),
+            "legs": item.leg_groups(),
             "rings": [ring.record() for ring in rings],
             "written_by": "flowquad from layout/cells.toml",
         }

@@ -159,6 +159,9 @@ class GuardRing:
     def netlist(self):
         return []
 
+    def leg_groups(self):
+        return []
+
     def draw(self, cell_name, templates):
         width = int(round(self.ring_width_um * 1000))
         inner = (0, 0, int(round(self.inner_width_um * 1000)), int(round(self.inner_height_um * 1000)))
@@ -200,6 +203,9 @@ class Enclosed:
 
     def netlist(self):
         return self.inner.netlist()
+
+    def leg_groups(self):
+        return self.inner.leg_groups()
 
     def draw(self, cell_name, templates):
         design, rings = self.inner.draw(cell_name, templates)

@@ -62,6 +62,11 @@ class HbtPair(HbtRowCell):
     def singles(self):
         return [] if self.split else [("E", "E", "below")]
 
+    def leg_groups(self):
+        groups = [("collector", "C"), ("base", "B")] + ([("emitter", "E")] if self.split else [])
+        return [{"group": group, "legs": {"%s%d" % (prefix, side): ["%s%d" % (prefix, side)] for side in (1, 2)}}
+                for group, prefix in groups]
+
     def guarantees(self):
         return {
             "placement": "common centroid, ABBA repeated, mirror symmetric about the row centre",

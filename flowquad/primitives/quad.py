@@ -31,6 +31,10 @@ class Quad(HbtRowCell):
     def singles(self):
         return []
 
+    def leg_groups(self):
+        return [{"group": group, "legs": {net: [net] for net in nets}}
+                for group, nets in (("output", ("OUTP", "OUTN")), ("lo", ("LOP", "LON")), ("emitter", ("EP", "EN")))]
+
     def guarantees(self):
         return {
             "placement": "Q3 Q4 Q6 Q5 in one row, mirror symmetric about the row centre",

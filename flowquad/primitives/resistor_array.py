@@ -138,6 +138,10 @@ class ResistorArray:
                 lines.append("XR%d_%d %s %s VSS %s %s" % (resistor, segment, lower, upper, self.device, size))
         return lines
 
+    def leg_groups(self):
+        legs = {"R%d" % index: ["A%d" % index, "B%d" % index] for index in range(1, self.resistors + 1)}
+        return [{"group": "resistors", "legs": legs}]
+
     def guarantees(self):
         letters = "".join("D" if owner == 0 else "ABCD"[owner - 1] for owner in self.row())
         return {
