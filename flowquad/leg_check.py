@@ -498,14 +498,18 @@ class Trace:
             def node(i, j, name=name, labels=labels):
                 return labels[i, j] or (name, i, j)
 
+            # centre to centre; the half of a cell inside an ideal terminal is left out
             sheet = self.sheets[name]
-            width, height = np.diff(xs), np.diff(ys)
+            wire = labels == None  # noqa: E711  (element-wise)
+            half_x, half_y = np.diff(xs) / 2, np.diff(ys) / 2
             for i, j in zip(*np.nonzero(inside[:-1, :] & inside[1:, :])):
-                ohms = sheet * (width[i] / 2 + width[i + 1] / 2) / height[j]
-                resistors.append((node(i, j), node(i + 1, j), ohms))
+                length = half_x[i] * wire[i, j] + half_x[i + 1] * wire[i + 1, j]
+                if length:
+                    resistors.append((node(i, j), node(i + 1, j), sheet * length / (2 * half_y[j])))
             for i, j in zip(*np.nonzero(inside[:, :-1] & inside[:, 1:])):
-                ohms = sheet * (height[j] / 2 + height[j + 1] / 2) / width[i]
-                resistors.append((node(i, j), node(i, j + 1), ohms))
+                length = half_y[j] * wire[i, j] + half_y[j + 1] * wire[i, j + 1]
+                if length:
+                    resistors.append((node(i, j), node(i, j + 1), sheet * length / (2 * half_x[i])))
             node_of[name] = node
 
         # a via owned by one device is inside an ideal terminal
@@ -631,6 +635,29 @@ def leg_groups(record):
     return groups
 
 
+def judge(cell, name, legs, failures, tolerance=TOLERANCE_PERCENT):
+    """The group's verdict: every leg has R and C, and the worst pair of
+    legs differs by no more than the tolerance in each."""
+    failures = list(failures)
+    r_percent = c_percent = math.inf
+    if not failures:
+        for leg in legs:
+            if not leg.r > ZERO_OHMS:
+                failures.append("%s: zero R" % leg.name)
+            if not leg.c_farads > 0:
+                failures.append("%s: no C in the extracted netlist" % leg.name)
+        if len({leg.source for leg in legs}) > 1:
+            failures.append("R of some legs from Magic and of others from the trace")
+    if not failures:
+        r_percent = mismatch_percent([leg.r for leg in legs])
+        c_percent = mismatch_percent([leg.c_farads for leg in legs])
+        if r_percent > tolerance:
+            failures.append("R differs by %.2f %%" % r_percent)
+        if c_percent > tolerance:
+            failures.append("C differs by %.2f %%" % c_percent)
+    return Group(cell, name, legs, r_percent, c_percent, failures)
+
+
 def check_cell(cell, build_dir, extracted_dir, itf_path, tolerance=TOLERANCE_PERCENT):
     record = _read_json(os.path.join(build_dir, "json", cell + ".json"), "cell record")
     groups = leg_groups(record)
@@ -657,24 +684,7 @@ def check_cell(cell, build_dir, extracted_dir, itf_path, tolerance=TOLERANCE_PER
                 legs.append(Leg(group["group"], name, len(nets), r_magic, r_trace, netlist_leg_c(netlist, nets)))
             except LegOpen as error:
                 failures.append("%s: %s" % (name, error))
-
-        r_percent = c_percent = math.inf
-        if not failures:
-            for leg in legs:
-                if not leg.r > ZERO_OHMS:
-                    failures.append("%s: zero R" % leg.name)
-                if not leg.c_farads > 0:
-                    failures.append("%s: no C in the extracted netlist" % leg.name)
-            if len({leg.source for leg in legs}) > 1:
-                failures.append("R of some legs from Magic and of others from the trace")
-        if not failures:
-            r_percent = mismatch_percent([leg.r for leg in legs])
-            c_percent = mismatch_percent([leg.c_farads for leg in legs])
-            if r_percent > tolerance:
-                failures.append("R differs by %.2f %%" % r_percent)
-            if c_percent > tolerance:
-                failures.append("C differs by %.2f %%" % c_percent)
-        results.append(Group(cell, group["group"], legs, r_percent, c_percent, failures))
+        results.append(judge(cell, group["group"], legs, failures, tolerance))
     return results
 
 
