@@ -9,7 +9,7 @@ The machine must hold the IHP SG13G2 kit under `$PDK_ROOT` and the tools of Sect
 | Purpose | Command |
 |---|---|
 | Main job: kit templates, every primitive's GDS, SPICE, pin list and JSON, and the mixer netlist from the schematics, under build/ | `make` |
-| Tests: builds first, checks that every guard ring is closed, then runs pytest | `make test` |
+| Tests: builds first, checks that every guard ring is closed, has signoff extract every cell, then runs pytest (the leg-matching check among it) | `make test` |
 
 The first `make` creates a Python 3.11 environment in .venv and installs the package into it. On a fresh clone with an empty HOME, held to two cores, `make` took 26 s to 28 s, most of it in pip, and the whole of .ci/run 2 min 20 s.
 
@@ -30,7 +30,7 @@ The project needs the tools in the following table. They are found on PATH.
 | ngspice | Called by signoff for the benches, and by the tests of the FFT and probe scripts |
 | Python 3.11 | The primitive library |
 
-The Python packages are installed from PyPI by pyproject.toml. laygo2 is pinned at 0.6.9 as the plan names it, and PyPI serves that version. laygo2 0.6.9 imports matplotlib and PyYAML when it is loaded, so both are listed although the project draws no plots and reads no YAML. GDS is written by the klayout package, since laygo2's own writers need gdspy and drop instance transforms (doc/laygo2_report.rst).
+The Python packages are installed from PyPI by pyproject.toml. laygo2 is pinned at 0.6.9 as the plan names it, and PyPI serves that version. laygo2 0.6.9 imports matplotlib and PyYAML when it is loaded, so both are listed although the project draws no plots and reads no YAML. scipy solves the resistance networks of the leg check. GDS is written by the klayout package, since laygo2's own writers need gdspy and drop instance transforms (doc/laygo2_report.rst).
 
 ## 4 Repository
 
@@ -42,6 +42,7 @@ The sources are arranged as in the following table.
 | flowquad/tech.py | Layers, rule values, laygo2 templates and grids |
 | flowquad/primitives/ | hbt_pair and quad on one shared row builder, rppd_array and rsil_array, and guard_ring |
 | flowquad/ring_check.py | Ring-closure check: every ring of a cell's record covered by its tap layers in the GDS (`make rings`) |
+| flowquad/leg_check.py | Leg-matching check: differential legs equal in R and C, from Magic's netlist or a trace of the GDS (`make legs`) |
 | flowquad/export.py | laygo2 design to GDS through klayout.db |
 | flowquad/fft.py | Post script of the benches: tone amplitudes from a coherent window |
 | flowquad/hbt_probes.py | The headroom bench's list of every npn13G2, from the netlist, and its check |
