@@ -90,3 +90,27 @@ def test_every_primitive_with_legs_is_checked():
                 if json.load(record)["legs"]:
                     kinds.add(entry["primitive"])
     assert {"hbt_pair", "quad", "rppd_array", "rsil_array"} <= kinds
+
+
+def test_every_gap_in_magic_r_is_a_tool_row():
+    """Where Magic gives a leg no R, signoff/pending holds a 'tool:' row for
+    the primitive; a row with no such gap left must go."""
+    kinds = {}
+    for cell, group in groups():
+        with open(os.path.join(BUILD, "json", cell + ".json")) as handle:
+            record = json.load(handle)
+        kind = record["primitive"]
+        if kind == "guard_ring":
+            with open(os.path.join(BUILD, "json", record["guarantees"]["encloses"] + ".json")) as handle:
+                kind = json.load(handle)["primitive"]
+        sources = {leg.source for leg in result(cell)[group].legs}
+        kinds[kind] = kinds.get(kind, False) or "trace" in sources
+
+    rows = {}
+    with open(os.path.join(ROOT, "signoff", "pending")) as handle:
+        for line in handle:
+            words = line.split(None, 1)
+            if words and words[0].startswith("release1:tool:magic_r:"):
+                rows[words[0].rsplit(":", 1)[1]] = words[1]
+    assert {kind for kind, gap in kinds.items() if gap} == set(rows)
+    assert all(reason.startswith("tool:") for reason in rows.values())
