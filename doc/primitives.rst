@@ -2,7 +2,7 @@
 Layout primitives: a datasheet
 ==============================
 
-Each primitive takes typed parameters from layout/cells.toml, refuses a value outside its range before anything is drawn, and writes a GDS, a SPICE subcircuit, a pin list and a JSON record of what it guarantees under build/. The JSON record also lists every guard ring that the cell draws, which the ring check reads. This datasheet covers the passive primitives and the guard ring. The HBT pair and the quad are not in it yet, and hv_mirror and diff_route are not built yet.
+Each primitive takes typed parameters from layout/cells.toml, refuses a value outside its range before anything is drawn, and writes a GDS, a SPICE subcircuit, a pin list and a JSON record of what it guarantees under build/. The JSON record also lists every guard ring that the cell draws, which the ring check reads. This datasheet covers the passive primitives, the guard ring and the shielded differential route. The HBT pair and the quad are not in it yet, and hv_mirror is not built yet.
 
 1 Resistor arrays
 =================
@@ -110,7 +110,67 @@ A ring that encloses another cell takes that cell's ports and netlist. An ntap r
 
 A ring alone holds no device, and signoff's LVS fails such a cell (a 'tool:' row of signoff/pending). Its drawing is judged by DRC and by the ring check, and the same code passes LVS in every other cell.
 
-3 Ring check
+3 Shielded differential route
+=============================
+
+diff_route draws a differential pair of straight wires, P and N, on one metal. A side shield on the same metal runs outside each wire, and optional shield planes on other metals cover the pair from below and above. Each side shield is 0.3 um wide and stands one spacing outside its wire, and each plane spans both wires and both side shields. Under each side shield a wall of 0.3 um strips runs on every metal from Metal1 to the highest metal of the stack, and one via per level every 1 um stitches the walls, the side shields and the planes together. The Metal1 walls, and a Metal1 plane where one is listed, run on to the left and right sides of a ptap ring, so the whole shield is VSS.
+
+The upper half of the cell is drawn once and reflected about the centre line between the wires, so both legs see the same neighbours, vias and length. Each leg is one rectangle with no via. Both ends of each leg carry a 0.5 um pin labelled with the leg's net, and the pin list therefore holds two rows for P and two for N. The signal metal is free at both ends of the cell, so a leg is continued on its own metal across the ring.
+
+The parameters are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Parameter
+     - Range
+     - Notes
+   * - length_um
+     - 2 um to 1000 um
+     - Length of each wire
+   * - width_um
+     - 0.2 um to 10 um
+     - Width of each wire
+   * - spacing_um
+     - 0.21 um to 3 um, in 10 nm steps
+     - Wire to wire and wire to side shield. At least 0.24 um when width_um is over 0.39 um.
+   * - layer
+     - Metal2, Metal3 or Metal4
+     - Metal of the wires and the side shields
+   * - shield_layers
+     - a list of Metal1 to Metal5, possibly empty
+     - Plane metals, each listed once and none equal to layer
+   * - ring_width_um
+     - 0.3 um to 10 um, in 10 nm steps
+     - Width of the ptap ring, 1 um outside the shield
+
+The limits come from the kit's DRC deck. Mn.a sets the least width and Mn.b the least space, and Mn.e raises the space to 0.24 um beside a wire wider than 0.39 um over a run of more than 1 um. The width limit keeps Mn.f (0.6 um beside a wire over 10 um wide) out of play. A plane is 2 width_um + 3 spacing_um + 0.6 um wide, which is at most 29.6 um at the top of both ranges and stays under the 30 um that Slt.c allows without slits. Spacing in 10 nm steps puts the centre line on the 5 nm grid, and ring widths in 10 nm steps place the ring contacts of both halves as mirror images. The metal density rules act on 800 um windows of a chip, and signoff does not run them on a cell. A 29.6 um plane fills less than 4 % of such a window.
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Layer
+     - Function
+   * - P
+     - the signal metal
+     - Upper leg, one pin at each end
+   * - N
+     - the signal metal
+     - Lower leg, one pin at each end
+   * - VSS
+     - Metal1
+     - Ring and shield, one pin on the left side of the ring across the centre line
+
+The JSON record states the symmetry, the leg length, the squares of one leg (length over width, and the same between the inner edges of the pins), the shield vias beside each leg, the plane metals and the plane width. The method leg_pairs() names P and N as the matched pair.
+
+A route holds no device, so signoff's lvs fails it with "the schematic holds no device", as it does a ring alone. DRC and extraction pass. Magic's extraction of diff_route_m3_l100 gave 28.06 fF from each leg to VSS and 3.92 fF between the legs, and no wire resistance, because a cell without MOS devices is extracted with parasitics "c".
+
+4 Ring check
 ============
 
 flowquad/ring_check.py reads each cell's JSON record and GDS, and holds every recorded ring to full coverage of its band, the area between the inner box and the inner box grown by the ring width. A ptap ring must be covered by Activ, pSD and Metal1, and an ntap ring by Activ, NWell and Metal1, each flattened over the whole cell. A missing piece on the bottom or top side is reported by its length in x, and one on the left or right side by its length in y. The largest piece is the ring's gap, and the last line of the report names the worst ring over all records. `make rings` runs it on every cell of the table and is part of `make test`.
@@ -130,7 +190,7 @@ The exit status is listed in the following table.
    * - 2
      - A record or GDS is missing or unreadable, a record lacks its rings, or a ring's layer has no shape at all
 
-4 Listed cells and faults
+5 Listed cells and faults
 =========================
 
 The cells that signoff judges are listed in the following table, with their figures from `signoff run signoff/mixer.toml`.
@@ -166,5 +226,11 @@ The cells that signoff judges are listed in the following table, with their figu
    * - guard_ring_ptap_around_rsil
      - ptap, 2 um, around rsil_array_2x2_w4
      - 1236.1 um2
+   * - diff_route_m3_l100
+     - Metal3, 100 um by 1 um, 1 um apart, Metal2 and Metal4 planes
+     - 1005.2 um2
+   * - diff_route_m2_l2_w0p2
+     - Metal2, 2 um by 0.2 um, 0.21 um apart, side shields only, 0.3 um ring
+     - 20.0 um2
 
 Two planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b).

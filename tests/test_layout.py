@@ -120,20 +120,23 @@ def test_ports_labelled_on_metal_in_top_cell(cell):
     layout = read_gds(os.path.join(BUILD, "gds", cell + ".gds"))
     top = layout.top_cell()
     assert top.name == cell
-    listed = {}
+    listed = []
     for line in open(os.path.join(BUILD, "pins", cell + ".pins")):
         if line.startswith("#"):
             continue
         name, layer, *box = line.split()
-        listed[name] = (layer, [round(float(value) * 1000) for value in box])
+        listed.append((name, layer, [round(float(value) * 1000) for value in box]))
     spice = open(os.path.join(BUILD, "spice", cell + ".spice")).read()
     ports = re.search(r"^\.subckt \S+ (.*)$", spice, re.M).group(1).split()
-    assert sorted(listed) == sorted(ports)
-    for name, (layer, (x0, y0, x1, y1)) in listed.items():
+    assert sorted({row[0] for row in listed}) == sorted(ports)
+
+    # a net drawn with several pin shapes has one label in each
+    for name, layer, (x0, y0, x1, y1) in listed:
         texts = [shape.text for shape in top.shapes(layout.layer(*TEXT_LAYERS[layer])).each() if shape.text_string == name]
-        assert len(texts) == 1, name
-        point = texts[0].trans.disp.to_p()
-        assert kdb.Box(x0, y0, x1, y1).contains(point), name
+        assert len(texts) == sum(1 for row in listed if row[0] == name and row[1] == layer), name
+        inside = [text for text in texts if kdb.Box(x0, y0, x1, y1).contains(text.trans.disp.to_p())]
+        assert len(inside) == 1, name
+        point = inside[0].trans.disp.to_p()
         metal = kdb.Region(top.begin_shapes_rec(layout.layer(int(PIN_LAYERS[layer][0]), 0)))
         assert metal.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count() > 0, name
 
@@ -152,7 +155,7 @@ def test_one_instance_per_device_and_no_multiplier(cell):
     if inner:
         record = json.load(open(os.path.join(BUILD, "json", inner + ".json")))
     dummies = 2 * record["parameters"].get("dummies", 0)
-    if record["primitive"] == "guard_ring":
+    if record["primitive"] in ("guard_ring", "diff_route"):
         assert not devices and not drawn
     else:
         assert devices and len(drawn) == len(devices) + dummies

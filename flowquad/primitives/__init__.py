@@ -12,6 +12,7 @@ import tempfile
 from .. import tech
 from ..export import write_gds
 from ..params import ParameterError
+from .diff_route import DiffRoute
 from .guard_ring import Enclosed, GuardRing
 from .hbt_pair import HbtPair
 from .quad import Quad
@@ -23,6 +24,7 @@ PRIMITIVES = {
     "rppd_array": RppdArray,
     "rsil_array": RsilArray,
     "guard_ring": GuardRing,
+    "diff_route": DiffRoute,
 }
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]{0,47}$")
 OUTPUTS = {"gds": ".gds", "spice": ".spice", "pins": ".pins", "json": ".json"}
