@@ -114,3 +114,14 @@ def test_every_gap_in_magic_r_is_a_tool_row():
                 rows[words[0].rsplit(":", 1)[1]] = words[1]
     assert {kind for kind, gap in kinds.items() if gap} == set(rows)
     assert all(reason.startswith("tool:") for reason in rows.values())
+
+
+def test_traced_route_r_is_its_squares():
+    """Hand value: the kit's Metal3 sheet resistance times the squares
+    between the two pins of a leg, from the cell's own record."""
+    with open(os.path.join(BUILD, "json", "diff_route_m3_l100.json")) as handle:
+        squares = json.load(handle)["guarantees"]["squares_between_pins"]
+    sheets, _ = leg_check.read_itf(leg_check.default_itf())
+    for leg in result("diff_route_m3_l100")["signal"].legs:
+        assert leg.source == "trace"
+        assert leg.r_trace == pytest.approx(sheets["Metal3"] * squares, rel=0.01)

@@ -127,7 +127,7 @@ def test_netlist_holds_ports_and_no_device():
     route = DiffRoute(**GOOD)
     text = spice_text("route", "diff_route", route)
     assert ".subckt route P N VSS\n.ends route" in text
-    assert route.netlist() == [] and route.leg_pairs() == [("P", "N")]
+    assert route.netlist() == [] and route.leg_groups() == [{"group": "signal", "legs": {"P": ["P"], "N": ["N"]}}]
 
 
 @pytest.mark.parametrize("length, width, squares", [(100.0, 1.0, 100.0), (2.0, 0.2, 10.0), (1000.0, 10.0, 100.0), (12.5, 0.395, 31.646)])

@@ -124,8 +124,8 @@ class DiffRoute:
     def netlist(self):
         return []
 
-    def leg_pairs(self):
-        return [("P", "N")]
+    def leg_groups(self):
+        return [{"group": "signal", "legs": {"P": ["P"], "N": ["N"]}}]
 
     def guarantees(self):
         planes = sorted(self.shield_layers, key=METALS.index)
