@@ -39,8 +39,9 @@ $(TEMPLATES)/templates.json: flowquad/kit_templates.py $(TABLE) | $(VENV)/ready
 	@test -d "$(KIT_KLAYOUT)" || { echo "PDK_ROOT must hold ihp-sg13g2 (no $(KIT_KLAYOUT))"; exit 2; }
 	nx=$$($(PYTHON) -m flowquad nx --table $(TABLE)) && \
 	strips=$$($(PYTHON) -m flowquad strips --table $(TABLE)) && \
+	mos=$$($(PYTHON) -m flowquad mos --table $(TABLE)) && \
 	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd out=$(TEMPLATES) -rd nx=$$nx -rd resistors=$$strips \
-	  -r flowquad/kit_templates.py
+	  -rd mos=$$mos -r flowquad/kit_templates.py
 
 cells: $(GDS)
 

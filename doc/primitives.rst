@@ -2,7 +2,7 @@
 Layout primitives: a datasheet
 ==============================
 
-Each primitive takes typed parameters from layout/cells.toml, refuses a value outside its range before anything is drawn, and writes a GDS, a SPICE subcircuit, a pin list and a JSON record of what it guarantees under build/. The JSON record also lists every guard ring that the cell draws, which the ring check reads. This datasheet covers the passive primitives and the guard ring. The HBT pair and the quad are not in it yet, and hv_mirror and diff_route are not built yet.
+Each primitive takes typed parameters from layout/cells.toml, refuses a value outside its range before anything is drawn, and writes a GDS, a SPICE subcircuit, a pin list and a JSON record of what it guarantees under build/. The JSON record also lists every guard ring that the cell draws, which the ring check reads. This datasheet covers the passive primitives, the guard ring and the sg13_hv current mirror. The HBT pair and the quad are not in it yet, and diff_route is not built yet.
 
 1 Resistor arrays
 =================
@@ -110,7 +110,72 @@ A ring that encloses another cell takes that cell's ports and netlist. An ntap r
 
 A ring alone holds no device, and signoff's LVS fails such a cell (a 'tool:' row of signoff/pending). Its drawing is judged by DRC and by the ring check, and the same code passes LVS in every other cell.
 
-3 Ring check
+3 Current mirror
+================
+
+hv_mirror draws an NMOS or PMOS current mirror from single fingers of the kit's nmosHV or pmosHV PCell (ng = 1), modelled as sg13_hv_nmos and sg13_hv_pmos. Each branch is a number of equal fingers, and the first branch is the diode-connected reference. All fingers share one row and are drawn the same way round, source on the left. The left half of the row holds half the fingers of every branch, each finger going to the branch that lags furthest behind its share, and the right half is the mirror image of the left. Every branch therefore has its centroid at the row centre. One or two dummy fingers stand at each end with gate, drain and source tied to the rail, so they are off, and LVS drops them as shorted devices.
+
+The parameters are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 54
+
+   * - Parameter
+     - Range
+     - Notes
+   * - device
+     - nmos or pmos
+     - sg13_hv_nmos on a VSS rail or sg13_hv_pmos on a VDD rail
+   * - branches
+     - 2 to 4 branches, each 2 to 16 fingers, even
+     - Fingers per branch, reference first. An even count puts half of each branch in each half of the row.
+   * - width_um
+     - 0.3 um to 10 um
+     - Width of one finger, on the 5 nm grid
+   * - length_um
+     - 0.45 um to 10 um (nmos), 0.4 um to 10 um (pmos)
+     - Gate length, on the 5 nm grid
+   * - dummies
+     - 1 or 2
+     - Dummy fingers at each end of the row
+   * - ring_width_um
+     - 0.3 um to 10 um
+     - Width of each tap ring
+
+The least length of each device and the width and length limits are the kit's PCell limits (nmosHV_minL, pmosHV_minL, minW, maxW and maxL in sg13g2_tech_mod.json). LVS merges the parallel fingers of a branch and compares sizes within 1 %, so a dropped finger is caught only while every finger is over 2 % of its branch. The cap of 16 fingers keeps each finger at 6.25 % of its branch or more.
+
+The fingers stand 0.6 um apart, Activ to Activ. Each source and drain column carries a 0.3 um Metal1 strap down to horizontal Metal2 tracks below the row, with two Via1 where it meets its own track. The source rail is the nearest track, so the source wiring of every finger is short and alike, and one 0.8 um track for each branch follows below it. The rail track runs across both sides of the ring and is tied to it there. Each gate is extended above Activ to a row of contacts 0.25 um above the Activ edge, which keeps its Metal1 pad 0.2 um clear of the source and drain Metal1. One Metal2 gate line joins the pads of all branches through Via1, and a Metal3 strap at the left end ties it to the REF track. One ThickGateOx region covers every finger and gate contact, and a PMOS row also lies in one pSD region.
+
+An NMOS mirror sits in a ptap ring on VSS. A PMOS mirror sits in an ntap ring on VDD whose NWell fills the whole interior, so every finger's bulk is VDD. A ptap ring on VSS stands 1.5 um outside that well. A source or drain forward-biased into the well injects holes into the substrate through the parasitic vertical pnp, and the ring collects them in the cell, before they can lift the substrate under the n+ of a neighbouring cell.
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Layer
+     - Function
+   * - REF
+     - Metal2
+     - Reference drain, gate of every branch, left edge
+   * - OUT1 to OUT3
+     - Metal2
+     - Drain of each output branch, left edge
+   * - VSS
+     - Metal1
+     - NMOS source rail and ring, or the outer ptap ring of a PMOS mirror
+   * - VDD
+     - Metal1
+     - PMOS source rail and ntap ring
+
+The netlist holds one sg13_hv_nmos or sg13_hv_pmos line for each finger, dummies included, with w, l and ng = 1 and no multiplier. The JSON record gives the row (R for the reference, 1 to 3 for the outputs, d for a dummy), the centroid slot of each branch beside the row centre, the finger counts and ratio, the dummies and the least finger fraction of any branch.
+
+Both listed cells passed `signoff run signoff/mixer.toml --only drc,lvs,pex`. Eight more cells at the ends of the ranges were built from a separate table and passed drc, lvs and pex once outside CI: both devices at 0.3 um width, least length, one dummy and a 0.3 um ring with two branches of 2 fingers; both at 10 um by 10 um with 2 dummies, a 10 um ring and four branches (16 fingers each for nmos, 16, 2, 16, 2 for pmos); 2, 16 and 4 fingers of 0.3 um by 10 um (nmos); 16 and 2 fingers of 10 um by 0.4 um (pmos); and sizes off the 10 nm grid (0.305 um by 0.455 um, 2.345 um by 0.405 um).
+
+4 Ring check
 ============
 
 flowquad/ring_check.py reads each cell's JSON record and GDS, and holds every recorded ring to full coverage of its band, the area between the inner box and the inner box grown by the ring width. A ptap ring must be covered by Activ, pSD and Metal1, and an ntap ring by Activ, NWell and Metal1, each flattened over the whole cell. A missing piece on the bottom or top side is reported by its length in x, and one on the left or right side by its length in y. The largest piece is the ring's gap, and the last line of the report names the worst ring over all records. `make rings` runs it on every cell of the table and is part of `make test`.
@@ -130,7 +195,7 @@ The exit status is listed in the following table.
    * - 2
      - A record or GDS is missing or unreadable, a record lacks its rings, or a ring's layer has no shape at all
 
-4 Listed cells and faults
+5 Listed cells and faults
 =========================
 
 The cells that signoff judges are listed in the following table, with their figures from `signoff run signoff/mixer.toml`.
@@ -166,5 +231,11 @@ The cells that signoff judges are listed in the following table, with their figu
    * - guard_ring_ptap_around_rsil
      - ptap, 2 um, around rsil_array_2x2_w4
      - 1236.1 um2
+   * - hv_mirror_nmos_2_4
+     - nmos, 2 and 4 fingers of 10 um by 2 um, 1 dummy a side
+     - 721.2 um2
+   * - hv_mirror_pmos_4_4_8
+     - pmos, 4, 4 and 8 fingers of 4 um by 4 um, 2 dummies a side
+     - 2527.6 um2
 
-Two planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b).
+Three planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI.

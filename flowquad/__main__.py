@@ -44,6 +44,8 @@ def main(argv=None):
     nx.add_argument("--table", required=True)
     strips = commands.add_parser("strips", help="print the resistor strips (kind:w:l) that the table uses")
     strips.add_argument("--table", required=True)
+    mos = commands.add_parser("mos", help="print the MOS fingers (kind:w:l) that the table uses")
+    mos.add_argument("--table", required=True)
     build = commands.add_parser("build", help="build the cells of a table")
     build.add_argument("--table", required=True)
     build.add_argument("--templates", required=True)
@@ -59,6 +61,10 @@ def main(argv=None):
         if arguments.command == "strips":
             strips = {item.strip() for *_, item in entries if hasattr(item, "strip")}
             print(",".join("%s:%g:%g" % strip for strip in sorted(strips)))
+            return 0
+        if arguments.command == "mos":
+            fingers = {item.finger() for *_, item in entries if hasattr(item, "finger")}
+            print(",".join("%s:%g:%g" % finger for finger in sorted(fingers)))
             return 0
         wanted = set(arguments.cell or [entry[0] for entry in entries])
         unknown = wanted - {entry[0] for entry in entries}

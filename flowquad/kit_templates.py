@@ -1,9 +1,11 @@
 # ==============================================================================
 # kit_templates.py  Kit PCells to laygo2 template cells, run in KLayout
 # ==============================================================================
-# Run as: klayout -zz -rd out=DIR -rd nx=2,4 -rd resistors=rppd:6:3,rsil:4:8 -r kit_templates.py
-# with KLAYOUT_PATH pointing at the kit's klayout folder. A resistor strip is
-# KIND:WIDTH:LENGTH in um, one straight segment with no bend.
+# Run as: klayout -zz -rd out=DIR -rd nx=2,4 -rd resistors=rppd:6:3,rsil:4:8
+# -rd mos=nmos:10:2,pmos:1:0.4 -r kit_templates.py with KLAYOUT_PATH pointing
+# at the kit's klayout folder. A resistor strip is KIND:WIDTH:LENGTH in um, one
+# straight segment with no bend. A MOS device is KIND:WIDTH:LENGTH in um, one
+# sg13_hv finger (ng = 1).
 
 import json
 import os
@@ -18,6 +20,7 @@ PIN_LAYERS = {(8, 2): "Metal1", (10, 2): "Metal2", (30, 2): "Metal3"}
 TEXT_LAYER = (63, 0)
 
 RESISTOR_KINDS = ("rppd", "rsil")
+MOS_PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 
 # npn13G2 is characterised for one emitter geometry only
 EMITTER_LENGTH = "0.9u"
@@ -84,11 +87,15 @@ try:
     out_dir = out  # noqa: F821  (set by klayout -rd)
     nx_text = nx  # noqa: F821
 except NameError:
-    fail("usage: klayout -zz -rd out=DIR -rd nx=2,4 [-rd resistors=rppd:6:3] -r kit_templates.py")
+    fail("usage: klayout -zz -rd out=DIR -rd nx=2,4 [-rd resistors=rppd:6:3] [-rd mos=nmos:10:2] -r kit_templates.py")
 try:
     resistor_text = resistors  # noqa: F821
 except NameError:
     resistor_text = ""
+try:
+    mos_text = mos  # noqa: F821
+except NameError:
+    mos_text = ""
 
 try:
     nx_values = sorted({int(item) for item in nx_text.split(",") if item.strip()})
@@ -108,6 +115,18 @@ for item in resistor_text.split(","):
         strips.append((fields[0], float(fields[1]), float(fields[2])))
     except ValueError:
         fail("resistor strip %r has a width or length that is not a number" % item)
+
+devices = []
+for item in mos_text.split(","):
+    if not item.strip():
+        continue
+    fields = item.strip().split(":")
+    if len(fields) != 3 or fields[0] not in MOS_PCELLS:
+        fail("a MOS device must be nmos:W:L or pmos:W:L in um, got %r" % item)
+    try:
+        devices.append((fields[0], float(fields[1]), float(fields[2])))
+    except ValueError:
+        fail("MOS device %r has a width or length that is not a number" % item)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -173,6 +192,64 @@ for kind, width, length in strips:
         "pins": {
             "PLUS": {"layer": "Metal1", "box": box_nm(heads[0], dx, dy)},
             "MINUS": {"layer": "Metal1", "box": box_nm(heads[1], dx, dy)},
+        },
+    }
+
+# ------------------------------------------------------------------------------
+# sg13_hv MOS fingers, moved so that the box starts at the origin
+# ------------------------------------------------------------------------------
+# The nmosHV and pmosHV PCells draw their pins without text labels; the only
+# label is the device name on the gate. The source is the left Metal1 pin and
+# the drain the right one, in the order the PCell draws them, and the gate is
+# the GatPoly pin. Neither PCell draws a bulk contact. pmosHV marks a pin B on
+# the Substrate layer (40/0) over its drain diffusion, inside the NWell, which
+# ties nothing, so the bulk is left to the well or substrate tap of the cell.
+
+def mos_name(kind, width, length):
+    return "hv_%s_w%d_l%d" % (kind, nm(width), nm(length))
+
+
+def boxes(cell, layer, datatype):
+    return [shape.dbbox() for shape in cell.shapes(layout.layer(layer, datatype)).each() if not shape.is_text()]
+
+
+for kind, width, length in devices:
+    name = mos_name(kind, width, length)
+    pcell = MOS_PCELLS[kind]
+    params = {"w": "%gu" % width, "l": "%gu" % length, "ng": 1}
+    kit_cell = static_copy(layout, name, pcell, params)
+    box = kit_cell.dbbox()
+    dx, dy = -nm(box.left), -nm(box.bottom)
+    wrapper = layout.create_cell("fq_" + name)
+    wrapper.insert(pya.CellInstArray(kit_cell.cell_index(), pya.Trans(pya.Vector(dx, dy))))
+
+    metal = sorted(boxes(kit_cell, 8, 2), key=lambda item: item.left)
+    gate = boxes(kit_cell, 5, 2)
+    labels = [shape.text_string for shape in kit_cell.shapes(layout.layer(*TEXT_LAYER)).each() if shape.is_text()]
+    if len(metal) != 2 or len(gate) != 1:
+        fail("%s: expected two Metal1 pins and one GatPoly pin, found %d and %d" % (name, len(metal), len(gate)))
+    if labels != [pcell]:
+        fail("%s: expected the one label %r, found %r" % (name, pcell, labels))
+    if not boxes(kit_cell, 44, 0):
+        fail("%s: the PCell drew no ThickGateOx" % name)
+    activ = pya.DBox()
+    for item in boxes(kit_cell, 1, 0):
+        activ += item
+    if not (metal[0].right < gate[0].left and gate[0].right < metal[1].left):
+        fail("%s: the gate does not lie between the two Metal1 pins" % name)
+    if abs(gate[0].width() - length) > 1e-6 or abs(activ.height() - width) > 1e-6:
+        fail("%s: the PCell drew a gate of %g um by %g um" % (name, activ.height(), gate[0].width()))
+
+    record["cells"][name] = {
+        "gds_cell": wrapper.name,
+        "pcell": pcell,
+        "params": {key: str(value) for key, value in params.items()},
+        "bbox": box_nm(box, dx, dy),
+        "activ": box_nm(activ, dx, dy),
+        "pins": {
+            "S": {"layer": "Metal1", "box": box_nm(metal[0], dx, dy)},
+            "D": {"layer": "Metal1", "box": box_nm(metal[1], dx, dy)},
+            "G": {"layer": "GatPoly", "box": box_nm(gate[0], dx, dy)},
         },
     }
 

@@ -18,10 +18,12 @@ TEMPLATE_LIBRARY = "flowquad_templates"
 
 LAYERS = {
     ("Activ", "drawing"): (1, 0),
+    ("GatPoly", "drawing"): (5, 0),
     ("pSD", "drawing"): (14, 0),
     ("NWell", "drawing"): (31, 0),
     ("Cont", "drawing"): (6, 0),
     ("Substrate", "drawing"): (40, 0),
+    ("ThickGateOx", "drawing"): (44, 0),
     ("Metal1", "drawing"): (8, 0),
     ("Metal1", "pin"): (8, 2),
     ("Metal1", "text"): (8, 25),

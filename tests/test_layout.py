@@ -141,17 +141,21 @@ def test_ports_labelled_on_metal_in_top_cell(cell):
 @pytest.mark.parametrize("cell", table_cells())
 def test_one_instance_per_device_and_no_multiplier(cell):
     """Every netlist device is one drawn template instance; an array adds
-    its dummies, which the netlist leaves out."""
+    its dummies, which the netlist leaves out, and a mirror lists its
+    dummies in the netlist."""
     record = json.load(open(os.path.join(BUILD, "json", cell + ".json")))
     spice = open(os.path.join(BUILD, "spice", cell + ".spice")).read()
     devices = [line for line in spice.splitlines() if line.startswith("X")]
     assert all(" m=" not in line.lower() for line in devices)
     layout = read_gds(os.path.join(BUILD, "gds", cell + ".gds"))
-    drawn = [item for item in layout.top_cell().each_inst() if item.cell.name.startswith(("fq_npn13G2", "fq_rppd", "fq_rsil"))]
+    prefixes = ("fq_npn13G2", "fq_rppd", "fq_rsil", "fq_hv_nmos", "fq_hv_pmos")
+    drawn = [item for item in layout.top_cell().each_inst() if item.cell.name.startswith(prefixes)]
     inner = record["parameters"].get("encloses")
     if inner:
         record = json.load(open(os.path.join(BUILD, "json", inner + ".json")))
     dummies = 2 * record["parameters"].get("dummies", 0)
+    if record["primitive"] == "hv_mirror":
+        dummies = 0
     if record["primitive"] == "guard_ring":
         assert not devices and not drawn
     else:

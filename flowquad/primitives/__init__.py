@@ -14,6 +14,7 @@ from ..export import write_gds
 from ..params import ParameterError
 from .guard_ring import Enclosed, GuardRing
 from .hbt_pair import HbtPair
+from .hv_mirror import HvMirror
 from .quad import Quad
 from .resistor_array import RppdArray, RsilArray
 
@@ -23,6 +24,7 @@ PRIMITIVES = {
     "rppd_array": RppdArray,
     "rsil_array": RsilArray,
     "guard_ring": GuardRing,
+    "hv_mirror": HvMirror,
 }
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]{0,47}$")
 OUTPUTS = {"gds": ".gds", "spice": ".spice", "pins": ".pins", "json": ".json"}
