@@ -15,6 +15,7 @@ from ..params import ParameterError
 from .diff_route import DiffRoute
 from .guard_ring import Enclosed, GuardRing
 from .hbt_pair import HbtPair
+from .hv_mirror import HvMirror
 from .quad import Quad
 from .resistor_array import RppdArray, RsilArray
 
@@ -25,6 +26,7 @@ PRIMITIVES = {
     "rsil_array": RsilArray,
     "guard_ring": GuardRing,
     "diff_route": DiffRoute,
+    "hv_mirror": HvMirror,
 }
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]{0,47}$")
 OUTPUTS = {"gds": ".gds", "spice": ".spice", "pins": ".pins", "json": ".json"}
