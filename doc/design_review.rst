@@ -47,7 +47,7 @@ The ten findings of the first review are listed in the following table.
      - Magic gives npn13G2 wires no resistance, so a 2 % leg check would compare 0 ohm with 0 ohm.
      - medium
      - Leg resistance traced with klayout.db and the kit's sheet resistances; a zero or missing R fails. Magic's gap stands as a 'tool:' row.
-     - Not built yet: the leg-matching check and its zero-R case. signoff's extraction of hbt_pair and quad reports 0 resistors of wiring, as the finding expects.
+     - flowquad/leg_check.py, run on every built cell with legs by tests/test_legs_built.py. Magic gives hbt_pair, quad and diff_route no wire resistance, even with parasitics "rc", so their R is traced (rows release1:tool:magic_r:* of signoff/pending). ``test_zero_r_fails_even_when_equal`` holds the zero-R case, and the trace of a straight wire and of a wire through one via agrees with a hand count of squares and vias within 1 % and 2 % (tests/test_leg_check.py). The figures of each cell are in the primitives datasheet, Section 6.
    * - R7
      - A shared-emitter pair cannot take RE and CE between the emitters.
      - medium
@@ -62,7 +62,7 @@ The ten findings of the first review are listed in the following table.
      - The CI budget had no line for faults or stretch benches. One dropped 10 um finger of a 1600 um tail is 0.6 %, inside LVS's 1 % tolerance.
      - medium
      - Budget lines replaced by measured times. Every tail finger over 2 % of its device.
-     - .ci/run prints the time of each stage (Section 4). The schematic's tails and mirrors on vbn have at most 40 fingers, each 2.5 % or more of its device, held by ``test_mirror_fingers_over_two_percent``. Not built yet: the tail-finger fault, which comes with hv_mirror and the layout.
+     - .ci/run prints the time of each stage (Section 4). The schematic's tails and mirrors on vbn have at most 40 fingers, each 2.5 % or more of its device, held by ``test_mirror_fingers_over_two_percent``. hv_mirror refuses more than 16 fingers a branch, so each finger is 6.25 % of its branch or more (``test_every_finger_is_over_two_percent_of_its_branch``). Its fault mirror_finger_dropped leaves one OUT1 finger out of the layout of hv_mirror_nmos_2_4 and is caught by LVS (40 um against 30 um). The tail-finger fault of the core waits for the core layout, and hv_mirror's range does not yet reach the schematic's tails (release1:fault:tail_finger_dropped).
    * - R10
      - A full conversion run showed 4.2 dB of IF peaking near 9 GHz, a half-circuit none.
      - low
