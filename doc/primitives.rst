@@ -255,7 +255,33 @@ The exit status is listed in the following table.
    * - 2
      - A record or GDS is missing or unreadable, a record lacks its rings, or a ring's layer has no shape at all
 
-6 Listed cells and faults
+6 Leg check
+===========
+
+flowquad/leg_check.py holds the differential legs of a cell equal in wiring R and in C within 2 %. Each cell's JSON record names its groups of legs by port (C1 and C2 of a pair, OUTP and OUTN of the quad, A1 and B1 for the first resistor of an array, P and N of a route). A leg is its port nets and every net that a resistor strip joins to them, so the leg of a resistor is the whole chain. The C of a leg is the sum of every capacitance with at least one end on its nets, to ground and to other nets, in the netlist that `signoff extract` writes with parasitics "rc". The R of a leg is the sum over its nets of the wiring resistance between the net's ports and its device terminals. A net with no port, as between two strips, is taken between its two device terminals, and a net with no device, as a route, between its two pins. The metal of each device's own cell is counted as ideal, so R is the wiring that the primitive draws, and resistor bodies are left out.
+
+R comes from Magic's netlist where Magic gives every net of the leg a resistance. Magic gives the wires of an npn13G2 none, and none to a route, which holds no device, so for hbt_pair, quad and diff_route R comes from the project's trace. The trace takes each net's shapes from klayout.db, cuts each metal into cells of at most 0.2 um on every shape edge, joins neighbouring cells by the kit's sheet resistance, and joins the metals through each via cut by the kit's resistance per via, scaled by the cut's area. The sheet and via values are read from the kit's ITF file (Metal1 0.110 ohm, Metal2 to Metal5 0.088 ohm a square, 9 ohm a via). The network is solved with the ports at one potential and the device terminals at another.
+
+A group passes when every leg has an R over 1 uohm and a C over zero, all its R come from one source, and the largest R and the largest C of the group are no more than 2 % above the least. A leg whose ports are not joined in the GDS, whose strips reach the port of another leg, or whose terminals touch fails. `make legs` runs the check on every cell of the table, and ``tests/test_legs_built.py`` runs it group by group in `make test`, with the groups that miss listed as expected failures.
+
+The exit status is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Status
+     - Meaning
+   * - 0
+     - Every group of every named cell is matched
+   * - 1
+     - At least one group misses, or has a zero or missing R or C
+   * - 2
+     - A record, GDS, template record, ITF file or extracted netlist is missing or unreadable, a line of the netlist cannot be read, or a net has no defined R
+
+The trace was compared with hand counts. A straight Metal3 wire of 96 squares between its pins gives 8.448 ohm within 0.5 %, a wire of 17.5 squares of Metal2, one Via2 and 17.5 squares of Metal3 gives 12.08 ohm and a little more within 2 %, and both legs of diff_route_m3_l100 give the Metal3 sheet resistance times the 99 squares between the pins within 1 %. On the net between two strips of rppd_array_2x8_w0p5 the trace gave 27.9 ohm, and a hand count of two single Via1 (9 ohm each), two pairs of Via2 (4.5 ohm each), two Metal2 taps of 2.9 squares and 4.5 squares of Metal3 gives 27.9 ohm. Magic gave that net 58 ohm. Over the arrays, Magic's R of a leg is 1.7 to 2.1 times the trace, and the match of the legs agrees within 0.5 % between the two.
+
+7 Listed cells and faults
 =========================
 
 The cells that signoff judges are listed in the following table, with their figures from `signoff run signoff/mixer.toml`.
