@@ -34,7 +34,76 @@ The parameters are listed in the following table.
      - 0.3 um to 10 um
      - Width of the ptap ring around the array
 
-The strips stand 1 um apart, body to body. The kit's pSD, SalBlock and EXTBlock reach 0.18 um to 0.2 um beyond each body, so a space under 0.82 um breaks pSD.b, Sal.b or EXTB.b. Each head carries one row of Via1 and a Metal2 tap as wide as the head, which runs to a 1 um Metal3 track with two rows of Via2. Port A of every resistor is a Metal3 pin at the left edge and port B one at the right edge, and each chain runs from left to right. Each leg therefore carries the same length of Metal3 track and the same number of heads and vias, and only the Metal2 taps differ in length by the track level they reach.
+The strips stand 1 um apart, body to body. The kit's pSD, SalBlock and EXTBlock reach 0.18 um to 0.2 um beyond each body, so a space under 0.82 um breaks pSD.b, Sal.b or EXTB.b. Each head carries one row of Via1 and a Metal2 tap as wide as the head, which runs to a 1 um Metal3 track with two rows of Via2. Port A of every resistor is a Metal3 pin at the left edge and port B one at the right edge, and each chain runs from left to right. Each leg therefore carries the same length of Metal3 track and the same number of heads and vias.
+
+Every track runs in its own channel between two VSS shields of Metal3, and every tap runs between two VSS shields of Metal2, which stand in the gaps between neighbouring strips. A leg's capacitance is then almost wholly to VSS and follows the length of its wiring, which is the same for every leg. Each side of the row holds one track level for each resistor. Tracks whose spans overlap are nested, with the shortest next to the strips, so no tap passes under another track. A resistor whose tracks lie on an inner level below the row lies on the outer levels above it, and the levels that its taps reach add up to the same sum for every resistor. The JSON record gives that sum for each resistor (tap_levels). The Metal3 shields run over both sides of the ring and land on it through Metal2 pads, and each Metal2 shield is tied by Via2 to every Metal3 shield that it crosses.
+
+The routing dimensions are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Dimension
+     - Value
+     - Layer
+   * - Track width
+     - 1.0 um
+     - Metal3
+   * - Track to shield
+     - 0.3 um
+     - Metal3
+   * - Shield width
+     - 0.4 um
+     - Metal3
+   * - Level pitch
+     - 2.0 um
+     - Metal3
+   * - Strip box to the inner shield
+     - 0.3 um
+     - Metal3
+   * - Outer shield to the ring's inner edge
+     - 0.5 um
+     - Metal3
+   * - Shield between strips, centred in the gap
+     - 0.3 um
+     - Metal2
+   * - Ports and end strips to the ring's inner edge
+     - 1.5 um
+     - all
+
+The leg check (flowquad/leg_check.py) gave the following worst-pair mismatch on the listed cells, with C from Magic's extracted netlist and R from Magic's wiring resistance. The limit is 2 % in each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cell
+     - R
+     - C
+     - C of a leg
+   * - rppd_array_4x2_w6
+     - 0.00 %
+     - 0.14 %
+     - 46.0 fF
+   * - rppd_array_2x8_w0p5
+     - 0.00 %
+     - 0.11 %
+     - 31.2 fF
+   * - rsil_array_2x2_w4
+     - 0.00 %
+     - 0.20 %
+     - 23.6 fF
+   * - rsil_array_4x4_w0p5
+     - 0.00 %
+     - 0.18 %
+     - 25.9 fF
+   * - guard_ring_ptap_around_rsil
+     - 0.00 %
+     - 0.20 %
+     - 23.6 fF
+
+Ten further arrays at the ends of every range (2 and 4 resistors, 2 and 8 segments, 0.5 um and 10 um width, 0.5 um and 50 um length, 1 and 2 dummies, 0.3 um and 10 um ring) were built outside the cell table. They were clean in DRC and LVS and gave at most 0.34 % in C and 0.00 % in R. The shields raise the wiring capacitance of a leg two to three times over that of the unshielded tracks, and every leg sees the same amount.
 
 The ports of an array are listed in the following table.
 
@@ -55,7 +124,7 @@ The ports of an array are listed in the following table.
      - Metal1
      - Substrate ring, dummies and the resistors' bulk
 
-The wiring adds series resistance to every leg, which matters for the rsil degeneration of the transconductor. The following table gives a hand estimate for one leg of rsil_array_2x2_w4 (4 um by 8 um strips, two per resistor). It uses the kit's typical via resistance of 9 ohm per Via1 and per Via2 (libs.tech/parasitics/itf/sg13g2_typ.itf) and 88 mohm per square of Metal3 (Magic's extraction rules), and takes the track length between the inner ends of the two port pins. The via counts were read from the built GDS (72 Via1 and 144 Via2 for two legs). No extraction gives these figures, since Magic gives no wire resistance in a cell without MOS devices.
+The wiring adds series resistance to every leg, which matters for the rsil degeneration of the transconductor. The following table gives a hand estimate for one leg of rsil_array_2x2_w4 (4 um by 8 um strips, two per resistor). It uses the kit's typical via resistance of 9 ohm per Via1 and per Via2 (libs.tech/parasitics/itf/sg13g2_typ.itf) and 88 mohm per square of Metal3 (Magic's extraction rules), and takes the track length between the inner ends of the two port pins. The via counts were read from the built GDS (72 Via1 and 144 Via2 for two legs, beside the shields' own vias). The leg check gives 14.5 ohm for the same leg from Magic's extraction and 8.6 ohm from its own trace of the GDS.
 
 .. list-table::
    :header-rows: 1

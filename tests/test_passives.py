@@ -15,7 +15,17 @@ from flowquad import ring_check
 from flowquad.params import ParameterError
 from flowquad.primitives import build_cell, make_params, resolve
 from flowquad.primitives.guard_ring import GuardRing
-from flowquad.primitives.resistor_array import RppdArray, RsilArray, pack_tracks
+from flowquad.primitives.resistor_array import (
+    GAP_SHIELD_WIDTH,
+    SHIELD_SPACE,
+    SHIELD_WIDTH,
+    TRACK_END_SPACE,
+    ArrayError,
+    Interval,
+    RppdArray,
+    RsilArray,
+    nest_tracks,
+)
 
 from conftest import BUILD, ROOT
 
@@ -127,28 +137,61 @@ def test_netlist_chains_run_from_a_to_b(resistors, segments):
     assert all(" m=" not in line and "w=6u l=3u b=0" in line for line in lines)
 
 
-@pytest.mark.parametrize("resistors, segments", [(2, 2), (2, 8), (4, 2), (4, 6)])
-def test_each_leg_has_the_same_track_length(resistors, segments):
-    array = RsilArray(resistors=resistors, segments=segments, width_um=4.0, length_um=8.0)
+def strip_tracks(array):
+    """Tracks and their levels on a row of 4 um strips at a 5 um pitch."""
     pitch = 5000
 
     def head(slot, side):
         return slot * pitch + 20, 0, slot * pitch + 3980, 260
 
-    spans = {}
-    for item in array.tracks(head, -2000, 100000):
+    intervals = array.tracks(head, -2000, len(array.row()) * pitch + 2000)
+    return intervals, nest_tracks(intervals)
+
+
+@pytest.mark.parametrize("resistors, segments, dummies", SIZES)
+def test_every_resistor_has_the_same_track_length_and_tap_levels(resistors, segments, dummies):
+    array = RsilArray(resistors=resistors, segments=segments, width_um=4.0, length_um=8.0, dummies=dummies)
+    intervals, levels = strip_tracks(array)
+    lengths, taps, tap_levels = {}, {}, {}
+    for item in intervals:
         owner = int(re.match(r"[ABR](\d+)", item.net).group(1))
-        spans[owner] = spans.get(owner, 0) + item.right - item.left
-    assert len(set(spans.values())) == 1
+        lengths[owner] = lengths.get(owner, 0) + item.right - item.left
+        taps[owner] = taps.get(owner, 0) + len(item.taps)
+        tap_levels[owner] = tap_levels.get(owner, 0) + levels[item] * len(item.taps)
+    assert len(set(lengths.values())) == 1
+    assert set(taps.values()) == {2 * segments}
+    assert len(set(tap_levels.values())) == 1
+    assert tap_levels == array.tap_levels()
+    assert {levels[item] for item in intervals} == set(range(resistors))
 
 
-def test_track_packing_keeps_overlapping_spans_apart():
-    array = RppdArray(resistors=4, segments=4, width_um=1.0, length_um=1.0)
-    intervals = array.tracks(lambda slot, side: (slot * 2000, 0, slot * 2000 + 1000, 300), -2000, 60000)
-    levels = pack_tracks(intervals)
+@pytest.mark.parametrize("resistors, segments, dummies", SIZES)
+def test_nested_tracks_keep_every_tap_clear(resistors, segments, dummies):
+    array = RppdArray(resistors=resistors, segments=segments, width_um=4.0, length_um=1.0, dummies=dummies)
+    intervals, levels = strip_tracks(array)
     for first, second in itertools.combinations(intervals, 2):
-        if first.side == second.side and levels[first] == levels[second]:
-            assert first.right + 1000 <= second.left or second.right + 1000 <= first.left
+        if first.side != second.side:
+            continue
+        if levels[first] == levels[second]:
+            assert first.right + TRACK_END_SPACE <= second.left or second.right + TRACK_END_SPACE <= first.left
+            continue
+        inner, outer = sorted((first, second), key=lambda item: levels[item])
+        assert all(x1 <= inner.left or inner.right <= x0 for x0, x1 in outer.taps), (inner.net, outer.net)
+
+
+def test_nesting_refuses_crossing_spans():
+    crossing = [
+        Interval("R1_1", "upper", 0, 10000, (0, 2), ((0, 1000), (9000, 10000))),
+        Interval("R2_1", "upper", 5000, 15000, (1, 3), ((5000, 6000), (14000, 15000))),
+    ]
+    with pytest.raises(ArrayError, match="share a level and overlap"):
+        nest_tracks(crossing)
+    under = [
+        Interval("R1_1", "upper", 2000, 8000, (1, 2), ((2000, 3000), (7000, 8000))),
+        Interval("R2_1", "upper", 0, 10000, (0, 3), ((0, 1000), (4000, 5000))),
+    ]
+    with pytest.raises(ArrayError, match="the tap of R2_1 passes under the track of R1_1"):
+        nest_tracks(under)
 
 
 # ------------------------------------------------------------------------------
@@ -229,3 +272,59 @@ def test_dummies_tied_to_the_ring():
     heads = [item for item in layout.top_cell().each_inst() if item.cell.name.startswith("fq_rppd")]
     first = min(heads, key=lambda item: item.bbox().left)
     assert touching[0].bbox().right >= first.bbox().left
+
+
+# ------------------------------------------------------------------------------
+# Built arrays: every track and tap between two VSS shields
+# ------------------------------------------------------------------------------
+
+ARRAY_CELLS = [name for name in table_records() if name.startswith(("rppd_array", "rsil_array"))]
+
+
+def layer_region(layout, number):
+    return kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(number, 0))).merged()
+
+
+@pytest.mark.parametrize("cell", ARRAY_CELLS)
+def test_every_track_runs_between_two_shields(cell):
+    layout = kdb.Layout()
+    layout.read(os.path.join(BUILD, "gds", cell + ".gds"))
+    ring = json.load(open(os.path.join(BUILD, "json", cell + ".json")))["rings"][0]
+    inner = [int(round(value * 1000)) for value in ring["inner_um"]]
+    metal3 = layer_region(layout, 30)
+    shields = metal3.with_bbox_width(inner[2] - inner[0], None, False)
+    tracks = metal3 - shields
+    assert shields.count() >= 4 and tracks.count() >= 4
+    for track in tracks.each():
+        box = track.bbox()
+        assert track.is_box()
+        for gap, band in (
+            (kdb.Box(box.left, box.top, box.right, box.top + SHIELD_SPACE),
+             kdb.Box(box.left, box.top + SHIELD_SPACE, box.right, box.top + SHIELD_SPACE + SHIELD_WIDTH)),
+            (kdb.Box(box.left, box.bottom - SHIELD_SPACE, box.right, box.bottom),
+             kdb.Box(box.left, box.bottom - SHIELD_SPACE - SHIELD_WIDTH, box.right, box.bottom - SHIELD_SPACE)),
+        ):
+            assert (metal3 & kdb.Region(gap)).is_empty(), box
+            assert (kdb.Region(band) - shields).is_empty(), box
+
+
+@pytest.mark.parametrize("cell", ARRAY_CELLS)
+def test_every_tap_runs_between_two_shields(cell):
+    layout = kdb.Layout()
+    layout.read(os.path.join(BUILD, "gds", cell + ".gds"))
+    ring = json.load(open(os.path.join(BUILD, "json", cell + ".json")))["rings"][0]
+    inner = kdb.Box(*[int(round(value * 1000)) for value in ring["inner_um"]])
+    metal2 = layer_region(layout, 10)
+    shields = metal2.with_bbox_width(GAP_SHIELD_WIDTH, GAP_SHIELD_WIDTH + 1, False)
+    taps = (metal2 - shields) & kdb.Region(inner)
+    assert taps.count() >= 8
+    assert shields.not_interacting(layer_region(layout, 29)).is_empty()
+    reach = GAP_SHIELD_WIDTH + 400
+    for tap in taps.each():
+        box = tap.bbox()
+        for band in (kdb.Box(box.left - reach, box.bottom, box.left, box.top),
+                     kdb.Box(box.right, box.bottom, box.right + reach, box.top)):
+            pieces = list((metal2 & kdb.Region(band)).each())
+            assert len(pieces) == 1, box
+            assert pieces[0].is_box() and pieces[0].bbox().height() == box.height(), box
+            assert pieces[0].bbox().width() == GAP_SHIELD_WIDTH, box

@@ -5,8 +5,12 @@
 # all resistors share one row, the right half the mirror image of the left,
 # with dummy strips at both ends tied to the ring. Port A of every resistor
 # leaves at the left edge and port B at the right, and the chain runs left to
-# right, so each leg carries the same length of Metal3 track.
+# right, so each leg carries the same length of Metal3 track. Every track runs
+# in its own channel between two VSS shields, and the tracks that overlap are
+# nested with the shortest nearest the strips, so no tap passes under a track.
 
+import itertools
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -26,11 +30,16 @@ from .guard_ring import Ring, ring_shapes
 # into play.
 STRIP_SPACE = 1000
 TRACK_WIDTH = 1000
-TRACK_SPACE = 500
-TRACK_END_SPACE = 1000      # two tracks on one height, end to end
-TRACK_CLEAR = 500           # strip box to the nearest track edge
+TRACK_END_SPACE = 500       # two tracks on one height, end to end
+TRACK_CLEAR = 300           # strip box to the inner shield
+SHIELD_WIDTH = 400
+SHIELD_SPACE = 300          # track to shield
+GAP_SHIELD_WIDTH = 300      # Metal2, between the taps of neighbouring strips
+LEVEL_PITCH = TRACK_WIDTH + SHIELD_WIDTH + 2 * SHIELD_SPACE
+PAD_HEIGHT = 500            # Metal2 pad on the ring, tall enough for M2.d on a 0.3 um ring
 PORT_LENGTH = 2000
-RING_CLEAR = 1500           # ports, tracks and strips to the ring's inner edge
+RING_CLEAR = 1500           # ports and strips to the ring's inner edge
+SHIELD_RING_CLEAR = 500     # outer shield to the ring's inner edge
 
 
 class ArrayError(RuntimeError):
@@ -44,6 +53,7 @@ class Interval:
     left: int
     right: int
     slots: tuple
+    taps: tuple             # (x0, x1) of the head at each slot
 
 
 # ------------------------------------------------------------------------------
@@ -143,6 +153,7 @@ class ResistorArray:
         return [{"group": "resistors", "legs": legs}]
 
     def guarantees(self):
+        levels = self.abstract_levels()
         letters = "".join("D" if owner == 0 else "ABCD"[owner - 1] for owner in self.row())
         return {
             "placement": "common centroid, left half mirrored into the right half",
@@ -154,8 +165,31 @@ class ResistorArray:
             "dummies": "both heads tied to the ring (VSS)",
             "segments_per_resistor": self.segments,
             "legs": "port A at the left edge and port B at the right of every resistor, chain left to right, "
-                    "so each leg has the same Metal3 track length, the same head and via count",
+                    "so each leg has the same Metal3 track length, the same head and via count and the same "
+                    "sum of tap levels",
+            "shields": "each Metal3 track runs between two VSS shields in Metal3 and each Metal2 tap between "
+                       "two VSS shields in Metal2",
+            "nesting": "overlapping tracks are nested with the shortest nearest the strips, so no tap passes "
+                       "under another track",
+            "levels_per_side": {side: 1 + max(value for item, value in levels.items() if item.side == side)
+                                for side in ("lower", "upper")},
+            "tap_levels": {"R%d" % resistor: total for resistor, total in sorted(self.tap_levels(levels).items())},
         }
+
+    def abstract_levels(self):
+        """Track levels on a row of unit strips; they depend on the order alone."""
+        pitch = 2 * TRACK_END_SPACE
+        intervals = self.tracks(lambda slot, side: (slot * pitch, 0, slot * pitch + pitch // 2, 1),
+                                -pitch, len(self.row()) * pitch)
+        return nest_tracks(intervals)
+
+    def tap_levels(self, levels=None):
+        """{resistor: sum over its taps of the level each reaches}."""
+        totals = {}
+        for item, level in (levels or self.abstract_levels()).items():
+            owner = int(re.match(r"[ABR](\d+)", item.net).group(1))
+            totals[owner] = totals.get(owner, 0) + level * len(item.slots)
+        return totals
 
     def tracks(self, head, port_left, port_right):
         """Horizontal span of every track, from head(slot, side) boxes.
@@ -166,14 +200,18 @@ class ResistorArray:
         intervals = []
         for resistor, slots in self.chains().items():
             first, last = slots[0], slots[-1]
-            intervals.append(Interval("A%d" % resistor, "lower", port_left, head(first, "lower")[2], (first,)))
-            intervals.append(Interval("B%d" % resistor, "lower", head(last, "lower")[0], port_right, (last,)))
+            start, end = head(first, "lower"), head(last, "lower")
+            intervals.append(
+                Interval("A%d" % resistor, "lower", port_left, start[2], (first,), ((start[0], start[2]),))
+            )
+            intervals.append(Interval("B%d" % resistor, "lower", end[0], port_right, (last,), ((end[0], end[2]),)))
             for step in range(1, self.segments):
                 side = "upper" if step % 2 else "lower"
-                left, right = slots[step - 1], slots[step]
-                intervals.append(
-                    Interval("R%d_%d" % (resistor, step), side, head(left, side)[0], head(right, side)[2], (left, right))
-                )
+                left, right = head(slots[step - 1], side), head(slots[step], side)
+                intervals.append(Interval(
+                    "R%d_%d" % (resistor, step), side, left[0], right[2], (slots[step - 1], slots[step]),
+                    ((left[0], left[2]), (right[0], right[2])),
+                ))
         return intervals
 
     # --------------------------------------------------------------------------
@@ -204,18 +242,18 @@ class ResistorArray:
         row_right = (len(row) - 1) * pitch + strip_width
         port_left, port_right = -PORT_LENGTH, row_right + PORT_LENGTH
 
-        # taps and the tracks they reach
+        # tracks, each with its taps and vias
         intervals = self.tracks(head, port_left, port_right)
-        levels = pack_tracks(intervals)
+        levels = nest_tracks(intervals)
+        depth = {side: 1 + max(levels[item] for item in intervals if item.side == side) for side in ("lower", "upper")}
 
-        track_pitch = TRACK_WIDTH + TRACK_SPACE
+        def height(side, distance):
+            return -distance if side == "lower" else strip_height + distance
+
         track_y = {}
         for item in intervals:
-            level = levels[item]
-            if item.side == "lower":
-                track_y[item] = -TRACK_CLEAR - TRACK_WIDTH // 2 - level * track_pitch
-            else:
-                track_y[item] = strip_height + TRACK_CLEAR + TRACK_WIDTH // 2 + level * track_pitch
+            distance = TRACK_CLEAR + SHIELD_WIDTH + SHIELD_SPACE + TRACK_WIDTH // 2 + levels[item] * LEVEL_PITCH
+            track_y[item] = height(item.side, distance)
 
         for item in intervals:
             y = track_y[item]
@@ -241,13 +279,49 @@ class ResistorArray:
                     )
                 )
 
-        # ring around ports, tracks and strips
-        low_y = min(track_y.values()) - TRACK_WIDTH // 2 - RING_CLEAR
-        high_y = max(track_y.values()) + TRACK_WIDTH // 2 + RING_CLEAR
+        # Metal3 shields, one inside the first level and one outside each level
+        shields = {}
+        for side in ("lower", "upper"):
+            shields[side] = []
+            for index in range(depth[side] + 1):
+                inner = height(side, TRACK_CLEAR + index * LEVEL_PITCH)
+                outer = height(side, TRACK_CLEAR + index * LEVEL_PITCH + SHIELD_WIDTH)
+                shields[side].append((min(inner, outer), max(inner, outer)))
+
+        # ring around ports, shields and strips
+        low_y = shields["lower"][-1][0] - SHIELD_RING_CLEAR
+        high_y = shields["upper"][-1][1] + SHIELD_RING_CLEAR
         low_x, high_x = port_left - RING_CLEAR, port_right + RING_CLEAR
         width = int(round(self.ring_width_um * 1000))
         for shape in ring_shapes(low_x, low_y, high_x, high_y, width, "ptap", "VSS"):
             design.append(shape)
+
+        # shields run over both ring sides and land on them through Metal2
+        for bottom, top in shields["lower"] + shields["upper"]:
+            design.append(tech.rect("Metal3", low_x - width, bottom, high_x + width, top))
+            pad = ((bottom + top) // 2 - PAD_HEIGHT // 2, (bottom + top) // 2 + PAD_HEIGHT // 2)
+            for x0, x1 in ((low_x - width, low_x), (high_x, high_x + width)):
+                design.append(tech.rect("Metal2", x0, pad[0], x1, pad[1]))
+                for shape in _via_row("Via1", x0, pad[0], x1, pad[1]) + _via_row("Via2", x0, bottom, x1, top):
+                    design.append(shape)
+
+        # Metal2 shields between neighbouring strips, tied to every Metal3 shield
+        for slot in range(len(row) - 1):
+            for side in ("lower", "upper"):
+                left, right = head(slot, side), head(slot + 1, side)
+                centre = (left[2] + right[0]) // 2
+                centre -= centre % tech.MANUFACTURING_GRID
+                if side == "lower":
+                    span = (shields[side][-1][0], left[3])
+                else:
+                    span = (left[1], shields[side][-1][1])
+                design.append(tech.rect("Metal2", centre - GAP_SHIELD_WIDTH // 2, span[0],
+                                        centre + GAP_SHIELD_WIDTH // 2, span[1]))
+                for bottom, top in shields[side]:
+                    middle = (bottom + top) // 2 - tech.VIA_SIZE // 2
+                    middle -= middle % tech.MANUFACTURING_GRID
+                    design.append(tech.rect("Via2", centre - tech.VIA_SIZE // 2, middle,
+                                            centre + tech.VIA_SIZE // 2, middle + tech.VIA_SIZE))
 
         # dummy heads strapped to the ring sides in Metal1
         for side in ("lower", "upper"):
@@ -272,23 +346,32 @@ class RsilArray(ResistorArray):
 
 
 # ------------------------------------------------------------------------------
-# Track heights and vias
+# Track levels and vias
 # ------------------------------------------------------------------------------
 
-def pack_tracks(intervals):
-    """Level of each interval on its side, least levels first (left edge)."""
+def nest_tracks(intervals):
+    """Level of each interval on its side: how many intervals it encloses.
+
+    The spans that overlap on one side are nested, so the shortest sits next
+    to the strips and each longer one a level further out, and no tap passes
+    under a track. Raises ArrayError where two spans overlap without nesting.
+    """
     levels = {}
     for side in ("lower", "upper"):
-        ends = []
-        for item in sorted((item for item in intervals if item.side == side), key=lambda item: (item.left, item.right)):
-            for level, end in enumerate(ends):
-                if item.left >= end + TRACK_END_SPACE:
-                    ends[level] = item.right
-                    levels[item] = level
-                    break
-            else:
-                levels[item] = len(ends)
-                ends.append(item.right)
+        items = [item for item in intervals if item.side == side]
+        for item in items:
+            levels[item] = sum(
+                1 for other in items if other is not item and item.left <= other.left and other.right <= item.right
+            )
+        for first, second in itertools.combinations(items, 2):
+            if levels[first] == levels[second]:
+                if first.right + TRACK_END_SPACE > second.left and second.right + TRACK_END_SPACE > first.left:
+                    raise ArrayError("tracks %s and %s share a level and overlap" % (first.net, second.net))
+                continue
+            inner, outer = sorted((first, second), key=lambda item: levels[item])
+            for x0, x1 in outer.taps:
+                if x0 < inner.right and inner.left < x1:
+                    raise ArrayError("the tap of %s passes under the track of %s" % (outer.net, inner.net))
     return levels
 
 
