@@ -34,13 +34,9 @@ MISSES = {
     ("quad_nx4", "output"): "R 5.5 %, C 13.8 %",
     ("quad_nx4", "lo"): "R 4.5 %, C 17.6 %",
     ("quad_nx4", "emitter"): "R 46.3 %, C 26.6 %",
-    ("rppd_array_4x2_w6", "resistors"): "R 1.0 %, C 23.4 %",
-    ("rsil_array_2x2_w4", "resistors"): "R 0.5 %, C 2.9 %",
-    ("rsil_array_4x4_w0p5", "resistors"): "R 0.7 %, C 29.4 %",
     ("guard_ring_ntap_around_pair", "collector"): "R 3.6 %, C 13.8 %",
     ("guard_ring_ntap_around_pair", "base"): "R 1.6 %, C 23.1 %",
     ("guard_ring_ntap_around_pair", "emitter"): "R 9.2 %, C 24.6 %",
-    ("guard_ring_ptap_around_rsil", "resistors"): "R 0.5 %, C 2.9 %",
 }
 
 
