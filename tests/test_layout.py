@@ -13,8 +13,19 @@ from laygo2.util.transform import Mt
 
 from flowquad.export import TRANSFORMS, klayout_trans
 from flowquad.primitives import build_cell
+from flowquad import leg_check, tech
 from flowquad.primitives.hbt_pair import HbtPair
-from flowquad.primitives.hbt_row import BUS_CLEAR, BUS_SPACE, BUS_WIDTH, bus_heights, stack_buses
+from flowquad.primitives.hbt_row import (
+    CROSS_CLEAR,
+    TRACK_SPACE,
+    TRACK_WIDTH,
+    WIRE_SPACE,
+    Crossing,
+    LayoutError,
+    build_rows,
+    plan_crossings,
+    track_heights,
+)
 from flowquad.primitives.quad import Quad
 
 from conftest import BUILD, ROOT
@@ -29,11 +40,24 @@ def read_gds(path):
     return layout
 
 
-def table_cells():
+def table_entries():
     import tomllib
 
     with open(os.path.join(ROOT, "layout", "cells.toml"), "rb") as handle:
-        return [entry["name"] for entry in tomllib.load(handle)["cell"]]
+        return tomllib.load(handle)["cell"]
+
+
+def table_cells():
+    return [entry["name"] for entry in table_entries()]
+
+
+def hbt_cells(enclosed=False):
+    """Cells of the table drawn as HBT rows, with the rings around them if asked."""
+    entries = {entry["name"]: entry for entry in table_entries()}
+    cells = [name for name, entry in entries.items() if entry["primitive"] in ("hbt_pair", "quad")]
+    if enclosed:
+        cells += [name for name, entry in entries.items() if entry.get("encloses") in cells]
+    return cells
 
 
 # ------------------------------------------------------------------------------
@@ -158,41 +182,60 @@ def test_one_instance_per_device_and_no_multiplier(cell):
         assert devices and len(drawn) == len(devices) + dummies
 
 
-def device_slots(cell):
-    """(left edge, mirrored) of each drawn HBT, from the GDS."""
+# ------------------------------------------------------------------------------
+# HBT rows: placement
+# ------------------------------------------------------------------------------
+
+MX = kdb.Trans(kdb.Trans.M0)
+
+
+def flat_region(cell, layer):
+    """Shapes of one layer, flattened; the region keeps no tie to the layout."""
     layout = read_gds(os.path.join(BUILD, "gds", cell + ".gds"))
-    slots = []
-    for item in layout.top_cell().each_inst():
-        if item.cell.name.startswith("fq_npn13G2"):
-            slots.append((item.bbox().left, item.trans.is_mirror()))
-    return sorted(slots)
+    region = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer)))
+    region.flatten()
+    return kdb.Region(list(region.each()))
 
 
-def test_quad_row_written_with_mirrors():
-    """Q3 Q4 upright and Q6 Q5 mirrored, abutted in one row."""
-    slots = device_slots("quad_nx2")
-    assert [mirrored for _, mirrored in slots] == [False, False, True, True]
-    lefts = [left for left, _ in slots]
-    assert len({b - a for a, b in zip(lefts, lefts[1:])}) == 1
+def placed_hbts(cell):
+    """(box, transform) of each drawn HBT, from the GDS."""
+    layout = read_gds(os.path.join(BUILD, "gds", cell + ".gds"))
+    return [(item.bbox(), str(item.trans).split()[0]) for item in layout.top_cell().each_inst()
+            if item.cell.name.startswith("fq_npn13G2")]
+
+
+def test_quad_placed_two_by_two_with_mirrors():
+    """Q3 Q4 above Q6 Q5: the upper row is flipped top to bottom and the
+    right column left to right, and the boxes abut in each row."""
+    placed = sorted(placed_hbts("quad_nx2"), key=lambda item: (-item[0].bottom, item[0].left))
+    codes = [code for _, code in placed]
+    assert codes == ["m0", "r180", "r0", "m90"]
+    (upper_left, _), (upper_right, _), (lower_left, _), (lower_right, _) = placed
+    assert upper_left.left == lower_left.left and upper_right.left == lower_right.left
+    assert upper_left.bottom == -lower_left.top
 
 
 @pytest.mark.parametrize("count", [2, 4, 6, 8])
 def test_pair_is_common_centroid(count):
+    """Each side has half its devices in each row and one device in every
+    column, so both sides share the centroid in x and in y."""
     devices = HbtPair(nx=2, instances_per_side=count).devices()
-    slots = {1: [], 2: []}
-    for slot, device in enumerate(devices):
-        slots[int(device.name[1])].append(slot)
-    assert np.mean(slots[1]) == np.mean(slots[2])
-    assert [device.mirrored for device in devices] == [slot >= count for slot in range(2 * count)]
+    where = {1: [], 2: []}
+    for device in devices:
+        where[int(device.name[1])].append((device.column, 1 if device.upper else -1))
+    assert len(where[1]) == len(where[2]) == count
+    assert np.allclose(np.mean(where[1], axis=0), np.mean(where[2], axis=0))
+    for side in where.values():
+        assert sorted(column for column, _ in side) == list(range(count))
+    assert all(device.mirrored == (device.column >= count // 2) for device in devices)
 
 
 def test_quad_gradient_offsets_cancel():
-    """A linear gradient gives Q3-Q4 and Q6-Q5 the same offset, and the
-    output legs share a centroid."""
-    order = [device.name for device in Quad(nx=2).devices()]
-    where = {name: slot for slot, name in enumerate(order)}
-    assert where["Q3"] - where["Q4"] == where["Q6"] - where["Q5"]
-    assert where["Q3"] + where["Q5"] == where["Q4"] + where["Q6"]
+    """A linear gradient in x or y gives Q3-Q4 and Q6-Q5 the same offset,
+    and the output legs share a centroid."""
+    where = {device.name: np.array([device.column, 1 if device.upper else -1]) for device in Quad(nx=2).devices()}
+    assert np.array_equal(where["Q3"] - where["Q4"], where["Q6"] - where["Q5"])
+    assert np.array_equal(where["Q3"] + where["Q5"], where["Q4"] + where["Q6"])
 
 
 def test_quad_collectors_dotted_crosswise():
@@ -208,44 +251,120 @@ def test_split_mode_brings_out_each_emitter():
     assert "E" in HbtPair(nx=2, emitters="shared").ports()
 
 
-# ------------------------------------------------------------------------------
-# Bus heights: equal tap length per pair, buses apart
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("heights", [{"C": 4570, "E": 3320, "B": 2190}, {"C": 6000, "E": 1000, "B": 3555}])
-def test_pair_taps_equal_and_buses_apart(heights):
-    pairs = [("C1", "C2", "C"), ("B1", "B2", "B"), ("E1", "E2", "E")]
-    row = 7110
-    _, placed, _, _ = bus_heights(pairs, [], heights, row)
-    above, below = [], []
-    for index, (_, _, pin) in enumerate(pairs):
-        up, down = placed[index]
-        assert row + up - heights[pin] == heights[pin] + down
-        above.append(up)
-        below.append(down)
-    for side in (above, below):
-        side.sort()
-        assert side[0] >= BUS_CLEAR + BUS_WIDTH // 2
-        assert all(b - a >= BUS_WIDTH + BUS_SPACE for a, b in zip(side, side[1:]))
-
-
 def test_quad_width_by_hand():
-    """Four 8.55 um devices, 1.5 um to the ring, a 1 um ring and 30 nm of pSD
-    each side: 34.2 + 3.0 + 2.0 + 0.06 = 39.26 um."""
+    """Two 8.55 um devices and a 1.05 um gap, so the 4.8 um crossover keeps
+    2 um from the emitter taps; each side adds a 1.4 um strap offset, a 2 um
+    port stub with its 0.75 um end, 1.5 um to the ring, a 1 um ring and
+    30 nm of pSD: 18.15 + 2 x 6.68 = 31.51 um."""
     record = json.load(open(os.path.join(BUILD, "json", "quad_nx2.json")))
     left, bottom, right, top = record["box_um"]
-    assert right - left == pytest.approx(39.26, abs=0.001)
+    assert right - left == pytest.approx(31.51, abs=0.001)
     assert record["area_um2"] == pytest.approx((right - left) * (top - bottom), rel=1e-4)
 
 
-def test_bus_search_keeps_least_height_in_either_order():
-    """The stacking orders differ in height; the search keeps the least
-    whichever order the pairs are given in."""
-    import itertools
+# ------------------------------------------------------------------------------
+# HBT rows: each pair of nets drawn as mirror images
+# ------------------------------------------------------------------------------
 
-    heights = {"C": 4570, "E": 3320, "B": 2190}
-    pairs = [("C1", "C2", "C"), ("B1", "B2", "B"), ("E1", "E2", "E")]
-    sizes = [stack_buses(pairs, [], heights, 7110, order)[0] for order in itertools.permutations(range(3))]
-    assert len(set(sizes)) > 1
-    assert bus_heights(pairs, [], heights, 7110)[0] == min(sizes)
-    assert bus_heights(pairs[::-1], [], heights, 7110)[0] == min(sizes)
+@pytest.mark.parametrize("cell", hbt_cells())
+def test_devices_and_metal4_mirror_about_channel_centre(cell):
+    for layer in ((50, 0), (33, 0), (1, 0), (8, 0), (10, 0)):
+        shapes = flat_region(cell, layer)
+        assert not shapes.is_empty(), (cell, layer)
+        assert (shapes ^ shapes.transformed(MX)).is_empty(), (cell, layer)
+
+
+@pytest.mark.parametrize("cell", hbt_cells())
+def test_metal3_mirrors_but_for_crossovers(cell):
+    """Metal3 differs from its mirror image only in the crossovers, which
+    lie in the channel and keep CROSS_CLEAR from every tap."""
+    metal3 = flat_region(cell, (30, 0))
+    differs = metal3 ^ metal3.transformed(MX)
+    assert not differs.is_empty()
+    devices = kdb.Region([box for box, _ in placed_hbts(cell)])
+    assert (differs & devices).is_empty()
+    crossovers = metal3.interacting(differs)
+    taps = metal3.not_interacting(differs)
+    assert not taps.is_empty()
+    assert (crossovers.sized(CROSS_CLEAR - 5) & taps).is_empty()
+
+
+def test_quad_metal4_mirrors_about_centre_column():
+    record = json.load(open(os.path.join(BUILD, "json", "quad_nx2.json")))
+    left, _, right, _ = (round(value * 1000) for value in record["rings"][0]["inner_um"])
+    metal4 = flat_region("quad_nx2", (50, 0))
+    assert (metal4 ^ metal4.transformed(kdb.Trans(kdb.Trans.M90, left + right, 0))).is_empty()
+
+
+@pytest.mark.parametrize("cell", hbt_cells(enclosed=True))
+def test_hbt_legs_matched(cell):
+    groups = leg_check.check_cell(cell, BUILD, os.path.join(BUILD, "extracted"), leg_check.default_itf())
+    assert groups
+    for group in groups:
+        assert group.passed, (cell, group.name, group.failures)
+
+
+# ------------------------------------------------------------------------------
+# HBT rows: tracks and crossovers
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("count, axis", [(1, False), (3, False), (2, True)])
+def test_tracks_apart_and_clear_of_the_centre_track(count, axis):
+    heights = track_heights(count, axis)
+    pitch = TRACK_WIDTH + TRACK_SPACE
+    assert all(b - a == pitch for a, b in zip(heights, heights[1:]))
+    assert heights[0] == (pitch if axis else pitch // 2)
+
+
+def crossings():
+    pad = {"C": (350, 305), "E": (350, 305), "B": (145, 100)}
+    width = {"C": 800, "E": 800, "B": 300}
+    pins = [("B1", "B2", "B"), ("E1", "E2", "E"), ("C1", "C2", "C")]
+    return [Crossing(upper, lower, pin, height, width[pin], pad[pin])
+            for (upper, lower, pin), height in zip(pins, track_heights(3, False))]
+
+
+def test_crossover_halves_are_one_shape():
+    """The lower net's half is the upper net's mirrored about the centre
+    line and moved right by one step."""
+    items = crossings()
+    plan_crossings(items, TRACK_WIDTH + WIRE_SPACE)
+    for item in items:
+        boxes = item.boxes()
+        first, second = boxes[: len(boxes) // 2], boxes[len(boxes) // 2:]
+        mirrored = [(box.x0 + item.step, -box.y1, box.x1 + item.step, -box.y0) for box in first]
+        assert sorted(mirrored) == sorted((box.x0, box.y0, box.x1, box.y1) for box in second)
+        assert {box.net for box in first} == {item.upper} and {box.net for box in second} == {item.lower}
+
+
+def test_crossovers_keep_track_ends_and_each_other_apart():
+    items = crossings()
+    plan_crossings(items, TRACK_WIDTH + WIRE_SPACE)
+    for item in items:
+        assert item.last - item.first - item.step >= TRACK_WIDTH + WIRE_SPACE
+    for index, item in enumerate(items):
+        for other in items[index + 1:]:
+            assert all(box.clear_of(far, CROSS_CLEAR) for box in item.boxes() for far in other.boxes())
+
+
+def test_device_on_another_sides_track_fails(templates_dir):
+    """A side-1 device moved into the row of side 2 lands on side 2's track."""
+    devices = HbtPair(nx=2, emitters="split").devices()
+    devices[0].upper = not devices[0].upper
+    pair = HbtPair(nx=2, emitters="split")
+    with pytest.raises(LayoutError, match="lands on no track of its own"):
+        build_rows("bad", tech.load_templates(templates_dir), pair.template, devices, pair.channel(), None, [], 1000)
+
+
+def test_net_without_track_fails(templates_dir):
+    devices = Quad(nx=2).devices()
+    devices[1].emitter = "EX"
+    quad = Quad(nx=2)
+    with pytest.raises(LayoutError, match="net EX of Q4 has no track"):
+        build_rows("bad", tech.load_templates(templates_dir), quad.template, devices, quad.channel(), None, quad.outer(), 1000)
+
+
+def test_missing_template_fails(templates_dir):
+    pair = HbtPair(nx=2)
+    with pytest.raises(LayoutError, match="template npn13G2_nx9 is missing"):
+        build_rows("bad", tech.load_templates(templates_dir), "npn13G2_nx9", pair.devices(), pair.channel(), pair.axis(), [], 1000)
