@@ -2,7 +2,7 @@
 Layout primitives: a datasheet
 ==============================
 
-Each primitive takes typed parameters from layout/cells.toml, refuses a value outside its range before anything is drawn, and writes a GDS, a SPICE subcircuit, a pin list and a JSON record of what it guarantees under build/. The JSON record also lists every guard ring that the cell draws, which the ring check reads, and the groups of differential legs, which the leg check reads. This datasheet covers the passive primitives, the guard ring, the shielded differential route and the sg13_hv current mirror. The HBT pair and the quad are not in it yet.
+Each primitive takes typed parameters from layout/cells.toml, refuses a value outside its range before anything is drawn, and writes a GDS, a SPICE subcircuit, a pin list and a JSON record of what it guarantees under build/. The JSON record also lists every guard ring that the cell draws, which the ring check reads, and the groups of differential legs, which the leg check reads. This datasheet covers the passive primitives, the guard ring, the HBT pair and quad, the shielded differential route and the sg13_hv current mirror.
 
 1 Resistor arrays
 =================
@@ -179,7 +179,83 @@ A ring that encloses another cell takes that cell's ports and netlist. An ntap r
 
 A ring alone holds no device, and signoff's LVS fails such a cell (a 'tool:' row of signoff/pending). Its drawing is judged by DRC and by the ring check, and the same code passes LVS in every other cell.
 
-3 Shielded differential route
+3 HBT pair and quad
+===================
+
+hbt_pair and quad draw one instance of the kit's npn13G2 PCell for each HBT, in two rows about a routing channel. The lower row stands upright and the upper row is its mirror image about the channel centre line, so every collector faces the channel. Each row has a left and a right block, and the right block is mirrored left to right. Each net of a differential pair runs on a 1.5 um Metal4 track, the first net above the centre line and the second at the same distance below it. Every pin reaches its track by a straight Metal3 tap, 0.8 um wide for collector and emitter and 0.3 um for base, with a Via3 stack at the track. Tracks stand 1 um apart and 1 um clear of the device boxes, and the substrate ring stands 1.5 um outside the outermost shape.
+
+The parameters are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 54
+
+   * - Parameter
+     - Range
+     - Notes
+   * - nx
+     - 2 to 10
+     - Emitter fingers of each npn13G2
+   * - emitter_length_um
+     - 0.9 um
+     - The only length that the model card is fitted for
+   * - instances_per_side
+     - 2 to 8, even
+     - hbt_pair only. Half of each side goes in each row.
+   * - emitters
+     - shared or split
+     - hbt_pair only. Split brings out E1 and E2 for the degeneration.
+   * - ring_width_um
+     - 0.3 um to 10 um
+     - Width of the ptap ring around the cell
+
+3.1 Placement
+-------------
+
+In hbt_pair, side 1 fills the upper left and the lower right block and side 2 the upper right and the lower left, with instances_per_side / 2 devices in each block. Every column holds one device of each side and each row holds half of each side, so both sides have their centroid at the cell centre, and a gradient that varies along x alone or along y alone gives both sides the same offset. The emitters sit 0.225 um below the centre of the device box, so the flipped upper row puts them 0.225 um above the centre of its boxes. Both sides have half their devices in each row, so the flip leaves their centroids together on the centre line.
+
+The quad places Q3 and Q4 above Q6 and Q5, with the collectors dotted crosswise (Q3 and Q5 to OUTP, Q4 and Q6 to OUTN). The output legs share the cell centre as centroid, and a linear gradient gives the switching pairs Q3-Q4 and Q6-Q5 the same offset, which cancels at the LO frequency.
+
+3.2 Symmetry of the legs
+------------------------
+
+The mirror about the channel centre line exchanges the two nets of every pair in hbt_pair, and EP with EN and OUTP with OUTN in the quad, devices and wiring alike. A net that crosses the mirror line would meet its partner there, so an exact mirror image is not possible for a pair whose sides change halves between the blocks. Such a pair crosses over once, in the gap between the blocks. The net on the upper left track drops on Metal3 to below the lower track, runs right and rises into the lower track, and its partner draws the same shape mirrored about the centre line and moved right by one step (1.1 um for 0.8 um wires, 0.6 um for base wires). Each upper track runs on past its via as a dead stub to the partner's via, so the Metal4 of both tracks stays an exact mirror image. Every crossover keeps 2 um from the taps and from the other crossovers, because the step leaves its two halves at different distances from any other vertical Metal3. With 0.3 um there, the legs of hbt_pair_split_nx2 differed by up to 6.2 % in extracted C.
+
+In the quad, EP and EN do not cross over, and LOP and LON run on tracks outside the rows. Each LO net joins its upper and lower track by a 0.8 um Metal3 strap at the cell edge, with its port on a Metal4 stub at mid-height. The mirror about the centre column exchanges LOP with LON, and the Metal4 of the quad is symmetric about both centre lines.
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 60
+
+   * - Port
+     - Layer
+     - Place
+   * - C1, C2, B1, B2, E1, E2
+     - Metal4
+     - Left end of the track, side 1 above the centre line and side 2 below it
+   * - E (shared)
+     - Metal4
+     - Left end of a track on the centre line, tapped by every device
+   * - OUTP, OUTN, EP, EN
+     - Metal4
+     - Left end of the track, OUTP and EP above the centre line
+   * - LOP, LON
+     - Metal4
+     - Stub at mid-height, outside the left and the right strap
+   * - VSS
+     - Metal1
+     - Substrate ring and the HBT substrate
+
+3.3 Leg matching
+----------------
+
+Every group of legs of the listed HBT cells is matched within 2 % in traced R and in extracted C (Section 7). Cells at the ends of the ranges (Nx 2 and 10, 2 and 8 instances per side, shared and split emitters, rings of 0.3 um and 10 um) were built once from a table outside layout/cells.toml and run through the same extraction, the leg check and signoff's drc, lvs and pex. All passed, and the worst C difference was 0.35 %.
+
+The crossover and the LO straps add wiring, so each leg carries more R than in the single-row layout it replaced (collector about 6.4 ohm to 7.3 ohm, base 16 ohm to 19.2 ohm in hbt_pair_split_nx2), equal between the legs. Devices of one side that sit in the far block see the crossover in series and those in the near block do not, so the R from the port to each device of one side is not equal. The leg check does not look at this spread, and it has not been measured.
+
+4 Shielded differential route
 =============================
 
 diff_route draws a differential pair of straight wires, P and N, on one metal. A side shield on the same metal runs outside each wire, and optional shield planes on other metals cover the pair from below and above. Each side shield is 0.3 um wide and stands one spacing outside its wire, and each plane spans both wires and both side shields. Under each side shield a wall of 0.3 um strips runs on every metal from Metal1 to the highest metal of the stack, and one via per level every 1 um stitches the walls, the side shields and the planes together. The Metal1 walls, and a Metal1 plane where one is listed, run on to the left and right sides of a ptap ring, so the whole shield is VSS.
@@ -237,9 +313,9 @@ The ports are listed in the following table.
 
 The JSON record states the symmetry, the leg length, the squares of one leg (length over width, and the same between the inner edges of the pins), the shield vias beside each leg, the plane metals and the plane width. The record names P and N as one group of matched legs.
 
-A route holds no device, so signoff's lvs fails it with "the schematic holds no device", as it does a ring alone. DRC and extraction pass. Magic's extraction of diff_route_m3_l100 gave 28.06 fF from each leg to VSS and 3.92 fF between the legs. Even with parasitics "rc" it gives the route's wires no resistance, so the leg check traces it (Section 6).
+A route holds no device, so signoff's lvs fails it with "the schematic holds no device", as it does a ring alone. DRC and extraction pass. Magic's extraction of diff_route_m3_l100 gave 28.06 fF from each leg to VSS and 3.92 fF between the legs. Even with parasitics "rc" it gives the route's wires no resistance, so the leg check traces it (Section 7).
 
-4 Current mirror
+5 Current mirror
 ================
 
 hv_mirror draws an NMOS or PMOS current mirror from single fingers of the kit's nmosHV or pmosHV PCell (ng = 1), modelled as sg13_hv_nmos and sg13_hv_pmos. Each branch is a number of equal fingers, and the first branch is the diode-connected reference. All fingers share one row and are drawn the same way round, source on the left. The left half of the row holds half the fingers of every branch, each finger going to the branch that lags furthest behind its share, and the right half is the mirror image of the left. Every branch therefore has its centroid at the row centre. One or two dummy fingers stand at each end with gate, drain and source tied to the rail, so they are off, and LVS drops them as shorted devices.
@@ -304,7 +380,7 @@ The netlist holds one sg13_hv_nmos or sg13_hv_pmos line for each finger, dummies
 
 Both listed cells passed `signoff run signoff/mixer.toml --only drc,lvs,pex`. Eight more cells at the ends of the ranges were built from a separate table and passed drc, lvs and pex once outside CI: both devices at 0.3 um width, least length, one dummy and a 0.3 um ring with two branches of 2 fingers; both at 10 um by 10 um with 2 dummies, a 10 um ring and four branches (16 fingers each for nmos, 16, 2, 16, 2 for pmos); 2, 16 and 4 fingers of 0.3 um by 10 um (nmos); 16 and 2 fingers of 10 um by 0.4 um (pmos); and sizes off the 10 nm grid (0.305 um by 0.455 um, 2.345 um by 0.405 um).
 
-5 Ring check
+6 Ring check
 ============
 
 flowquad/ring_check.py reads each cell's JSON record and GDS, and holds every recorded ring to full coverage of its band, the area between the inner box and the inner box grown by the ring width. A ptap ring must be covered by Activ, pSD and Metal1, and an ntap ring by Activ, NWell and Metal1, each flattened over the whole cell. A missing piece on the bottom or top side is reported by its length in x, and one on the left or right side by its length in y. The largest piece is the ring's gap, and the last line of the report names the worst ring over all records. `make rings` runs it on every cell of the table and is part of `make test`.
@@ -324,7 +400,7 @@ The exit status is listed in the following table.
    * - 2
      - A record or GDS is missing or unreadable, a record lacks its rings, or a ring's layer has no shape at all
 
-6 Leg check
+7 Leg check
 ===========
 
 flowquad/leg_check.py holds the differential legs of a cell equal in wiring R and in C within 2 %. Each cell's JSON record names its groups of legs by port (C1 and C2 of a pair, OUTP and OUTN of the quad, A1 and B1 for the first resistor of an array, P and N of a route). A leg is its port nets and every net that a resistor strip joins to them, so the leg of a resistor is the whole chain. The C of a leg is the sum of every capacitance with at least one end on its nets, to ground and to other nets, in the netlist that `signoff extract` writes with parasitics "rc". The R of a leg is the sum over its nets of the wiring resistance between the net's ports and its device terminals. A net with no port, as between two strips, is taken between its two device terminals, and a net with no device, as a route, between its two pins. The metal of each device's own cell is counted as ideal, so R is the wiring that the primitive draws, and resistor bodies are left out.
@@ -350,7 +426,7 @@ The exit status is listed in the following table.
 
 The trace was compared with hand counts. A straight Metal3 wire of 96 squares between its pins gives 8.448 ohm within 0.5 %, a wire of 17.5 squares of Metal2, one Via2 and 17.5 squares of Metal3 gives 12.08 ohm and a little more within 2 %, and both legs of diff_route_m3_l100 give the Metal3 sheet resistance times the 99 squares between the pins within 1 %. On the net between two strips of rppd_array_2x8_w0p5 the trace gave 27.9 ohm, and a hand count of two single Via1 (9 ohm each), two pairs of Via2 (4.5 ohm each), two Metal2 taps of 2.9 squares and 4.5 squares of Metal3 gives 27.9 ohm. Magic gave that net 58 ohm. Over the arrays, Magic's R of a leg is 1.7 to 2.1 times the trace, and the match of the legs agrees within 0.5 % between the two.
 
-7 Listed cells and faults
+8 Listed cells and faults
 =========================
 
 The cells that signoff judges are listed in the following table, with their figures from `signoff run signoff/mixer.toml`.
