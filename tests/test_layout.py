@@ -13,7 +13,7 @@ from laygo2.util.transform import Mt
 
 from flowquad.export import TRANSFORMS, klayout_trans
 from flowquad.primitives import build_cell
-from flowquad import leg_check, tech
+from flowquad import tech
 from flowquad.primitives.hbt_pair import HbtPair
 from flowquad.primitives.hbt_row import (
     CROSS_CLEAR,
@@ -301,14 +301,6 @@ def test_quad_metal4_mirrors_about_centre_column():
     left, _, right, _ = (round(value * 1000) for value in record["rings"][0]["inner_um"])
     metal4 = flat_region("quad_nx2", (50, 0))
     assert (metal4 ^ metal4.transformed(kdb.Trans(kdb.Trans.M90, left + right, 0))).is_empty()
-
-
-@pytest.mark.parametrize("cell", hbt_cells(enclosed=True))
-def test_hbt_legs_matched(cell):
-    groups = leg_check.check_cell(cell, BUILD, os.path.join(BUILD, "extracted"), leg_check.default_itf())
-    assert groups
-    for group in groups:
-        assert group.passed, (cell, group.name, group.failures)
 
 
 # ------------------------------------------------------------------------------

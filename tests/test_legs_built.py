@@ -19,25 +19,7 @@ EXTRACTED = os.path.join(BUILD, "extracted")
 # Groups that miss the 2 % today, each with its best figures. They stay in as
 # expected failures, and a group that starts to pass fails the run until it
 # leaves this list.
-MISSES = {
-    ("hbt_pair_shared_nx4", "collector"): "R 5.5 %, C 12.7 %",
-    ("hbt_pair_shared_nx4", "base"): "R 2.3 %, C 18.9 %",
-    ("hbt_pair_split_nx2", "collector"): "R 3.6 %, C 13.8 %",
-    ("hbt_pair_split_nx2", "base"): "R 1.6 %, C 23.1 %",
-    ("hbt_pair_split_nx2", "emitter"): "R 9.2 %, C 24.6 %",
-    ("quad_nx2", "output"): "R 3.6 %, C 12.3 %",
-    ("quad_nx2", "lo"): "R 3.2 %, C 17.1 %",
-    ("quad_nx2", "emitter"): "R 34.1 %, C 25.6 %",
-    ("hbt_pair_split_nx2_x4", "collector"): "R 3.6 %, C 15.4 %",
-    ("hbt_pair_split_nx2_x4", "base"): "R 1.6 %, C 13.5 %",
-    ("hbt_pair_split_nx2_x4", "emitter"): "R 9.4 %, C 25.4 %",
-    ("quad_nx4", "output"): "R 5.5 %, C 13.8 %",
-    ("quad_nx4", "lo"): "R 4.5 %, C 17.6 %",
-    ("quad_nx4", "emitter"): "R 46.3 %, C 26.6 %",
-    ("guard_ring_ntap_around_pair", "collector"): "R 3.6 %, C 13.8 %",
-    ("guard_ring_ntap_around_pair", "base"): "R 1.6 %, C 23.1 %",
-    ("guard_ring_ntap_around_pair", "emitter"): "R 9.2 %, C 24.6 %",
-}
+MISSES = {}
 
 
 def groups():
