@@ -21,7 +21,7 @@ The ten findings of the first review are listed in the following table.
    * - R1
      - One common tail, LO only, 30 seeds at tt: worst LO-to-IF isolation 9.1 dB to 14.6 dB against 30 dB, because the kit gives each npn13G2 instance its own area factor of agauss(1, 0.1).
      - high
-     - One sg13_hv tail for each transconductor side and a DC-blocking cap_cmim in series with the degeneration. Offset trim of the tails as the fallback. The quad is drawn in the order Q3 Q4 Q6 Q5, so a linear gradient gives both switching pairs the same offset, which cancels at the LO frequency (the kit's model has no gradient, so this helps silicon only).
+     - One sg13_hv tail for each transconductor side and a DC-blocking cap_cmim in series with the degeneration. Offset trim of the tails as the fallback. The quad is drawn as Q3 Q4 above Q6 Q5, so a linear gradient along x or y gives both switching pairs the same offset, which cancels at the LO frequency (the kit's model has no gradient, so this helps silicon only).
      - The feedthrough bench and the row lo_if_isolation, run on the schematic over 30 mismatch samples at each corner. The gate before layout at tt gave a worst of 32.2 dB and a median of 40.6 dB with 400 um / 1 um tails, 37.2 dB and 45.4 dB after the tails were enlarged to 800 um / 2 um, and 35.0 dB and 42.7 dB at the present sizing, whose worst corner is slow_hot at 34.4 dB (the mixer core sizing record, Section 4). The offset trim is not needed. The quad order is held by ``test_quad_gradient_offsets_cancel``. The row after extraction waits for the core layout.
    * - R2
      - Stack of 3.12 V on 2.97 V put the tail node at 0.14 V to 0.29 V.
@@ -47,7 +47,7 @@ The ten findings of the first review are listed in the following table.
      - Magic gives npn13G2 wires no resistance, so a 2 % leg check would compare 0 ohm with 0 ohm.
      - medium
      - Leg resistance traced with klayout.db and the kit's sheet resistances; a zero or missing R fails. Magic's gap stands as a 'tool:' row.
-     - flowquad/leg_check.py, run on every built cell with legs by tests/test_legs_built.py. Magic gives hbt_pair, quad and diff_route no wire resistance, even with parasitics "rc", so their R is traced (rows release1:tool:magic_r:* of signoff/pending). ``test_zero_r_fails_even_when_equal`` holds the zero-R case, and the trace of a straight wire and of a wire through one via agrees with a hand count of squares and vias within 1 % and 2 % (tests/test_leg_check.py). The figures of each cell are in the primitives datasheet, Section 6.
+     - flowquad/leg_check.py, run on every built cell with legs by tests/test_legs_built.py. Magic gives hbt_pair, quad and diff_route no wire resistance, even with parasitics "rc", so their R is traced (rows release1:tool:magic_r:* of signoff/pending). ``test_zero_r_fails_even_when_equal`` holds the zero-R case, and the trace of a straight wire and of a wire through one via agrees with a hand count of squares and vias within 1 % and 2 % (tests/test_leg_check.py). All 24 groups of legs in the 12 listed cells that have legs are matched within 2 % (the primitives datasheet, Section 7).
    * - R7
      - A shared-emitter pair cannot take RE and CE between the emitters.
      - medium

@@ -424,7 +424,191 @@ The exit status is listed in the following table.
    * - 2
      - A record, GDS, template record, ITF file or extracted netlist is missing or unreadable, a line of the netlist cannot be read, or a net has no defined R
 
-The trace was compared with hand counts. A straight Metal3 wire of 96 squares between its pins gives 8.448 ohm within 0.5 %, a wire of 17.5 squares of Metal2, one Via2 and 17.5 squares of Metal3 gives 12.08 ohm and a little more within 2 %, and both legs of diff_route_m3_l100 give the Metal3 sheet resistance times the 99 squares between the pins within 1 %. On the net between two strips of rppd_array_2x8_w0p5 the trace gave 27.9 ohm, and a hand count of two single Via1 (9 ohm each), two pairs of Via2 (4.5 ohm each), two Metal2 taps of 2.9 squares and 4.5 squares of Metal3 gives 27.9 ohm. Magic gave that net 58 ohm. Over the arrays, Magic's R of a leg is 1.7 to 2.1 times the trace, and the match of the legs agrees within 0.5 % between the two.
+The trace was compared with hand counts. A straight Metal3 wire of 96 squares between its pins gives 8.448 ohm within 0.5 %, a wire of 17.5 squares of Metal2, one Via2 and 17.5 squares of Metal3 gives 12.08 ohm and a little more within 2 %, and both legs of diff_route_m3_l100 give the Metal3 sheet resistance times the 99 squares between the pins within 1 %. On the net between two strips of rppd_array_2x8_w0p5, before the arrays were shielded, the trace gave 27.9 ohm, and a hand count of two single Via1 (9 ohm each), two pairs of Via2 (4.5 ohm each), two Metal2 taps of 2.9 squares and 4.5 squares of Metal3 gives 27.9 ohm. Magic gave that net 58 ohm. Over the arrays, Magic's R of a leg is 1.4 to 2.1 times the trace, and both give equal legs. The check judges the arrays on Magic's R, as the plan asks, and the cause of the difference has not been found.
+
+The figures of every listed cell with legs are listed in the following table, from `make legs` on commit 22c9edd. R and C are the least and the largest of the group's legs, and the spreads are the largest over the least, less one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 8 16 16 12 12
+
+   * - Cell
+     - Group
+     - R from
+     - R
+     - C
+     - R spread
+     - C spread
+   * - hbt_pair_shared_nx4
+     - collector
+     - trace
+     - 7.27 ohm
+     - 10.88 to 10.91 fF
+     - 0.00 %
+     - 0.21 %
+   * - hbt_pair_shared_nx4
+     - base
+     - trace
+     - 19.09 ohm
+     - 10.32 to 10.33 fF
+     - 0.00 %
+     - 0.04 %
+   * - hbt_pair_split_nx2
+     - collector
+     - trace
+     - 7.30 ohm
+     - 10.68 to 10.72 fF
+     - 0.00 %
+     - 0.35 %
+   * - hbt_pair_split_nx2
+     - base
+     - trace
+     - 19.22 ohm
+     - 9.39 to 9.39 fF
+     - 0.00 %
+     - 0.00 %
+   * - hbt_pair_split_nx2
+     - emitter
+     - trace
+     - 3.76 ohm
+     - 12.29 to 12.30 fF
+     - 0.00 %
+     - 0.09 %
+   * - hbt_pair_split_nx2_x4
+     - collector
+     - trace
+     - 4.28 ohm
+     - 15.47 to 15.51 fF
+     - 0.00 %
+     - 0.25 %
+   * - hbt_pair_split_nx2_x4
+     - base
+     - trace
+     - 11.04 ohm
+     - 15.05 to 15.05 fF
+     - 0.00 %
+     - 0.00 %
+   * - hbt_pair_split_nx2_x4
+     - emitter
+     - trace
+     - 2.30 ohm
+     - 19.27 to 19.28 fF
+     - 0.00 %
+     - 0.05 %
+   * - quad_nx2
+     - output
+     - trace
+     - 7.09 ohm
+     - 7.54 to 7.56 fF
+     - 0.00 %
+     - 0.29 %
+   * - quad_nx2
+     - lo
+     - trace
+     - 18.50 ohm
+     - 5.49 to 5.50 fF
+     - 0.00 %
+     - 0.18 %
+   * - quad_nx2
+     - emitter
+     - trace
+     - 2.83 ohm
+     - 6.59 to 6.60 fF
+     - 0.00 %
+     - 0.02 %
+   * - quad_nx4
+     - output
+     - trace
+     - 7.15 ohm
+     - 9.00 to 9.02 fF
+     - 0.00 %
+     - 0.16 %
+   * - quad_nx4
+     - lo
+     - trace
+     - 18.61 ohm
+     - 7.29 to 7.29 fF
+     - 0.00 %
+     - 0.00 %
+   * - quad_nx4
+     - emitter
+     - trace
+     - 2.98 ohm
+     - 8.94 to 8.94 fF
+     - 0.00 %
+     - 0.01 %
+   * - rppd_array_4x2_w6
+     - resistors
+     - Magic
+     - 13.96 ohm
+     - 46.00 to 46.07 fF
+     - 0.00 %
+     - 0.14 %
+   * - rppd_array_2x8_w0p5
+     - resistors
+     - Magic
+     - 467.43 ohm
+     - 31.18 to 31.22 fF
+     - 0.00 %
+     - 0.11 %
+   * - rsil_array_2x2_w4
+     - resistors
+     - Magic
+     - 14.47 ohm
+     - 23.56 to 23.61 fF
+     - 0.00 %
+     - 0.20 %
+   * - rsil_array_4x4_w0p5
+     - resistors
+     - Magic
+     - 238.15 ohm
+     - 25.88 to 25.93 fF
+     - 0.00 %
+     - 0.18 %
+   * - guard_ring_ntap_around_pair
+     - collector
+     - trace
+     - 7.30 ohm
+     - 10.68 to 10.72 fF
+     - 0.00 %
+     - 0.35 %
+   * - guard_ring_ntap_around_pair
+     - base
+     - trace
+     - 19.22 ohm
+     - 9.39 to 9.39 fF
+     - 0.00 %
+     - 0.00 %
+   * - guard_ring_ntap_around_pair
+     - emitter
+     - trace
+     - 3.76 ohm
+     - 12.28 to 12.29 fF
+     - 0.00 %
+     - 0.09 %
+   * - guard_ring_ptap_around_rsil
+     - resistors
+     - Magic
+     - 14.47 ohm
+     - 23.53 to 23.58 fF
+     - 0.00 %
+     - 0.20 %
+   * - diff_route_m3_l100
+     - signal
+     - trace
+     - 8.71 ohm
+     - 31.98 to 31.98 fF
+     - 0.00 %
+     - 0.00 %
+   * - diff_route_m2_l2_w0p2
+     - signal
+     - trace
+     - 0.44 ohm
+     - 0.96 to 0.96 fF
+     - 0.00 %
+     - 0.00 %
+
+Every one of the 24 groups passes. The shields and crossovers that bring the legs within 2 % were added after the first run of the check, which found the single-row HBT cells 12 % to 27 % apart in C and up to 46 % apart in R (the quad's emitters), and the arrays with four resistors 23 % to 29 % apart in C.
 
 8 Listed cells and faults
 =========================
@@ -438,18 +622,33 @@ The cells that signoff judges are listed in the following table, with their figu
    * - Cell
      - Parameters
      - Area
+   * - hbt_pair_shared_nx4
+     - Nx 4, 2 per side, shared emitter, 1 um ring
+     - 1256.1 um2
+   * - hbt_pair_split_nx2
+     - Nx 2, 2 per side, split emitters, 1 um ring
+     - 1327.2 um2
+   * - hbt_pair_split_nx2_x4
+     - Nx 2, 4 per side, split emitters, 1 um ring
+     - 1930.5 um2
+   * - quad_nx2
+     - Nx 2, 1 um ring
+     - 1111.7 um2
+   * - quad_nx4
+     - Nx 4, 2 um ring
+     - 1486.0 um2
    * - rppd_array_4x2_w6
      - 4 resistors, 2 strips of 6 um by 3 um, 1 dummy a side
-     - 1669.6 um2
+     - 1936.4 um2
    * - rppd_array_2x8_w0p5
      - 2 resistors, 8 strips of 0.5 um by 0.5 um, 2 dummies, 0.3 um ring
-     - 421.7 um2
+     - 473.6 um2
    * - rsil_array_2x2_w4
      - 2 resistors, 2 strips of 4 um by 8 um, 1 dummy a side
-     - 773.0 um2
+     - 826.8 um2
    * - rsil_array_4x4_w0p5
      - 4 resistors, 4 strips of 0.5 um by 0.5 um, 2 dummies
-     - 715.4 um2
+     - 846.0 um2
    * - guard_ring_ptap_w1
      - ptap, 1 um, inner box 20 um by 10 um
      - 266.0 um2
@@ -458,10 +657,10 @@ The cells that signoff judges are listed in the following table, with their figu
      - 499.3 um2
    * - guard_ring_ntap_around_pair
      - ntap, 1 um, around hbt_pair_split_nx2
-     - 1764.5 um2
+     - 1756.8 um2
    * - guard_ring_ptap_around_rsil
      - ptap, 2 um, around rsil_array_2x2_w4
-     - 1236.1 um2
+     - 1299.8 um2
    * - diff_route_m3_l100
      - Metal3, 100 um by 1 um, 1 um apart, Metal2 and Metal4 planes
      - 1005.2 um2
