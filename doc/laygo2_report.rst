@@ -42,7 +42,7 @@ The operations used by the primitives are listed in the following table.
      - rppd_array and rsil_array place one straight strip template per grid step, the pitch being the strip width and 1 um.
    * - ``Rect`` for the resistor tracks, taps and vias
      - ran
-     - The tracks of an array differ in span and height, so they are packed by the project's own left-edge assignment and drawn as ``Rect`` objects, not routed on a ``RoutingGrid``. Via1 and Via2 arrays are drawn as ``Rect`` objects sized to each head.
+     - The tracks of an array differ in span and height, so each is given a level by the project's own nesting (a track's level is the number of tracks nested inside it) and drawn as a ``Rect``, not routed on a ``RoutingGrid``, with a VSS shield track on each side. Via1 and Via2 arrays and the Metal2 shields between strips are ``Rect`` objects too.
    * - ``Rect`` and ``Pin`` for the guard ring
      - ran
      - guard_ring draws Activ, Metal1, Cont and pSD or NWell as ``Rect`` objects and its port as a ``Pin``. A ring that encloses another cell is appended to that cell's own ``Design``, so both are written as one top cell.
