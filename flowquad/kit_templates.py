@@ -104,29 +104,25 @@ except ValueError:
 if not nx_values or any(value < 1 or value > 10 for value in nx_values):
     fail("every Nx must be an integer from 1 to 10, got %r" % nx_text)
 
-strips = []
-for item in resistor_text.split(","):
-    if not item.strip():
-        continue
-    fields = item.strip().split(":")
-    if len(fields) != 3 or fields[0] not in RESISTOR_KINDS:
-        fail("a resistor strip must be rppd:W:L or rsil:W:L in um, got %r" % item)
-    try:
-        strips.append((fields[0], float(fields[1]), float(fields[2])))
-    except ValueError:
-        fail("resistor strip %r has a width or length that is not a number" % item)
 
-devices = []
-for item in mos_text.split(","):
-    if not item.strip():
-        continue
-    fields = item.strip().split(":")
-    if len(fields) != 3 or fields[0] not in MOS_PCELLS:
-        fail("a MOS device must be nmos:W:L or pmos:W:L in um, got %r" % item)
-    try:
-        devices.append((fields[0], float(fields[1]), float(fields[2])))
-    except ValueError:
-        fail("MOS device %r has a width or length that is not a number" % item)
+def parse_devices(text, kinds, what, form):
+    """Read kind:W:L items, W and L in um, from a comma-separated list."""
+    devices = []
+    for item in text.split(","):
+        if not item.strip():
+            continue
+        fields = item.strip().split(":")
+        if len(fields) != 3 or fields[0] not in kinds:
+            fail("a %s must be %s in um, got %r" % (what, form, item))
+        try:
+            devices.append((fields[0], float(fields[1]), float(fields[2])))
+        except ValueError:
+            fail("%s %r has a width or length that is not a number" % (what, item))
+    return devices
+
+
+strips = parse_devices(resistor_text, RESISTOR_KINDS, "resistor strip", "rppd:W:L or rsil:W:L")
+devices = parse_devices(mos_text, MOS_PCELLS, "MOS device", "nmos:W:L or pmos:W:L")
 
 layout = pya.Layout()
 layout.dbu = 0.001
