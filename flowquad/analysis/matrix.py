@@ -78,9 +78,14 @@ class Network:
             raise AnalysisError("capacitor %s-%s must not be negative, got %r" % (a, b, farads))
         self.admittance(a, b, lambda w: 1j * w * farads)
 
-    def series_rc(self, a, b, ohms, farads):
-        """R in series with C, the collector-substrate branch."""
-        self.admittance(a, b, lambda w: 1j * w * farads / (1 + 1j * w * farads * ohms))
+    def substrate(self, a, b, ccs, rsub, csub=0.0):
+        """Collector-substrate junction ccs in series with the substrate, rsub
+        parallel to csub."""
+        def value(w):
+            if w == 0 or ccs == 0:
+                return 0.0
+            return 1 / (1 / (1j * w * ccs) + rsub / (1 + 1j * w * rsub * csub))
+        self.admittance(a, b, value)
 
     def transconductance(self, out_a, out_b, ctl_a, ctl_b, coefficients):
         """Current from out_a through the element to out_b, g(t) v(ctl_a, ctl_b)."""
@@ -169,6 +174,7 @@ class Switch:
     re: float
     ccs: float
     rsub: float
+    csub: float = 0.0
 
 
 @dataclass
@@ -181,6 +187,7 @@ class Amplifier:
     re: float
     ccs: float
     rsub: float
+    csub: float = 0.0
 
 
 @dataclass
@@ -235,7 +242,7 @@ def pair_gain(device, rl, w_if, w_lo, excite=USB, dotted=True):
         add_switch(net, "0", collector, "e", device, name, shift)
         net.resistor(collector, "0", rl)
         if device.ccs > 0:
-            net.series_rc(collector, "0", device.rsub / scale, device.ccs * scale)
+            net.substrate(collector, "0", device.ccs * scale, device.rsub / scale, device.csub * scale)
     net.current("e", excite, -1.0)
     solution = net.solve(w_if, w_lo)
     return net.voltage_of(solution, "ca", IF) - net.voltage_of(solution, "cb", IF)
@@ -254,7 +261,7 @@ def add_amplifier(net, base, collector, emitter, device, name):
     if device.cbc > 0:
         net.capacitor(inner_base, collector, device.cbc)
     if device.ccs > 0:
-        net.series_rc(collector, "0", device.rsub, device.ccs)
+        net.substrate(collector, "0", device.ccs, device.rsub, device.csub)
 
 
 def transconductance(core, w):
@@ -276,13 +283,17 @@ def transconductance(core, w):
     return core.transconductor.gm * v_be
 
 
-def transimpedance(core, w):
+def transimpedance(core, w, quad_load=False):
     """Zt(w) = (v_ifp - v_ifn) / (i_p - i_n) of the shunt-feedback stage, driven
-    by currents into the quad outputs; the quad's own output elements excluded."""
+    by currents into the quad outputs; with quad_load, the collector-substrate
+    branches of the two quad devices on each output are added."""
     check_values(core, ("rl", "rc", "rf", "c_if"))
     net = Network()
     for side, sign in (("p", 1.0), ("n", -1.0)):
         add_amplifier(net, "out" + side, "if" + side, "et", core.feedback, "q" + side)
+        if quad_load:
+            for _ in range(2):
+                net.substrate("out" + side, "0", core.quad.ccs, core.quad.rsub, core.quad.csub)
         net.resistor("out" + side, "0", core.rl)
         net.resistor("if" + side, "0", core.rc)
         net.resistor("if" + side, "out" + side, core.rf)
@@ -326,7 +337,7 @@ def core_network(core, ideal_transconductor=False):
                                                   ("q6", "lop", "outn", "c2", False)):
         add_switch(net, base, collector, emitter, core.quad, name, shift)
         if core.quad.ccs > 0:
-            net.series_rc(collector, "0", core.quad.rsub, core.quad.ccs)
+            net.substrate(collector, "0", core.quad.ccs, core.quad.rsub, core.quad.csub)
     for base in ("lop", "lon"):
         net.resistor(base, "0", max(core.r_lo, SHORT))
 
