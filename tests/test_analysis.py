@@ -161,6 +161,8 @@ def test_transconductance_mid_band_limit(core):
 
 
 def test_transconductance_poles_and_corner(core):
+    """The poles, zero and corner are taken without the tail capacitance."""
+    core = replace(core, c_tail=0.0)
     forms = closed.evaluate(core, 2.4e9, 0.4e9)
     plain = replace(core, ce=0.0, cb=1.0)
     edge = matrix.transconductance(plain, W * forms["pole_gm_plain_hz"])

@@ -18,7 +18,7 @@ from .matrix import AnalysisError
 s, s_if, s_rf = sp.symbols("s s_IF s_RF")
 g, c_on, c_off, rb, re = sp.symbols("g C_on C_off r_b r_e", positive=True)
 rl, ccs, rsub = sp.symbols("R_L C_cs R_sub", positive=True)
-gm, cbe, r_deg, c_peak, c_block = sp.symbols("g_m C_be R_E C_E C_B", positive=True)
+gm, cbe, r_deg, c_peak, c_block, c_tail = sp.symbols("g_m C_be R_E C_E C_B C_T", positive=True)
 g_f, g_l, g_c, c_in, c_out = sp.symbols("G_F G_L G_C C_i C_o", positive=True)
 PI = sp.pi
 HARMONICS = (-1, 0, 1)
@@ -86,16 +86,18 @@ def switching_forms():
 
 @functools.lru_cache(maxsize=None)
 def transconductor_forms():
-    """i_c1 / v_d of one side: v_d / 2 at the base, rb, C_be, gm, re, then RE
-    parallel to CE in series with 2 CB to the virtual ground."""
+    """i_c1 / v_d of one side: v_d / 2 at the base, rb, C_be, gm, re, then the
+    tail capacitance C_T to ground beside RE parallel to CE in series with 2 CB
+    to the virtual ground. The poles and zeros are taken without C_T."""
     v_in, v_b, v_e, v_x = sp.symbols("v_in v_b v_e v_x")
     z_e = r_deg / (1 + s * r_deg * c_peak) + 1 / (2 * s * c_block)
     v_be = v_b - v_e
     equations = [sp.Eq((v_in - v_b) / rb, s * cbe * v_be),
                  sp.Eq(s * cbe * v_be + gm * v_be, (v_e - v_x) / re),
-                 sp.Eq((v_e - v_x) / re, v_x / z_e)]
+                 sp.Eq((v_e - v_x) / re, v_x / z_e + s * c_tail * v_x)]
     solution = sp.solve(equations, [v_b, v_e, v_x], dict=True)[0]
-    full = sp.factor(sp.cancel(gm * (solution[v_b] - solution[v_e]) / v_in / 2))
+    with_tail = sp.factor(sp.cancel(gm * (solution[v_b] - solution[v_e]) / v_in / 2))
+    full = sp.factor(with_tail.subs(c_tail, 0))
 
     unblocked = sp.factor(sp.cancel(sp.limit(full, c_block, sp.oo)))
     plain = sp.factor(sp.cancel(unblocked.subs(c_peak, 0)))
@@ -106,7 +108,7 @@ def transconductor_forms():
     quadratic = [sp.factor(term / quadratic[0]) for term in quadratic]
     blocked = sp.factor(sp.cancel(full.subs({cbe: 0, c_peak: 0})))
     corner = sp.factor(-sp.solve(sp.denom(sp.together(blocked)), s)[0])
-    return {"full": full, "gm0": mid, "pole_plain": -pole, "zero_peak": 1 / (r_deg * c_peak),
+    return {"with_tail": with_tail, "full": full, "gm0": mid, "pole_plain": -pole, "zero_peak": 1 / (r_deg * c_peak),
             "a1": quadratic[1], "a2": quadratic[2], "corner_block": corner, "unblocked": unblocked}
 
 
@@ -158,7 +160,7 @@ def switching_values(device, r_load):
 def transconductor_values(core):
     device = core.transconductor
     return {gm: device.gm, cbe: device.cbe, rb: device.rb, re: device.re, r_deg: core.re,
-            c_peak: core.ce, c_block: core.cb}
+            c_peak: core.ce, c_block: core.cb, c_tail: core.c_tail}
 
 
 def feedback_values(core):
@@ -180,7 +182,7 @@ def switching_gain(device, r_load, f_if, f_rf, forms=None):
 
 def transconductance(core, f, block=True):
     forms = transconductor_forms()
-    expression = forms["full"] if block else forms["unblocked"]
+    expression = forms["with_tail"] if block else forms["unblocked"]
     return number(expression.subs(s, 2j * math.pi * f), transconductor_values(core))
 
 

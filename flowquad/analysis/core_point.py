@@ -21,7 +21,11 @@ BENCH_NETS = ["vcc", "0", "rfp", "rfn", "lop", "lon", "ifp", "ifn"]
 HBTS       = {"transconductor": "Q1", "quad": "Q3", "feedback": "Q7"}
 RESISTORS  = {"re": ("RE1", "rsil"), "rl": ("RL1", "rppd"), "rc_load": ("RC1", "rppd"), "rf": ("RF1", "rppd")}
 CAPACITORS = {"ce": "CE1", "cb": "CB"}
-PASSIVE_UNITS = {"vdd": "V", "re": "ohm", "ce": "F", "cb": "F", "rl": "ohm", "rc_load": "ohm", "rf": "ohm", "c_if": "F"}
+TAIL       = ("MT1", "sg13_hv_nmos")
+# drain junction and gate-drain overlap; the gate sits on vbn, an AC ground
+TAIL_CAPACITANCES = ("cjd", "cgdol")
+PASSIVE_UNITS = {"vdd": "V", "re": "ohm", "ce": "F", "cb": "F", "rl": "ohm", "rc_load": "ohm", "rf": "ohm",
+                 "c_if": "F", "c_tail": "F"}
 
 DECK = """\
 Mixer core operating point for the hand analysis
@@ -53,6 +57,7 @@ class CorePoint:
     rc_load: float
     rf: float
     c_if: float
+    c_tail: float
     transconductor: HbtPoint
     quad: HbtPoint
     feedback: HbtPoint
@@ -183,7 +188,9 @@ def core_point(corner_table, netlist_path=NETLIST, bench_path=BENCH, workdir=Non
     for role, name in HBTS.items():
         item, nodes = terminals(netlist, cell, name, netlist_path)
         devices[role] = (parameter(item, "nx", netlist_path), "@q.xdut.%s.qnpn13g2[ic]" % item.name, nodes)
-    prints = [current for _, current, _ in devices.values()]
+    tail = instance(cell, *TAIL, netlist_path)
+    tail_vectors = ["@n.xdut.%s.nsg13_hv_nmos[%s]" % (tail.name, name) for name in TAIL_CAPACITANCES]
+    prints = [current for _, current, _ in devices.values()] + tail_vectors
     prints += sorted({"v(%s)" % node for _, _, nodes in devices.values() for node in nodes if node != "0"})
 
     deck = DECK.format(libs="\n".join(lib_lines(corner_table)), netlist=os.path.abspath(netlist_path),
@@ -194,6 +201,9 @@ def core_point(corner_table, netlist_path=NETLIST, bench_path=BENCH, workdir=Non
         log = run_ngspice(deck, run)
         levels = printed_values(read_log(log), prints, log)
         levels["v(0)"] = 0.0
+        c_tail = sum(levels[vector] for vector in tail_vectors)
+        if not c_tail > 0:
+            raise OperatingPointError("%s: the tail %s has no drain capacitance (%g F)" % (log, TAIL[0], c_tail))
 
         points = {}
         for role, (nx, current, (collector, emitter, substrate)) in devices.items():
@@ -204,7 +214,7 @@ def core_point(corner_table, netlist_path=NETLIST, bench_path=BENCH, workdir=Non
                                     workdir=folder, vsub=voltage[substrate] - voltage[emitter])
 
     return CorePoint(corner=corner_table["name"], temp_c=float(corner_table["temp"]),
-                     vdd=float(corner_table["vdd"]), c_if=c_if, **values, **points)
+                     vdd=float(corner_table["vdd"]), c_if=c_if, c_tail=c_tail, **values, **points)
 
 
 # ------------------------------------------------------------------------------

@@ -203,7 +203,8 @@ class Core:
     rc: float          # collector load of the feedback pair
     rf: float
     c_if: float        # bench load on each IF output
-    r_lo: float = 50.0 # LO source resistance, each side
+    c_tail: float = 0.0  # tail drain capacitance on each transconductor emitter
+    r_lo: float = 50.0   # LO source resistance, each side
 
 
 def check_values(values, names):
@@ -266,11 +267,12 @@ def add_amplifier(net, base, collector, emitter, device, name):
 
 def transconductance(core, w):
     """Gm(w) = i_c1 / (v_rfp - v_rfn) with the collectors held at AC ground."""
-    check_values(core, ("re", "ce", "cb"))
+    check_values(core, ("re", "ce", "cb", "c_tail"))
     net = Network()
     for side, sign in (("1", 1.0), ("2", -1.0)):
         add_amplifier(net, "rf" + side, "0", "e" + side,
                       Amplifier(**{**core.transconductor.__dict__, "cbc": 0.0, "ccs": 0.0}), "q" + side)
+        net.capacitor("e" + side, "0", core.c_tail)
         net.resistor("e" + side, "d" + side, core.re)
         if core.ce > 0:
             net.capacitor("e" + side, "d" + side, core.ce)
@@ -314,7 +316,7 @@ def core_network(core, ideal_transconductor=False):
     ideal_transconductor, the quad's emitters are driven instead by +-1 A at
     the RF, for the switching gain alone.
     """
-    check_values(core, ("re", "ce", "cb", "rl", "rc", "rf", "c_if", "r_lo"))
+    check_values(core, ("re", "ce", "cb", "rl", "rc", "rf", "c_if", "c_tail", "r_lo"))
     net = Network()
 
     # transconductor
@@ -324,6 +326,7 @@ def core_network(core, ideal_transconductor=False):
     else:
         for side, sign in (("1", 1.0), ("2", -1.0)):
             add_amplifier(net, "rf" + side, "c" + side, "e" + side, core.transconductor, "q" + side)
+            net.capacitor("e" + side, "0", core.c_tail)
             net.resistor("e" + side, "d" + side, core.re)
             if core.ce > 0:
                 net.capacitor("e" + side, "d" + side, core.ce)

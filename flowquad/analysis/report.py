@@ -46,7 +46,7 @@ def switch(on, rest):
 def core_values(point, quad_on, r_lo=50.0):
     return Core(transconductor=amplifier(point.transconductor), quad=switch(quad_on, point.quad),
                 feedback=amplifier(point.feedback), re=point.re, ce=point.ce, cb=point.cb,
-                rl=point.rl, rc=point.rc_load, rf=point.rf, c_if=point.c_if, r_lo=r_lo)
+                rl=point.rl, rc=point.rc_load, rf=point.rf, c_if=point.c_if, c_tail=point.c_tail, r_lo=r_lo)
 
 
 def quad_on_point(point, corner_table, workdir=None):
