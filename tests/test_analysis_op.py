@@ -351,3 +351,18 @@ def test_bench_lines_of_conversion():
     c_if, nodeset = bench_lines(os.path.join(ROOT, "benches", "conversion.sp"))
     assert c_if == pytest.approx(100e-15)
     assert nodeset.startswith(".nodeset v(xdut.e1)=0.8")
+
+
+def test_missing_tail_fails(tt, tmp_path):
+    netlist = tmp_path / "core.spice"
+    text = open(os.path.join(ROOT, "build", "spice", "mixer_core.spice")).read()
+    netlist.write_text("\n".join(line for line in text.splitlines() if not line.startswith("XMT1 ")) + "\n")
+    with pytest.raises(OperatingPointError, match="no instance MT1 in mixer_core"):
+        core_point(tt, str(netlist))
+
+
+def test_tail_capacitance_is_drain_junction_and_overlap(tt):
+    """MT1 is 800 um wide: its drain junction and gate-drain overlap come to a
+    few tenths of a pF, far above the HBT capacitances on the same node."""
+    point = core_point(tt)
+    assert 0.1e-12 < point.c_tail < 1e-12
