@@ -16,7 +16,7 @@ GDS   := $(CELLS:%=build/gds/%.gds)
 SCHEMATIC_CELLS := mixer_bias mixer_core
 SCHEMATIC_FILES := $(foreach cell,$(SCHEMATIC_CELLS),schematic/$(cell).sch schematic/$(cell).sym)
 
-.PHONY: all cells templates schematic symbols rings extracted legs test signoff clean
+.PHONY: all cells templates schematic symbols rings extracted legs analysis test signoff clean
 
 all: cells schematic
 
@@ -98,6 +98,10 @@ extracted: cells
 # Differential legs equal in R and C; pytest runs the same check cell by cell
 legs: extracted
 	$(PYTHON) -m flowquad.leg_check $(CELLS)
+
+# Hand analysis of the core: gain, bandwidths, poles and zeros at each corner
+analysis: schematic
+	for corner in tt slow_hot fast_cold; do $(PYTHON) -m flowquad.analysis.report --corner $$corner || exit 1; echo; done
 
 test: cells schematic rings extracted
 	$(PYTHON) -m pytest -q

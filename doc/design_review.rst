@@ -57,7 +57,7 @@ The ten findings of the first review are listed in the following table.
      - (2/pi) RF/(RE + 1/gm) gave 19.5 dB where the schematic gave 14.1 dB at Nx 2; Nx 1 gave 9.2 dB at the slow corner.
      - medium
      - Emitter resistance for each Nx and corner, the rsil temperature coefficient and the loaded transimpedance in the hand analysis. Nx of 2 or more, 2 dB of margin at the slow corner. The primitives take Nx from 2 to 10.
-     - Not built yet: the hand analysis against the conversion bench. A first estimate gives 16.4 dB against 15.82 dB simulated at tt, and the halved-RF fault is predicted at -5.08 dB against -5.03 dB simulated (the mixer core sizing record, Sections 5 and 6). The schematic keeps 2.4 dB over 12 dB at slow_hot, with Q1 and Q2 at Nx = 4 and the other HBTs at Nx = 2. Nx limits by ``test_nx_out_of_range_fails``.
+     - The hand analysis (Mixer core hand analysis, Sections 2 and 5) holds re for each Nx and corner from the model card, the rsil coefficient of 3100 ppm/K and the loaded transimpedance (0.53 to 0.58 times RF). It predicts 15.50 dB at tt against 15.82 dB from the conversion bench on the schematic, 14.34 dB against 14.41 dB at slow_hot, and -5.04 dB for the halved-RF fault against -5.03 dB simulated. The simple form is 5.8 dB to 6.4 dB optimistic at the three corners. The comparison with the bench was run once outside CI; the analysis tests compare each stage with its own ngspice run within 10 % (tests/test_analysis.py). The schematic keeps 2.4 dB over 12 dB at slow_hot, with Q1 and Q2 at Nx = 4 and the other HBTs at Nx = 2. Nx limits by ``test_nx_out_of_range_fails``.
    * - R9
      - The CI budget had no line for faults or stretch benches. One dropped 10 um finger of a 1600 um tail is 0.6 %, inside LVS's 1 % tolerance.
      - medium
@@ -67,7 +67,7 @@ The ten findings of the first review are listed in the following table.
      - A full conversion run showed 4.2 dB of IF peaking near 9 GHz, a half-circuit none.
      - low
      - Peaking of at most 1 dB from the full response. The IF sweep runs to the real -3 dB point or prints its top as a lower bound.
-     - Not built yet: the IF sweep.
+     - Not built yet: the IF sweep. The hand analysis predicts 1.85 dB of IF peaking at tt and 2.80 dB at slow_hot, from the transconductor's rise with the RF while the LO is held, with a feedback damping near 1 (Mixer core hand analysis, Section 5).
 
 2 Second review
 ===============

@@ -27,10 +27,10 @@ The project needs the tools in the following table. They are found on PATH.
 | KLayout | Runs the kit's SG13_dev PCells to make the device templates |
 | xschem | Netlists schematic/ into build/spice/mixer_core.spice with the kit's xschemrc |
 | Magic, Netgen | Called by signoff |
-| ngspice | Called by signoff for the benches, and by the tests of the FFT and probe scripts |
+| ngspice | Called by signoff for the benches, by the tests of the FFT and probe scripts, and by the hand analysis for its operating points and stage simulations |
 | Python 3.11 | The primitive library |
 
-The Python packages are installed from PyPI by pyproject.toml. laygo2 is pinned at 0.6.9 as the plan names it, and PyPI serves that version. laygo2 0.6.9 imports matplotlib and PyYAML when it is loaded, so both are listed although the project draws no plots and reads no YAML. scipy solves the resistance networks of the leg check. GDS is written by the klayout package, since laygo2's own writers need gdspy and drop instance transforms (doc/laygo2_report.rst).
+The Python packages are installed from PyPI by pyproject.toml. laygo2 is pinned at 0.6.9 as the plan names it, and PyPI serves that version. laygo2 0.6.9 imports matplotlib and PyYAML when it is loaded, so both are listed although the project draws no plots and reads no YAML. scipy solves the resistance networks of the leg check. sympy derives the closed forms of the hand analysis. GDS is written by the klayout package, since laygo2's own writers need gdspy and drop instance transforms (doc/laygo2_report.rst).
 
 ## 4 Repository
 
@@ -46,9 +46,10 @@ The sources are arranged as in the following table.
 | flowquad/export.py | laygo2 design to GDS through klayout.db |
 | flowquad/fft.py | Post script of the benches: tone amplitudes from a coherent window |
 | flowquad/hbt_probes.py | The headroom bench's list of every npn13G2, from the netlist, and its check |
+| flowquad/analysis/ | Hand analysis of the core: kit values and operating points, the three-frequency conversion matrix, sympy closed forms, stage simulations and the report (`make analysis`) |
 | schematic/ | xschem schematics and symbols of mixer_core and mixer_bias |
 | benches/ | ngspice decks of the benches that signoff runs |
 | layout/cells.toml | The primitive cells that make builds and signoff judges |
 | signoff/ | Sign-off configuration, the locked specification table and the open items |
 | tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
-| doc/ | Design review record, the mixer core sizing record, the primitives datasheet and the laygo2 report |
+| doc/ | Design review record, the mixer core sizing record, the hand analysis, the primitives datasheet and the laygo2 report |
