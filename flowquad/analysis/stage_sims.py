@@ -14,6 +14,9 @@ import tempfile
 import numpy as np
 
 from .. import fft
+from .core_point import BENCH, NETLIST, TOP, bench_lines, instance, read_cell
+from .hbt_op import OperatingPointError
+from .kit import KitError, lib_lines
 
 LIBRARIES         = ("hbt_typ", "hbt_wcs", "hbt_bcs")
 KIT               = "ihp-sg13g2"
@@ -25,6 +28,11 @@ MAX_GRID_CYCLES   = 64          # of the faster drive in one grid period
 WHOLE_HERTZ       = 1e-3        # Hz, allowed distance of a drive from whole hertz
 LO_EDGE           = 5e-12       # s, square LO rise and fall
 SWEEP_POINTS      = 20          # per decade in the command line sweeps
+CORE_COPY         = "mixer_core_sensed.spice"
+SENSE_SOURCE      = "Vq1c"
+SENSE_NET         = "q1_collector"
+SENSE_CURRENT     = "i(v.xdut.%s)" % SENSE_SOURCE.lower()
+COUPLING          = 1.0         # F, RF drive and LO grounding capacitors
 
 POINT_LINE = re.compile(r"point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)")
 BIAS_LINE  = re.compile(r"bias\s+(\S+)\s+(\S+)")
@@ -91,8 +99,11 @@ def check_log(log, returncode):
         raise StageSimError("ngspice exited with %d: %s" % (returncode, tail))
 
 
-def run_ngspice(deck, wave=None):
-    """Log of one batch run in its own folder, and the waveform that it wrote if named."""
+def run_ngspice(deck, wave=None, files=None):
+    """Log of one batch run in its own folder, and the waveform that it wrote if named.
+
+    files maps a file name to the text written beside the deck before the run.
+    """
     program = shutil.which("ngspice")
     if program is None:
         raise StageSimError("ngspice is not on PATH")
@@ -102,8 +113,9 @@ def run_ngspice(deck, wave=None):
 
     with tempfile.TemporaryDirectory(prefix="stage_sim_") as folder:
         shutil.copy(setup, folder)
-        with open(os.path.join(folder, "deck.cir"), "w") as handle:
-            handle.write(deck)
+        for name, content in dict(files or {}, **{"deck.cir": deck}).items():
+            with open(os.path.join(folder, name), "w") as handle:
+                handle.write(content)
         result = subprocess.run([program, "-b", "deck.cir"], cwd=folder, text=True,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                 env=dict(os.environ, PDK=KIT))
@@ -240,6 +252,80 @@ def transconductor(freqs, nx=4, i_tail=1.45e-3, vce=0.81, re=30.1, ce=0.49e-12, 
 def check_vce(reached, wanted):
     if abs(reached - wanted) > VCE_TOLERANCE:
         raise StageSimError("Q1 VCE settled at %.4f V, not the %.4f V asked for" % (reached, wanted))
+
+
+# ------------------------------------------------------------------------------
+# Transconductor in the whole core
+# ------------------------------------------------------------------------------
+
+def sensed_netlist(netlist):
+    """Text of the netlist with a 0 V source in series with XQ1's collector."""
+    try:
+        _, cell = read_cell(netlist)
+        item = instance(cell, "Q1", "npn13G2", netlist)
+    except OperatingPointError as error:
+        raise StageSimError(str(error)) from None
+    if len(item.nodes) != 4:
+        raise StageSimError("%s:%d: XQ1 has %d nodes, not 4 (c b e bn)" % (netlist, item.line, len(item.nodes)))
+
+    with open(netlist, encoding="utf-8") as handle:
+        lines = handle.read().splitlines()
+    if re.search(r"(?<![\w.])%s(?![\w.])" % SENSE_NET, "\n".join(lines), re.IGNORECASE):
+        raise StageSimError("%s already uses the net name %s" % (netlist, SENSE_NET))
+    words = lines[item.line - 1].split()
+    if len(words) < 2 or words[1].lower() != item.nodes[0]:
+        raise StageSimError("%s:%d: XQ1's collector is not on its first line" % (netlist, item.line))
+
+    lines[item.line - 1:item.line] = ["%s %s %s DC 0" % (SENSE_SOURCE, words[1], SENSE_NET),
+                                      " ".join([words[0], SENSE_NET] + words[2:])]
+    return "\n".join(lines) + "\n"
+
+
+def core_transconductance(freqs, corner_table, netlist=NETLIST, bench=BENCH):
+    """Gm(f) = i_c1 / (v_rfp - v_rfn) of Q1 and Q2 inside the real mixer_core, in siemens.
+
+    A copy of the netlist, with a 0 V source in series with XQ1's collector, is
+    run at the corner with the conversion bench's IF loads and .nodeset. The
+    core sets the DC level of every pin itself. The RF pins are driven by ideal
+    AC sources through 1 F capacitors, and Gm is taken against the pin voltages
+    that reach them. The LO pins are held at AC ground through 1 F capacitors,
+    so the LO is at rest with both quad devices of each pair half on. The quad's
+    emitter node c1 is then not an ideal AC ground, which barely matters
+    because Q1's collector is a current-source output. i_c1 is the AC current
+    into Q1's collector, as in transconductor().
+    """
+    freqs = frequency_list(freqs)
+    copy = sensed_netlist(netlist)
+    vdd = positive("the corner's vdd", corner_table.get("vdd"))
+    temp_c = corner_table.get("temp")
+    if isinstance(temp_c, bool) or not isinstance(temp_c, (int, float)) or not math.isfinite(temp_c):
+        raise StageSimError("the corner's temp must be a finite number, not %r" % (temp_c,))
+    try:
+        libraries = lib_lines(corner_table)
+        c_if, nodeset = bench_lines(bench)
+    except (KitError, OperatingPointError) as error:
+        raise StageSimError(str(error)) from None
+    except KeyError as error:
+        raise StageSimError("the corner table has no %s" % error) from None
+
+    elements = libraries + [
+        ".include %s" % CORE_COPY,
+        ".param vdd=%.6g" % vdd,
+        ".temp %.6g" % temp_c,
+        "Vcc vcc 0 {vdd}",
+        "Xdut vcc 0 rfp rfn lop lon ifp ifn %s" % TOP,
+        "Cif1 ifp 0 %.6g" % c_if,
+        "Cif2 ifn 0 %.6g" % c_if,
+        "Vrfp srfp 0 DC 0 AC 0.5",
+        "Vrfn srfn 0 DC 0 AC 0.5 180",
+        "Crfp srfp rfp %g" % COUPLING,
+        "Crfn srfn rfn %g" % COUPLING,
+        "Clop lop 0 %g" % COUPLING,
+        "Clon lon 0 %g" % COUPLING,
+        nodeset]
+    control = ac_points(freqs, "%s / (v(rfp) - v(rfn))" % SENSE_CURRENT)
+    log, _ = run_ngspice(deck_text("transconductor in mixer_core", elements, control), files={CORE_COPY: copy})
+    return read_points(log, freqs)
 
 
 # ------------------------------------------------------------------------------
