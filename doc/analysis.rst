@@ -306,8 +306,12 @@ Each stage was also simulated alone in ngspice with the kit's npn13G2 and ideal 
      - 326.4
      - 344.7
      - -5.3 %
+   * - Gm at 2.4 GHz inside mixer_core, LO at rest (mS)
+     - 9.10
+     - 9.07
+     - 0.4 %
 
-The switching gain is low by the truncation term of K0 (0.945 at tt). The test tolerance for these three is 10 %.
+The switching gain is low by the truncation term of K0 (0.945 at tt). The test tolerance for the first three is 10 %. The last row is an AC run of the core's own netlist with Q1's collector current measured (``stage_sims.core_transconductance``, tests/test_analysis_core_ac.py), held within 2 % in magnitude and 5 degrees in phase. Without the tail capacitance the network is 5.0 % low there, which fails. At 0.4 GHz the network is 0.4 % low and at 10 GHz 7.1 % high, and these two points are not tested.
 
 5 Predicted figures
 ===================
