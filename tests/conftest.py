@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import shutil
 
 import pytest
 
@@ -17,3 +18,22 @@ def templates_dir():
     if not os.path.exists(os.path.join(TEMPLATES, "templates.json")):
         pytest.fail("no templates in build/templates; run make first")
     return TEMPLATES
+
+
+def need_ngspice_kit():
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    if not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")):
+        pytest.fail("PDK_ROOT must hold ihp-sg13g2")
+
+
+def need_core_netlist():
+    netlist = os.path.join(BUILD, "spice", "mixer_core.spice")
+    if not os.path.isfile(netlist):
+        pytest.fail("no %s; run make schematic first" % netlist)
+
+
+@pytest.fixture(scope="module")
+def tt():
+    from flowquad.analysis.kit import corner
+    return corner(os.path.join(ROOT, "signoff", "mixer.limits.toml"), "tt")

@@ -4,7 +4,6 @@
 
 import json
 import math
-import os
 from dataclasses import replace
 
 import numpy as np

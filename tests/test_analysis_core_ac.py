@@ -9,11 +9,9 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from conftest import CASES
-from flowquad.analysis import matrix, report, stage_sims
+from conftest import CASES, need_core_netlist, need_ngspice_kit
+from flowquad.analysis import matrix, report
 from flowquad.analysis.core_point import NETLIST
-from flowquad.analysis.hbt_op import LIMITS
-from flowquad.analysis.kit import corner
 from flowquad.analysis.stage_sims import StageSimError, core_transconductance
 
 HERE = os.path.join(CASES, "analysis")
@@ -35,17 +33,8 @@ def in_phase(value, reference, degrees=PHASE):
 
 @pytest.fixture(autouse=True)
 def tools():
-    if not stage_sims.shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    if not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")):
-        pytest.fail("PDK_ROOT must hold ihp-sg13g2")
-    if not os.path.isfile(NETLIST):
-        pytest.fail("no %s; run make schematic first" % NETLIST)
-
-
-@pytest.fixture(scope="module")
-def tt():
-    return corner(LIMITS, "tt")
+    need_ngspice_kit()
+    need_core_netlist()
 
 
 @pytest.fixture(scope="module")

@@ -6,13 +6,12 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, need_core_netlist, need_ngspice_kit
 from flowquad.analysis import hbt_op
 from flowquad.analysis.core_point import CorePoint, bench_lines, core_point, read_cell, terminals
 from flowquad.analysis.hbt_op import HbtPoint, OperatingPointError, read_run, simulate
@@ -27,31 +26,16 @@ BOLTZMANN = 8.617333e-5         # eV/K
 IC        = 1.45e-3             # A, Nx 4 at the transconductor current
 
 
-def need_tools():
-    if not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"):
-        pytest.fail("ngspice on PATH and the ihp-sg13g2 kit under PDK_ROOT are needed")
-
-
-def need_netlist():
-    if not os.path.exists(NETLIST):
-        pytest.fail("no %s; run make schematic first" % NETLIST)
-
-
-@pytest.fixture(scope="module")
-def tt():
-    return corner(LIMITS, "tt")
-
-
 @pytest.fixture(scope="module")
 def nx4(tt, tmp_path_factory):
-    need_tools()
+    need_ngspice_kit()
     return simulate(4, IC, 1.0, tt, workdir=str(tmp_path_factory.mktemp("nx4")))
 
 
 @pytest.fixture(scope="module")
 def core_tt(tt, tmp_path_factory):
-    need_tools()
-    need_netlist()
+    need_ngspice_kit()
+    need_core_netlist()
     return core_point(tt, NETLIST, workdir=str(tmp_path_factory.mktemp("core")))
 
 
@@ -94,7 +78,7 @@ def test_gm_with_forward_knee(nx4):
 
 
 def test_gm_at_low_current(tt, tmp_path):
-    need_tools()
+    need_ngspice_kit()
     point = simulate(4, 0.1e-3, 1.0, tt, workdir=str(tmp_path))
     # 3 %: at 0.1 mA the knee and q1 together take 1.5 %
     assert point.gm == pytest.approx(hand_gm(point, high_injection=False), rel=0.03)
@@ -118,7 +102,7 @@ def test_capacitances_by_hand(nx4):
 
 @pytest.mark.parametrize("vsub", [0.0, -1.5])
 def test_substrate_capacitance_by_hand(tt, tmp_path, vsub):
-    need_tools()
+    need_ngspice_kit()
     point = simulate(4, IC, 1.0, tt, workdir=str(tmp_path), vsub=vsub)
     card = ModelCard("typ")
     hand = card.cjcp(4) * (1 + point.vcs / card.parameter("ps", 4)) ** -card.parameter("ms", 4)
@@ -134,7 +118,7 @@ def test_self_heating_by_hand(nx4):
 
 
 def test_emitter_drop_gives_card_re(tmp_path):
-    need_tools()
+    need_ngspice_kit()
     slow = corner(LIMITS, "slow_hot")
     point = simulate(4, IC, 1.0, slow, workdir=str(tmp_path))
     vbei = float(re.search(r"^\s+vbe\s+(\S+)$", open(tmp_path / "run.log").read(), re.MULTILINE).group(1))
@@ -206,7 +190,7 @@ def test_missing_ngspice_fails(tt, tmp_path, monkeypatch):
 
 
 def test_failed_ngspice_run_fails(tt, tmp_path):
-    need_tools()
+    need_ngspice_kit()
     with pytest.raises(OperatingPointError, match="ngspice exited with 1"):
         simulate(4, 10.0, 1.0, tt, workdir=str(tmp_path))
 
@@ -241,7 +225,7 @@ def test_point_json_not_json_fails(tmp_path):
 
 
 def test_command_line(tmp_path):
-    need_tools()
+    need_ngspice_kit()
     out = tmp_path / "q1.json"
     command = [sys.executable, "-m", "flowquad.analysis.hbt_op", "--nx", "4", "--ic", "1.45e-3",
                "--vce", "1.0", "--corner", "tt", "--json", str(out)]
@@ -270,7 +254,7 @@ def test_core_passives(core_tt):
 
 
 def test_core_levels_match_operating_point_bench(core_tt, tt, tmp_path):
-    need_tools()
+    need_ngspice_kit()
     lines = open(OP_BENCH).read().splitlines()
     deck = [lines[0], *lib_lines(tt), ".include %s" % NETLIST, ".param vdd=3.3", ".temp 27", *lines[1:]]
     log = hbt_op.run_ngspice("\n".join(deck) + "\n", str(tmp_path))

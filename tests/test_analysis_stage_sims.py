@@ -10,7 +10,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, need_ngspice_kit
 from flowquad.analysis import stage_sims
 from flowquad.analysis.stage_sims import (StageSimError, band_edges, check_vce, grid, read_bias,
                                           read_points, shunt_feedback, switching, switching_gain,
@@ -38,10 +38,7 @@ LO_PEAK  = 0.30
 
 @pytest.fixture(autouse=True)
 def tools():
-    if not stage_sims.shutil.which("ngspice"):
-        pytest.fail("ngspice is not on PATH")
-    if not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")):
-        pytest.fail("PDK_ROOT must hold ihp-sg13g2")
+    need_ngspice_kit()
 
 
 def half_loop():

@@ -15,7 +15,7 @@ from . import closed
 from .core_point import BENCH, NETLIST, CorePoint, core_point
 from .hbt_op import LIMITS, OperatingPointError, emitter_resistance_table, simulate
 from .kit import KitError, corner as read_corner, corners as read_corners, rsil_tc_ppm
-from .matrix import USB, Amplifier, AnalysisError, Core, Switch, conversion_gain
+from .matrix import Amplifier, AnalysisError, Core, Switch, conversion_gain
 
 F_LO        = 2.0e9
 F_RF        = 2.4e9
