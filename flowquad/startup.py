@@ -147,8 +147,11 @@ def figures(folder, corner_table, temp_c):
     value = denominator(forced, hand_current(corner_table, temp_c))
     results = {}
     for name in PROFILES:
-        time, supply, current, startup = read_table(os.path.join(folder, name + ".txt"),
-                                                    ["time", "v(vcc)", "icore", "isu"])
+        path = os.path.join(folder, name + ".txt")
+        time, supply, current, startup = read_table(path, ["time", "v(vcc)", "icore", "isu"])
+        steps = np.nonzero(np.diff(time) <= 0)[0]
+        if len(steps):
+            raise StartupError("%s:%d: time does not increase" % (path, steps[0] + 3))
         results[name] = profile_figures(time, supply, current, startup, value)
     return value, results
 
