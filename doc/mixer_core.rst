@@ -386,7 +386,7 @@ The headroom and conversion benches were run once outside CI at the crossings of
 
 The same script runs the headroom bench over 30 mismatch samples where the tail drain is least. At slow_hot the worst of 30 is 0.457 V (median 0.500 V), and at ss, bcs, 125 C, 2.97 V it is 0.348 V (median 0.394 V), 2 mV under the target. The target is a nominal one in the plan, so that sample is recorded and not mended.
 
-The crossing of ss MOS with bcs passives at 125 C and 2.97 V set the last sizing step. The beta multiplier's current goes as 1/R squared, so the LO drop, a current times an rppd resistance, goes as 1/R, and the bcs resistors at 125 C gave the largest drop. With Q1, Q2 and QD at Nx = 2 and RL = RC = 299 ohm that crossing gave a tail drain of 0.322 V (the design review record, Section 5). The larger Q1, Q2 and QD lowered the two Vbe under the tail, and the shorter RL and RC made room for the LO drop at -40 C, where the forward bias is largest. The supply current of 11.21 mA at ss, bcs, 125 C and 3.63 V has the same cause and is the closest that any condition comes to the 12 mA limit. The startup bench at the crossings is not run yet.
+The crossing of ss MOS with bcs passives at 125 C and 2.97 V set the last sizing step. The beta multiplier's current goes as 1/R squared, so the LO drop, a current times an rppd resistance, goes as 1/R, and the bcs resistors at 125 C gave the largest drop. With Q1, Q2 and QD at Nx = 2 and RL = RC = 299 ohm that crossing gave a tail drain of 0.322 V (the design review record, Section 5). The larger Q1, Q2 and QD lowered the two Vbe under the tail, and the shorter RL and RC made room for the LO drop at -40 C, where the forward bias is largest. The supply current of 11.21 mA at ss, bcs, 125 C and 3.63 V has the same cause and is the closest that any condition comes to the 12 mA limit. The startup bench at the crossings, with both start-up faults, is recorded in the start-up crossings record.
 
 8 Sizing notes
 ==============

@@ -52,4 +52,4 @@ The sources are arranged as in the following table.
 | layout/cells.toml | The primitive cells that make builds and signoff judges |
 | signoff/ | Sign-off configuration, the locked specification table and the open items |
 | tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
-| doc/ | Design review record, the mixer core sizing record, the hand analysis, the primitives datasheet and the laygo2 report |
+| doc/ | Design review record, the mixer core sizing record, the start-up crossings record, the hand analysis, the primitives datasheet and the laygo2 report |
