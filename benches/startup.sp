@@ -14,15 +14,16 @@ Vcc vcc 0 pwl(0 {vstart*vdd} {tramp} {vdd} {tdip} {vdd} {tdip+1u} {vdip} {tdip+2
 Xdut vcc 0 rfp rfn lop lon ifp ifn mixer_core
 
 * With the default tolerance the transient stalls on the replica diode QD at
-* low supply on the slow ramps (timestep too small at ss and ff, -40 C); the
-* tighter reltol clears every corner and cold condition
-.options method=gear reltol=1e-5
+* low supply on the slow ramps (timestep too small at ss and ff, -40 C, and at
+* ss, bcs, 3.63 V); the tighter tolerances clear every corner and crossing
+.options method=gear reltol=1e-5 abstol=1e-14
 
-* Hold-down on the reference's NMOS gate. The kit's junctions on n1 leak about
-* 80 pA toward the supply at ss, 125 C, 3.63 V (mostly M3's drain), which lets
-* the model start without its start-up device; 100 Mohm sinks 5 nA at 0.5 V,
-* about 60 times that, and 0.04 % of the live reference current.
-.param rhold = 100Meg
+* Hold-down on the reference's NMOS gate. With n1 held and the start-up device
+* off, leakage pushes current into n1; at ff, wcs, 125 C, 3.63 V, the worst
+* condition found, the dead state needs less than 48 Mohm to ground (least of
+* 0.06 V / 1.25 nA), so 4.7 Mohm holds it with a margin of 10. Its 0.2 uA at the
+* live n1 is under 1 % of the reference and is in the forced point as well.
+.param rhold = 4.7Meg
 Rhold xdut.xb.n1 0 {rhold}
 
 * The start-up device is removed for the forced operating point by holding

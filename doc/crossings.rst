@@ -21,7 +21,7 @@ The bias block's reference is a self-biased beta multiplier (M1, M2 and RS) with
      - at most 100
      - MSU drain current at the read, largest profile
 
-Every figure below is from the schematic netlist of revision c8d827c, before extraction, and was made by one run of ``bash doc/review/crossings/run_startup_crossings.sh`` from the repository root after ``make schematic``. The script builds each deck as signoff does (model sections, ``.temp``, ``.param vdd``, the netlist and the bench) and takes the HBT and capacitor corners with the resistor corner. The post script is called with ``--corner tt --res`` and ``--temp`` of each condition, so its hand window uses the passives and temperature of the crossing. A run whose log holds a solver error is counted as a failure and gives no figure. The crossings run once, outside CI.
+Every figure below is from the schematic netlist, before extraction, with the bench's 4.7 Mohm hold-down and its tolerances reltol=1e-5 and abstol=1e-14, and was made by one run of ``bash doc/review/crossings/run_startup_crossings.sh`` from the repository root after ``make schematic``. The script builds each deck as signoff does (model sections, ``.temp``, ``.param vdd``, the netlist and the bench) and takes the HBT and capacitor corners with the resistor corner. The post script is called with ``--corner tt --res`` and ``--temp`` of each condition, so its hand window uses the passives and temperature of the crossing. A run whose log holds a solver error is counted as a failure and gives no figure. The crossings run once, outside CI.
 
 1 Conditions
 ============
@@ -89,113 +89,113 @@ The figures of the design are listed in the following table. The forced current 
      - startup_na
      - Result
    * - ss, wcs, -40 C, 2.97 V
-     - 5.028
+     - 4.935
      - 1.000
-     - 0.29
+     - 0.30
      - 0.0000
      - pass
    * - ff, bcs, 125 C, 2.97 V
-     - 10.143
+     - 10.035
      - 1.000
-     - 0.25
+     - 0.27
      - 0.0000
      - pass
    * - ss, bcs, 125 C, 2.97 V
-     - 10.845
+     - 10.724
      - 1.000
      - 0.33
      - 0.0000
      - pass
    * - ss, bcs, 125 C, 3.63 V
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - fail, solver abort
+     - 11.071
+     - 0.971
+     - 0.39
+     - 0.0000
+     - pass
    * - ss, bcs, -40 C, 2.97 V
-     - 6.932
+     - 6.834
      - 1.000
-     - 0.24
+     - 0.25
      - 0.0000
      - pass
    * - ss, bcs, -40 C, 3.63 V
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - fail, solver abort
+     - 7.077
+     - 0.968
+     - 0.30
+     - 0.0000
+     - pass
    * - ff, wcs, -40 C, 2.97 V
-     - 4.770
+     - 4.689
      - 1.000
-     - 0.21
+     - 0.22
      - 0.0000
      - pass
    * - ff, wcs, -40 C, 3.63 V
-     - 4.958
+     - 4.876
      - 0.964
      - 0.26
      - 0.0000
      - pass
    * - ff, wcs, 125 C, 2.97 V
-     - 7.190
+     - 7.093
      - 1.000
-     - 0.30
+     - 0.32
      - 0.0000
      - pass
    * - ff, wcs, 125 C, 3.63 V
-     - 7.394
+     - 7.295
      - 0.974
-     - 0.37
+     - 0.38
      - 0.0000
      - pass
    * - ss, wcs, -40 C, 3.63 V
-     - 5.218
-     - 0.966
+     - 5.124
+     - 0.965
      - 0.34
      - 0.0000
      - pass
    * - sf, wcs, -40 C, 3.63 V
-     - 5.160
+     - 5.069
      - 0.965
-     - 0.30
+     - 0.31
      - 0.0000
      - pass
    * - sf, bcs, -40 C, 3.63 V
-     - 7.090
-     - 0.968
-     - 0.25
+     - 6.992
+     - 0.967
+     - 0.27
      - 0.0000
      - pass
    * - fs, wcs, -40 C, 3.63 V
-     - 5.014
-     - 0.965
-     - 0.29
+     - 4.929
+     - 0.964
+     - 0.30
      - 0.0000
      - pass
    * - fs, bcs, -40 C, 3.63 V
-     - 6.874
+     - 6.783
      - 0.967
-     - 0.25
+     - 0.26
      - 0.0000
      - pass
    * - fs, wcs, -40 C, 2.97 V
-     - 4.826
+     - 4.742
      - 1.000
      - 0.25
      - 0.0000
      - pass
    * - fs, bcs, -40 C, 2.97 V
-     - 6.634
+     - 6.544
      - 1.000
-     - 0.20
+     - 0.21
      - 0.0000
      - pass
 
-At ss with bcs passives and 3.63 V the transient of the 10 ms ramp stops with "timestep too small", at 1.54 ms and 125 C (on QD, supply 0.56 V) and at 3.38 ms and -40 C (on Q7, supply 1.23 V). These two crossings have no figure and count as failing. The other fifteen meet all three limits. The start-up branch carries less than 0.1 pA at the read (printed as 0.0000 nA) at every condition that ran.
+All seventeen conditions meet the three limits. The start-up branch carries less than 0.1 pA at the read (printed as 0.0000 nA) at every condition. A first run with the bench's earlier tolerance (reltol=1e-5 alone) stopped with "timestep too small" at ss, bcs, 3.63 V, at 125 C on QD and at -40 C on Q7, and abstol=1e-14 cleared both; abstol=1e-13 cleared those two but stopped at ss, bcs, 125 C, 2.97 V.
 
-Every condition at 3.63 V gives a ratio of 0.964 to 0.974, set by the 10 ms ramp. That ramp is read 200 us after the crossing of 2.965 V while the supply is still rising (3.00 V to 3.04 V over the window at ff, wcs, -40 C), so the ratio holds the core current's supply dependence and not a start-up error. The conversion bench of the mixer core sizing record, Section 7, gives 4.77 mA at 2.97 V and 4.96 mA at 3.63 V at ff, wcs, -40 C, which puts 4.78 mA at 3.00 V and a ratio of 0.964 against the forced 4.958 mA, as the startup bench gives. At 3.63 V the supply ramp therefore takes 2.6 % to 3.6 % of the 5 % window.
+Every condition at 3.63 V gives a ratio of 0.964 to 0.974, set by the 10 ms ramp. That ramp is read 200 us after the crossing of 2.965 V while the supply is still rising (3.00 V to 3.04 V over the window at ff, wcs, -40 C), so the ratio holds the core current's supply dependence and not a start-up error. The conversion bench of the mixer core sizing record, Section 7, gives 4.77 mA at 2.97 V and 4.96 mA at 3.63 V at ff, wcs, -40 C, which puts 4.78 mA at 3.00 V and a ratio of 0.964 against the forced current, as the startup bench gives. At 3.63 V the supply ramp therefore takes 2.6 % to 3.6 % of the 5 % window.
 
-The forced current agrees with the conversion bench's supply current of the same record, Section 7, within 0.1 % at each of the ten conditions that both ran (5.028 mA against 5.03 mA at ss, wcs, -40 C, 2.97 V, for example). The two ss, bcs, 3.63 V conditions gave 11.204 mA and 7.178 mA in the fault runs, whose forced point has the start-up device off as well, against 11.21 mA and 7.18 mA.
+The hold-down on n1 takes about 0.2 uA from the reference, so the forced current is 1.0 % to 1.6 % below the conversion bench's supply current of the same record, Section 7 (4.935 mA against 5.03 mA at ss, wcs, -40 C, 2.97 V). The ratio is not moved by it, since the forced point carries the same hold-down.
 
 3 Headroom at the new conditions
 ================================
@@ -277,114 +277,114 @@ Each fault was planted by the script in a scratch copy of the tracked files, whe
    * - ss, wcs, -40 C, 2.97 V
      - 0.000
      - 200
-     - 1.313
-     - 8574
+     - 1.339
+     - 8662
      - both
    * - ff, bcs, 125 C, 2.97 V
-     - 1.000
-     - 52.32
-     - 1.179
-     - 3565
-     - both, disconnected by t95_us only
+     - 0.000
+     - 200
+     - 1.191
+     - 3661
+     - both
    * - ss, bcs, 125 C, 2.97 V
      - 0.000
      - 200
-     - 1.017
-     - 167.5
+     - 1.028
+     - 272
      - both, held-on by startup_na only
    * - ss, bcs, 125 C, 3.63 V
      - 0.000
      - 200
-     - 1.578
-     - 7227
+     - 1.597
+     - 7341
      - both
    * - ss, bcs, -40 C, 2.97 V
      - 0.000
      - 200
-     - 1.425
-     - 6027
+     - 1.444
+     - 6120
      - both
    * - ss, bcs, -40 C, 3.63 V
      - 0.000
      - 200
-     - 1.815
-     - 23473
+     - 1.841
+     - 23571
      - both
    * - ff, wcs, -40 C, 2.97 V
      - 0.000
      - 200
-     - 1.844
-     - 16524
+     - 1.877
+     - 16604
      - both
    * - ff, wcs, -40 C, 3.63 V
      - 0.000
      - 200
-     - 3.108
-     - 42515
+     - 3.162
+     - 42601
      - both
    * - ff, wcs, 125 C, 2.97 V
-     - 1.000
-     - 52.44
-     - 1.127
-     - 6520
-     - both, disconnected by t95_us only
+     - 0.000
+     - 200
+     - 1.142
+     - 6611
+     - both
    * - ff, wcs, 125 C, 3.63 V
-     - 0.974
-     - 17.47
-     - 1.638
-     - 18129
-     - held-on only
+     - 0.000
+     - 200
+     - 1.661
+     - 18229
+     - both
    * - ss, wcs, -40 C, 3.63 V
      - 0.000
      - 200
-     - 2.369
-     - 27693
+     - 2.414
+     - 27787
      - both
    * - sf, wcs, -40 C, 3.63 V
      - 0.000
      - 200
-     - 2.654
-     - 33552
+     - 2.703
+     - 33644
      - both
    * - sf, bcs, -40 C, 3.63 V
      - 0.000
      - 200
-     - 2.051
-     - 29082
+     - 2.081
+     - 29178
      - both
    * - fs, wcs, -40 C, 3.63 V
      - 0.000
      - 200
-     - 2.780
-     - 35381
+     - 2.829
+     - 35469
      - both
    * - fs, bcs, -40 C, 3.63 V
      - 0.000
      - 200
-     - 2.144
-     - 30669
+     - 2.174
+     - 30762
      - both
    * - fs, wcs, -40 C, 2.97 V
      - 0.000
      - 200
-     - 1.588
-     - 12486
+     - 1.617
+     - 12569
      - both
    * - fs, bcs, -40 C, 2.97 V
      - 0.000
      - 200
-     - 1.224
-     - 9555
+     - 1.242
+     - 9642
      - both
 
-A t95_us of 200 is the post's value for a current that never reaches 95 % before the read. With the start-up device disconnected, the core stays dead at every condition except ff at 125 C. There it starts by itself through the kit's junction leakage, which the 100 Mohm hold-down on n1 does not sink at ff and 125 C. On the 1 us ramp it reaches 95 % after 52.3 us and 52.4 us at 2.97 V, 2.3 us and 2.4 us over the startup_time limit, and after 17.5 us at 3.63 V, so the fault is not caught at ff, wcs, 125 C, 3.63 V.
+A t95_us of 200 is the post's value for a current that never reaches 95 % before the read. With the start-up device disconnected, the core stays dead at every condition. With the earlier hold-down of 100 Mohm it started by itself at ff, 125 C through the leakage into n1, and at ff, wcs, 125 C, 3.63 V the fault went uncaught (ratio 0.974); the hold-down was resized to 4.7 Mohm from a sweep of that leakage (doc/review/startup_cold/holddown_sweep.sp, 48 Mohm needed at ff, wcs, 125 C, 3.63 V, taken with a margin of 10).
 
-With the start-up device held on, the core runs 1.7 % to 211 % above the forced current. At ss, bcs, 125 C, 2.97 V the ratio of 1.017 is inside the startup limits, and only startup_na (167.5 nA against 100 nA) catches the fault. The ss, bcs, 3.63 V runs of both faults ran through, although the design's own runs at those two conditions abort.
+With the start-up device held on, the core runs 2.8 % to 216 % above the forced current. At ss, bcs, 125 C, 2.97 V the ratio of 1.028 is inside the startup limits, and only startup_na (272 nA against 100 nA) catches the fault there.
 
 5 Findings
 ==========
 
-The conditions that fail a limit, give no figure, or let a fault through are listed in the following table. The design and the bench are unchanged by this record.
+No condition fails a limit or gives no figure, and both faults are caught at every condition. The findings that remain are listed in the following table. The design is unchanged by this record; the bench's hold-down and tolerances were changed after its first run, as Sections 2 and 4 say.
 
 .. list-table::
    :header-rows: 1
@@ -393,20 +393,8 @@ The conditions that fail a limit, give no figure, or let a fault through are lis
    * - Condition
      - Finding
      - Row affected at the crossing
-   * - ss, bcs, 125 C, 3.63 V
-     - the design's 10 ms ramp aborts with "timestep too small" on QD at 1.54 ms
-     - startup, startup_time and startup_branch have no figure
-   * - ss, bcs, -40 C, 3.63 V
-     - the design's 10 ms ramp aborts with "timestep too small" on Q7 at 3.38 ms
-     - startup, startup_time and startup_branch have no figure
-   * - ff, wcs, 125 C, 3.63 V
-     - startup_disconnected is not caught (ratio 0.974, t95_us 17.47, startup_na 0.0001)
-     - none fails
-   * - ff, bcs, 125 C, 2.97 V and ff, wcs, 125 C, 2.97 V
-     - startup_disconnected is caught by t95_us alone, 52.32 us and 52.44 us against 50 us
-     - startup_time
    * - ss, bcs, 125 C, 2.97 V
-     - startup_held_on gives a ratio of 1.017, caught by startup_na alone (167.5 nA)
+     - startup_held_on gives a ratio of 1.028, caught by startup_na alone (272 nA)
      - startup_branch
    * - every condition at 3.63 V
      - the 10 ms ramp is read at about 3.0 V, so the design's ratio sits at 0.964 to 0.974
@@ -415,7 +403,7 @@ The conditions that fail a limit, give no figure, or let a fault through are lis
 6 Runs
 ======
 
-The runs of the script are listed in the following table. They ran one after another on one core, each ngspice run single-threaded, and took 3 min 18 s in all, with building the two faulted netlists.
+The runs of the script are listed in the following table. They ran one after another on one core, each ngspice run single-threaded, and took about 3 min 20 s in all, with building the two faulted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -427,19 +415,17 @@ The runs of the script are listed in the following table. They ran one after ano
      - Longest run (s)
    * - Startup bench, design
      - 17
-     - 63.1
-     - 4.2
+     - 65.2
+     - 4.3
    * - Headroom bench
      - 8
-     - 12.7
-     - 1.7
+     - 11.8
+     - 1.6
    * - Startup bench, startup_disconnected
      - 17
-     - 54.4
-     - 4.5
+     - 50.7
+     - 3.4
    * - Startup bench, startup_held_on
      - 17
-     - 66.3
+     - 66.4
      - 4.5
-
-A second run of the design and fault parts before the last change to the script gave the same figures.

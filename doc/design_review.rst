@@ -84,7 +84,7 @@ The second review read the plan and the specification without simulating. Its ca
      - Action
    * - 1
      - A self-biased sg13_hv reference is hardest to start at ss, 2.97 V and -40 C, which is no signed-off corner. The crossings run only each block's shortest bench, the headroom bench, which starts from an operating point that the solver can find live although a ramp leaves the reference dead.
-     - built; crossings in the crossings record
+     - built; the startup bench ran at seventeen crossings (Start-up crossings record)
      - The startup bench, with both ramps, runs at every crossing besides each block's shortest bench, and ss, wcs, 2.97 V, -40 C is kept as a start-up check in CI once the bias block exists. Until then the rule stands in the reasons of mixer:spec:startup and release1:study:crossings in signoff/pending.
 
 3 Review of the change for case 1
@@ -107,17 +107,17 @@ The findings are listed in the following table. Each fix is adopted as a rule fo
      - A start-up device that stays on gave a ratio of 1.00001 at fast_cold while the core ran 33 % above its start-up-free current, because the forced point carries the same error (r06, r07, r08).
      - high
      - The denominator comes from a forced point with the start-up device removed. The start-up branch current after settling is printed and held to a maximum. A second planted fault holds the start-up device on.
-     - built: the forced point holds the start-up device's gate at ground (benches/startup.sp); the start-up current at the read is printed and held to 100 nA (rows startup_branch and startup_branch_extremes, below 0.0005 nA on the schematic); the fault startup_held_on fails spec:startup at each corner on its own (ratio 1.454 at tt, 1.252 at slow_hot, 2.416 at fast_cold; start-up current 13.8 uA, 2.6 uA, 37.5 uA)
+     - built: the forced point holds the start-up device's gate at ground (benches/startup.sp); the start-up current at the read is printed and held to 100 nA (rows startup_branch and startup_branch_extremes, below 0.0005 nA on the schematic); the fault startup_held_on fails spec:startup at each corner on its own (ratio 1.476 at tt, 1.270 at slow_hot, 2.448 at fast_cold; start-up current 13.9 uA, 2.7 uA, 37.6 uA); at the seventeen crossings it is caught everywhere, at ss, bcs, 125 C, 2.97 V by the start-up current alone (ratio 1.028, 272 nA; Start-up crossings record, Section 4)
    * - 2
      - The bare core started by itself in the model at tt, slow_hot and fast_cold on both ramps, so the planted fault could fail only at ss, 2.97 V, -40 C (r01 to r04).
      - high
      - The bench adds a hold-down leakage sized from the kit's junction leakage at 125 C with margin (100 Mohm held the dead state in r13 and r14), and the planted fault must fail at each corner on its own.
-     - built: 100 Mohm from n1 to ground, against about 80 pA of junction leakage on n1 at ss, 125 C, 3.63 V (ngspice op of the bias block), 60 times over at 0.5 V; the fault startup_disconnected fails spec:startup at each corner on its own (ratio 0 at tt and fast_cold, 1e-5 at slow_hot)
+     - built: 4.7 Mohm from n1 to ground. A sweep of the current that leakage pushes into n1 with the start-up device off needs less than 48 Mohm at ff, wcs, 125 C, 3.63 V, the worst condition found (doc/review/startup_cold/holddown_sweep.sp), taken with a margin of 10; a first 100 Mohm let the model start by itself at ff, 125 C. The fault startup_disconnected fails spec:startup at each corner on its own (ratio 0 at tt and fast_cold, 1e-5 at slow_hot) and stays dead at all seventeen crossings
    * - 3
      - Settling is not defined. At ss, 2.97 V, -40 C the bare core reached 95 % after 1.37 ms, so a long enough wait passes the planted fault (r10).
      - high
      - The current is read at a fixed time after the supply crosses 2.97 V, must be steady over a window before it, and the time to 95 % is printed as its own figure with a maximum. The allowed start-up time is still to be set.
-     - built: the read is 200 us after the last rise through 2.965 V, the ratio is the farthest from 1 over the 100 us before it, and t95_us is held to 50 us (rows startup_time and startup_time_extremes; longest 0.42 us on the schematic)
+     - built: the read is 200 us after the last rise through 2.965 V, the ratio is the farthest from 1 over the 100 us before it, and t95_us is held to 50 us (rows startup_time and startup_time_extremes; longest 0.44 us on the schematic)
    * - 4
      - A kick start-up passed both ramps but stayed dead after a 10 ms ramp and after a 20 us dip to 0 V (r15; hidden without the hold-down in r09).
      - high
@@ -127,7 +127,7 @@ The findings are listed in the following table. Each fix is adopted as a rule fo
      - A start-up device hardest to turn off at high supply and cold left the core 6.0 % high at ss, 3.63 V, -40 C with a ratio of 1.00000 (r11), and 4.0 % high at sf (d03_turnoff_sf).
      - medium
      - The startup bench also runs at ss and sf at 3.63 V and -40 C, and at fs. The block's designer names the worst turn-off condition of the chosen start-up, which is kept beside the slow and cold check.
-     - built in part: the extremes of every corner run in CI (row startup_extremes: -40 C and 125 C at 2.97 V and 3.63 V, ss included); sf and fs run outside CI (crossings record), since a corner's process cannot be changed by a row
+     - built in part: the extremes of every corner run in CI (row startup_extremes: -40 C and 125 C at 2.97 V and 3.63 V, ss included); sf and fs run outside CI (Start-up crossings record), where the design passes at all seventeen conditions, since a corner's process cannot be changed by a row
    * - 6
      - The guard on the forced point looks only at the low side and accepted a point 1.33 times the start-up-free value (r06). A second live state at a lower current was reasoned, not built.
      - medium
@@ -142,7 +142,7 @@ The findings are listed in the following table. Each fix is adopted as a rule fo
      - Crossings run once, so a later change of the start-up device is rechecked only at the signed-off corners (reasoned).
      - low
      - The startup bench at the crossings runs in CI, since one corner took 0.7 s to 1.2 s on the reference (r01 to r16).
-     - built in part: the startup bench runs in CI at the three corners and at their temperature and supply extremes; the MOS against passive crossings and sf, fs run once outside CI (crossings record)
+     - built in part: the startup bench runs in CI at the three corners and at their temperature and supply extremes; the MOS against passive crossings and sf, fs run once outside CI (Start-up crossings record)
    * - 9
      - CI time of the change.
      - low

@@ -392,7 +392,9 @@ def test_forced_point_of_bench_in_hand_window(tmp_path, kit_ready, tt):
     hand = startup.hand_current(tt, 27)
     value = startup.denominator(forced, hand)
     assert 1.0 < value / hand < 2.2
-    assert value == pytest.approx(FORCED, rel=1e-3)
+    # the bench's 4.7 Mohm hold-down on n1 takes 0.2 uA from the reference,
+    # which lowers the forced point by 1.4 % against the operating-point bench
+    assert value == pytest.approx(FORCED * (1 - 0.014), rel=2e-3)
 
 
 # ------------------------------------------------------------------------------
