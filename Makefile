@@ -16,7 +16,7 @@ GDS   := $(CELLS:%=build/gds/%.gds)
 SCHEMATIC_CELLS := mixer_bias mixer_core
 SCHEMATIC_FILES := $(foreach cell,$(SCHEMATIC_CELLS),schematic/$(cell).sch schematic/$(cell).sym)
 
-.PHONY: all cells templates schematic symbols rings extracted legs analysis test signoff clean
+.PHONY: all cells templates schematic symbols rings pins extracted legs analysis test signoff clean
 
 all: cells schematic
 
@@ -90,6 +90,10 @@ build/benches/headroom_probes.inc: build/spice/mixer_core.spice flowquad/hbt_pro
 # Every ring drawn, closed in each of its layers, from the GDS and the record
 rings: cells
 	$(PYTHON) -m flowquad.ring_check $(CELLS:%=build/json/%.json)
+
+# Every port shape in the GDS against the pin list and the .subckt ports
+pins: cells
+	$(PYTHON) -m flowquad.pin_check $(CELLS)
 
 # Magic's netlists with wiring R and C, which the leg check reads
 extracted: cells

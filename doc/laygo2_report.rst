@@ -85,6 +85,8 @@ The following commands show each result. They assume a built tree (``make``).
      - ``signoff run signoff/mixer.toml --only drc,lvs,pex``
    * - Every ring of every cell is closed
      - ``make rings``
+   * - Every port shape agrees with its cell's pin list and netlist
+     - ``make pins``
    * - Array placement, chains and track lengths
      - ``.venv/bin/python -m pytest -q tests/test_passives.py``
    * - Mirror placement and netlist, route symmetry

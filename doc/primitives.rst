@@ -380,8 +380,11 @@ The netlist holds one sg13_hv_nmos or sg13_hv_pmos line for each finger, dummies
 
 Both listed cells passed `signoff run signoff/mixer.toml --only drc,lvs,pex`. Eight more cells at the ends of the ranges were built from a separate table and passed drc, lvs and pex once outside CI: both devices at 0.3 um width, least length, one dummy and a 0.3 um ring with two branches of 2 fingers; both at 10 um by 10 um with 2 dummies, a 10 um ring and four branches (16 fingers each for nmos, 16, 2, 16, 2 for pmos); 2, 16 and 4 fingers of 0.3 um by 10 um (nmos); 16 and 2 fingers of 10 um by 0.4 um (pmos); and sizes off the 10 nm grid (0.305 um by 0.455 um, 2.345 um by 0.405 um).
 
-6 Ring check
-============
+6 Ring and pin checks
+=====================
+
+6.1 Ring check
+--------------
 
 flowquad/ring_check.py reads each cell's JSON record and GDS, and holds every recorded ring to full coverage of its band, the area between the inner box and the inner box grown by the ring width. A ptap ring must be covered by Activ, pSD and Metal1, and an ntap ring by Activ, NWell and Metal1, each flattened over the whole cell. A missing piece on the bottom or top side is reported by its length in x, and one on the left or right side by its length in y. The largest piece is the ring's gap, and the last line of the report names the worst ring over all records. `make rings` runs it on every cell of the table and is part of `make test`.
 
@@ -399,6 +402,28 @@ The exit status is listed in the following table.
      - At least one ring has a gap
    * - 2
      - A record or GDS is missing or unreadable, a record lacks its rings, or a ring's layer has no shape at all
+
+6.2 Pin check
+-------------
+
+flowquad/pin_check.py reads each cell's GDS, its pin list (build/pins/CELL.pins) and its netlist, and holds them to one set of ports. Port shapes and labels are taken from the top cell alone, so the labelled pins of the kit's devices inside it are not ports. A port shape is a box on a metal's pin purpose (datatype 2) with exactly one label on the same metal's text purpose (datatype 25) inside it, the edges included. Every port shape must have a width and height above zero and be covered by the metal's drawing purpose, whose shapes may lie in any cell below the top. The port shapes must equal the pin list entry for entry, in name, layer and box to the nanometre, and their names must equal the ports of the cell's .subckt line in any order. A net can have several port shapes, as the two ends of each leg of a diff_route do, and each of them is listed.
+
+The exit status of ``python -m flowquad.pin_check CELL... [--build DIR]`` is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Status
+     - Meaning
+   * - 0
+     - Every port shape agrees with the pin list and the netlist
+   * - 1
+     - A port is missing, moved, unlabelled, without metal, of zero width or height, or not in all three files
+   * - 2
+     - A GDS, pin list or netlist is missing or unreadable, a pin list line is garbled, or the netlist has no .subckt line for the cell
+
+`make pins` runs it on every cell of the table. On the 17 cells of the table it read 95 port shapes of 91 ports, all in agreement (`make -o .venv/ready pins`). The pin check is not part of `make test`, since tests/test_pin_check.py calls it directly on the built cells and on altered copies.
 
 7 Leg check
 ===========
