@@ -383,7 +383,18 @@ Both listed cells passed `signoff run signoff/mixer.toml --only drc,lvs,pex`. Ei
 6 Ring check
 ============
 
-flowquad/ring_check.py reads each cell's JSON record and GDS, and holds every recorded ring to full coverage of its band, the area between the inner box and the inner box grown by the ring width. A ptap ring must be covered by Activ, pSD and Metal1, and an ntap ring by Activ, NWell and Metal1, each flattened over the whole cell. A missing piece on the bottom or top side is reported by its length in x, and one on the left or right side by its length in y. The largest piece is the ring's gap, and the last line of the report names the worst ring over all records. `make rings` runs it on every cell of the table and is part of `make test`.
+flowquad/ring_check.py reads each cell's JSON record and GDS, and holds every recorded ring to full coverage of its band, the area between the inner box and the inner box grown by the ring width. A ptap ring must be covered by Activ, pSD and Metal1, and an ntap ring by Activ, NWell and Metal1, each flattened over the whole cell. A missing piece on the bottom or top side is reported by its length in x, and one on the left or right side by its length in y. The largest piece is the ring's gap.
+
+Every ring must also enclose the rest of its cell. A shape of the flattened cell, on any layer and in any subcell, crosses a ring when it touches or passes the ring's inner edge and is not the ring's own. Port pins and labels are judged like any other shape. The ring's own shapes are the following:
+
+* Activ, Cont and Metal1 lying in the band, with Metal1 pins and labels.
+* pSD of a ptap ring lying in the band grown by 0.03 um on both edges.
+* NWell of an ntap ring lying inside its outer edge grown by 0.24 um, because the well that the ring contacts may fill the ring (hv_mirror).
+* Ties, which are metal inside the ring's outer edge that touches the ring's metal, or reaches it through a via cut lying in the band (shields of the resistor arrays, rail of hv_mirror, shield planes of diff_route).
+
+A Metal1 shape that touches the ring's Metal1 is taken as a tie, so a short of a signal to the ring is left to LVS. Its Activ or implant still crosses the ring.
+
+The outermost ring of a cell judges every other shape. A ring that lies inside the inner edge of another ring judges only the shapes that reach its outer edge, less the shapes of the rings around it. A shape in the space between two rings is therefore judged by the outer ring alone. Two rings side by side with no ring around them each cross the other. A record with no ring is listed as not judged and leaves the exit status at 0. Each crossing ring names its furthest shape by layer, box in um and distance past the inner edge. The last lines of the report name the widest gap and the furthest crossing over all records. `make rings` runs the check on every cell of the table and is part of `make test`. On the cells of layout/cells.toml it judged 20 rings in 17 cells, and all were closed with nothing crossing (`make rings`).
 
 The exit status is listed in the following table.
 
@@ -394,9 +405,9 @@ The exit status is listed in the following table.
    * - Status
      - Meaning
    * - 0
-     - Every recorded ring is closed on every layer
+     - Every recorded ring is closed on every layer and nothing crosses it
    * - 1
-     - At least one ring has a gap
+     - At least one ring has a gap or is crossed
    * - 2
      - A record or GDS is missing or unreadable, a record lacks its rings, or a ring's layer has no shape at all
 

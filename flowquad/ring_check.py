@@ -1,5 +1,5 @@
 # ==============================================================================
-# ring_check.py  Guard rings closed in the GDS
+# ring_check.py  Guard rings closed and enclosing, from the GDS
 # ==============================================================================
 
 import argparse
@@ -11,7 +11,7 @@ import sys
 
 import klayout.db as kdb
 
-from .tech import LAYERS as TECH_LAYERS
+from .tech import LAYERS as TECH_LAYERS, NWELL_OVER_ACTIV, PSD_OVER_ACTIV
 
 GRID_NM     = 5
 DBU_UM      = 0.001
@@ -25,6 +25,11 @@ TAP_LAYERS = {
     "ptap": ("Activ", "pSD", "Metal1"),
     "ntap": ("Activ", "NWell", "Metal1"),
 }
+
+# metal and via stack that a tie may climb from the ring's Metal1
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
+
+LAYER_NAMES = {value: (name, purpose) for (name, purpose), value in TECH_LAYERS.items()}
 
 
 class RingError(Exception):
@@ -67,14 +72,51 @@ class Gap:
 
 
 @dataclasses.dataclass(frozen=True)
+class Crossing:
+    layer: str
+    number: int
+    datatype: int
+    box: tuple          # x0, y0, x1, y1 (nm), a point for a text
+    depth: int          # nm past the inner edge, 0 on it
+    cell: str           # cell that holds the shape
+    text: str = None
+
+    def where(self):
+        x0, y0, x1, y1 = (value / 1000 for value in self.box)
+        if self.text is not None:
+            return "text %r at (%.3f, %.3f) um" % (self.text, x0, y0)
+        return "box (%.3f, %.3f; %.3f, %.3f) um" % (x0, y0, x1, y1)
+
+    def reach(self):
+        return "on the inner edge" if self.depth == 0 else "%.3f um past the inner edge" % (self.depth / 1000)
+
+    def describe(self):
+        owner = "" if self.cell is None else " in %s" % self.cell
+        if self.layer == "layer":
+            layer = "layer %d/%d" % (self.number, self.datatype)
+        else:
+            layer = "%s (%d/%d)" % (self.layer, self.number, self.datatype)
+        return "%s %s%s, %s" % (layer, self.where(), owner, self.reach())
+
+
+@dataclasses.dataclass(frozen=True)
 class RingResult:
     cell: str
     ring: Ring
     pieces: tuple       # every missing piece as a Gap, largest first
+    crossings: tuple = ()   # every shape on or past the inner edge, furthest first
 
     @property
     def closed(self):
         return not self.pieces
+
+    @property
+    def clear(self):
+        return not self.crossings
+
+    @property
+    def passed(self):
+        return self.closed and self.clear
 
     @property
     def worst(self):
@@ -84,11 +126,20 @@ class RingResult:
     def gap(self):
         return self.pieces[0].length if self.pieces else 0
 
+    @property
+    def worst_crossing(self):
+        return self.crossings[0] if self.crossings else None
+
     def label(self):
         return "%s %s (%s)" % (self.cell, self.ring.name, self.ring.tap)
 
     def verdict(self):
-        return "closed" if self.closed else "open: " + self.worst.describe()
+        closure = "closed" if self.closed else "open: " + self.worst.describe()
+        if self.clear:
+            return closure + "; nothing crosses"
+        count = len(self.crossings)
+        more = "" if count == 1 else "; %d shapes in all" % count
+        return "%s; crossed: %s%s" % (closure, self.worst_crossing.describe(), more)
 
 
 # ------------------------------------------------------------------------------
@@ -209,7 +260,173 @@ def missing_pieces(ring, regions):
     return tuple(pieces)
 
 
-def ring_gaps(layout_or_path, rings, cell=None):
+# ------------------------------------------------------------------------------
+# Enclosure
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Shape:
+    layer: str          # drawn layer, Metal1 also for its pin and text
+    purpose: str
+    number: int
+    datatype: int
+    box: kdb.Box
+    polygon: object     # kdb.Polygon, None for a text
+    cell: str
+    text: str = None
+
+    def label(self):
+        if self.layer is None:
+            return "layer"
+        return self.layer if self.purpose == "drawing" else "%s %s" % (self.layer, self.purpose)
+
+
+def strictly_inside(box, hole):
+    return box.left > hole.left and box.right < hole.right and box.bottom > hole.bottom and box.top < hole.top
+
+
+def within(box, outer):
+    return box.left >= outer.left and box.right <= outer.right and box.bottom >= outer.bottom and box.top <= outer.top
+
+
+def touches(box, other):
+    return box.left <= other.right and box.right >= other.left and box.bottom <= other.top and box.top >= other.bottom
+
+
+def in_band(shape, outer, hole):
+    """Shape inside the closed outer box and clear of the open hole (None for no hole)."""
+    if not within(shape.box, outer):
+        return False
+    if hole is None:
+        return True
+    if shape.polygon is None:
+        return not strictly_inside(shape.box, hole)
+    if shape.polygon.is_box():
+        box = shape.box
+        return not (box.left < hole.right and box.right > hole.left and box.bottom < hole.top and box.top > hole.bottom)
+    return (kdb.Region(shape.polygon) & kdb.Region(hole)).is_empty()
+
+
+def cell_shapes(layout, top, holes, what):
+    """Every flattened shape of the cell that is not strictly inside all of the holes."""
+    shapes = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        layer, purpose = LAYER_NAMES.get((info.layer, info.datatype), (None, None))
+        if purpose in ("pin", "text"):
+            purpose = "pin"
+        iterator = top.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape, trans = iterator.shape(), iterator.trans()
+            owner = iterator.cell().name
+            owner = None if owner == top.name else owner
+            if shape.is_text():
+                text = shape.text.transformed(trans)
+                point = text.position()
+                item = Shape(layer, "text", info.layer, info.datatype, kdb.Box(point, point), None, owner, text.string)
+            else:
+                polygon = shape.polygon
+                if polygon is None:
+                    raise RingError("%s: cannot read a %s on %d/%d" % (what, shape.to_s(), info.layer, info.datatype))
+                polygon = polygon.transformed(trans)
+                item = Shape(layer, purpose, info.layer, info.datatype, polygon.bbox(), polygon, owner)
+            if not all(strictly_inside(item.box, hole) for hole in holes):
+                shapes.append(item)
+            iterator.next()
+    return shapes
+
+
+def ring_owns(ring, shapes):
+    """Indexes of the shapes that are the ring's own.
+
+    Activ, Cont, Metal1 and the tap implant count when they lie in the band
+    (pSD grown by its enclosure of Activ); an ntap ring's NWell may fill the
+    inside of its outer well edge. A tie is metal inside the outer edge that
+    touches the ring's metal, or reaches it through a via cut lying in the band.
+    """
+    hole = kdb.Box(*ring.inner)
+    outer = kdb.Box(*ring.outer())
+    footprints = {"Activ": (outer, hole), "Cont": (outer, hole), "Metal1": (outer, hole)}
+    if ring.tap == "ptap":
+        footprints["pSD"] = (outer.enlarged(PSD_OVER_ACTIV, PSD_OVER_ACTIV), hole.enlarged(-PSD_OVER_ACTIV, -PSD_OVER_ACTIV))
+    else:
+        footprints["NWell"] = (outer.enlarged(NWELL_OVER_ACTIV, NWELL_OVER_ACTIV), None)
+
+    own = set()
+    for index, shape in enumerate(shapes):
+        footprint = footprints.get(shape.layer)
+        if footprint and in_band(shape, *footprint):
+            own.add(index)
+
+    # ties, climbing the stack from the ring's Metal1
+    below = kdb.Region()
+    for layer in STACK:
+        on_layer = [index for index, shape in enumerate(shapes) if shape.layer == layer and shape.polygon is not None]
+        region = kdb.Region([shapes[index].polygon for index in on_layer if index in own])
+        if layer.startswith("Via"):
+            for index in on_layer:
+                shape = shapes[index]
+                if index not in own and in_band(shape, outer, hole) and not kdb.Region(shape.polygon).overlapping(below).is_empty():
+                    own.add(index)
+        else:
+            for index in on_layer:
+                shape = shapes[index]
+                if index not in own and within(shape.box, outer) and not kdb.Region(shape.polygon).overlapping(below).is_empty():
+                    own.add(index)
+            grown = True
+            while grown:
+                grown = False
+                region = kdb.Region([shapes[index].polygon for index in on_layer if index in own])
+                for index in on_layer:
+                    shape = shapes[index]
+                    if index not in own and within(shape.box, outer) and not kdb.Region(shape.polygon).interacting(region).is_empty():
+                        own.add(index)
+                        grown = True
+        region = kdb.Region([shapes[index].polygon for index in on_layer if index in own])
+        for index, shape in enumerate(shapes):
+            if shape.layer == layer and shape.polygon is None and index not in own and in_band(shape, outer, hole):
+                if any(polygon.inside(shape.box.center()) for polygon in region.each()):
+                    own.add(index)
+        below = region
+    return own
+
+
+def encloses(around, ring):
+    return strictly_inside(kdb.Box(*ring.outer()), kdb.Box(*around.inner))
+
+
+def ring_crossings(index, rings, shapes, owners):
+    """Crossings of one ring, furthest first.
+
+    The outermost ring judges every other shape of the cell. A ring inside
+    another judges the shapes that reach its outer edge, less those of the
+    rings around it, and leaves the rest to the ring around it.
+    """
+    ring = rings[index]
+    hole = kdb.Box(*ring.inner)
+    outer = kdb.Box(*ring.outer())
+    around = [other for other in range(len(rings)) if other != index and encloses(rings[other], ring)]
+    exempt = set(owners[index]).union(*(owners[other] for other in around))
+
+    found = []
+    for number, shape in enumerate(shapes):
+        if number in exempt or strictly_inside(shape.box, hole):
+            continue
+        if around and not touches(shape.box, outer):
+            continue
+        box = shape.box
+        depth = max(hole.left - box.left, box.right - hole.right, hole.bottom - box.bottom, box.top - hole.top)
+        found.append(Crossing(shape.label(), shape.number, shape.datatype, (box.left, box.bottom, box.right, box.top),
+                              depth, shape.cell, shape.text))
+    found.sort(key=lambda item: (-item.depth, item.number, item.datatype, item.box))
+    return tuple(found)
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+def check_layout(layout_or_path, rings, cell=None):
     """RingResult of every ring, in the order given.
 
     A path is read as GDS. When cell is given, the single top cell must
@@ -223,13 +440,14 @@ def ring_gaps(layout_or_path, rings, cell=None):
     rings = parse_rings(rings, top.name)
 
     regions = {}
-    results = []
     for ring in rings:
         for layer in TAP_LAYERS[ring.tap]:
             if layer not in regions:
                 regions[layer] = layer_region(layout, top, layer, what)
-        results.append(RingResult(top.name, ring, missing_pieces(ring, regions)))
-    return results
+    shapes = cell_shapes(layout, top, [kdb.Box(*ring.inner) for ring in rings], what) if rings else []
+    owners = [ring_owns(ring, shapes) for ring in rings]
+    return [RingResult(top.name, ring, missing_pieces(ring, regions), ring_crossings(index, rings, shapes, owners))
+            for index, ring in enumerate(rings)]
 
 
 # ------------------------------------------------------------------------------
@@ -265,12 +483,16 @@ def check_record(record_path, gds_dir=None):
     """Cell name and RingResult list of one record and its GDS."""
     cell, rings = read_record(record_path)
     gds_path = os.path.join(gds_dir or default_gds_dir(record_path), cell + ".gds")
-    return cell, ring_gaps(gds_path, rings, cell)
+    return cell, check_layout(gds_path, rings, cell)
 
 
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
+
+def plural(count, noun):
+    return "%d %s%s" % (count, noun, "" if count == 1 else "s")
+
 
 def report(checked):
     """Output lines and exit status of records that were all read."""
@@ -278,7 +500,7 @@ def report(checked):
     results = []
     for cell, cell_results in checked:
         if not cell_results:
-            rows.append((cell, "no ring"))
+            rows.append((cell, "no ring, not judged"))
         for result in cell_results:
             rows.append((result.label(), result.verdict()))
             results.append(result)
@@ -286,19 +508,28 @@ def report(checked):
     width = max(len(label) for label, _ in rows)
     lines = ["%-*s  %s" % (width, label, verdict) for label, verdict in rows]
 
-    worst = max(results, key=lambda result: result.gap, default=None)
-    if worst is None:
-        lines.append("no ring in %d record%s" % (len(checked), "" if len(checked) == 1 else "s"))
-    elif worst.closed:
-        lines.append("all %d ring%s closed" % (len(results), "" if len(results) == 1 else "s"))
-    else:
-        lines.append("worst: %s %s, gap %d nm" % (worst.cell, worst.ring.name, worst.gap))
-    return lines, 0 if worst is None or worst.closed else 1
+    judged = sum(1 for _, cell_results in checked if cell_results)
+    if not results:
+        lines.append("no ring in %s" % plural(len(checked), "record"))
+        return lines, 0
+    open_ring = max(results, key=lambda result: result.gap)
+    crossed = max(results, key=lambda result: result.worst_crossing.depth if result.crossings else -1)
+    if open_ring.closed and crossed.clear:
+        lines.append("all %s of %s closed, nothing crosses" % (plural(len(results), "ring"), plural(judged, "cell")))
+        return lines, 0
+    if not open_ring.closed:
+        lines.append("worst: %s %s, gap %d nm" % (open_ring.cell, open_ring.ring.name, open_ring.gap))
+    if not crossed.clear:
+        worst = crossed.worst_crossing
+        layer = worst.layer if worst.layer != "layer" else "layer %d/%d" % (worst.number, worst.datatype)
+        lines.append("worst crossing: %s %s, %s %s" % (crossed.cell, crossed.ring.name, layer, worst.reach()))
+    return lines, 1
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m flowquad.ring_check",
-                                     description="Check that every guard ring of the built cells is closed")
+                                     description="Check that every guard ring of the built cells is closed "
+                                                 "and encloses the rest of its cell")
     parser.add_argument("records", nargs="*", metavar="RECORD.json")
     parser.add_argument("--gds-dir", metavar="DIR",
                         help="folder of CELL.gds (default: gds beside the record's folder)")

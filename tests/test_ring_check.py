@@ -1,18 +1,23 @@
 # ==============================================================================
-# test_ring_check.py  Guard ring closure read from GDS and record
+# test_ring_check.py  Guard ring closure and enclosure from GDS and record
 # ==============================================================================
 
 import json
+import os
 import subprocess
 import sys
+import tomllib
 
 import klayout.db as kdb
 import pytest
 
-from conftest import ROOT
-from flowquad.ring_check import main, ring_gaps
+from conftest import BUILD, ROOT
+from flowquad.primitives import build_cell, hbt_row
+from flowquad.ring_check import check_layout, check_record, main
 
-LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0)}
+LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal1 pin": (8, 2),
+          "Metal1 text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "Metal2 text": (10, 25), "Metal4": (50, 0),
+          "TRANS": (26, 0)}
 TAPS   = {"ptap": ("Activ", "pSD", "Metal1"), "ntap": ("Activ", "NWell", "Metal1")}
 INNER  = (1000, 2000, 6000, 4000)     # nm
 WIDTH  = 500                          # nm
@@ -39,7 +44,17 @@ def draw_ring(layout, cell, tap="ptap", inner=INNER, width=WIDTH, cuts=(), layer
         cell.shapes(layout.layer(*LAYERS[layer])).insert(region)
 
 
-def write_cell(folder, name, rings=(ring(),), record=None, **drawing):
+def add_shapes(layout, cell, shapes):
+    """(layer, box) pairs, or (layer, text, x, y) for a label."""
+    for layer, *shape in shapes:
+        target = cell.shapes(layout.layer(*LAYERS[layer]))
+        if isinstance(shape[0], str):
+            target.insert(kdb.Text(shape[0], kdb.Trans(shape[1], shape[2])))
+        else:
+            target.insert(kdb.Box(*shape[0]))
+
+
+def write_cell(folder, name, rings=(ring(),), record=None, extra=(), **drawing):
     """json/NAME.json and gds/NAME.gds in folder, one drawn ring per record ring."""
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -47,6 +62,7 @@ def write_cell(folder, name, rings=(ring(),), record=None, **drawing):
     for entry in rings:
         inner = [round(value * 1000) for value in entry["inner_um"]]
         draw_ring(layout, top, entry["tap"], inner, round(entry["width_um"] * 1000), **drawing)
+    add_shapes(layout, top, extra)
     (folder / "gds").mkdir(exist_ok=True)
     (folder / "json").mkdir(exist_ok=True)
     layout.write(str(folder / "gds" / (name + ".gds")))
@@ -76,14 +92,14 @@ def bad_input(capsys, message, *arguments):
 def test_closed_ring_passes(tmp_path, capsys, tap):
     status, lines, _ = check(capsys, write_cell(tmp_path, "cell_" + tap, [ring(tap=tap)]))
     assert status == 0
-    assert lines == ["cell_%s ring (%s)  closed" % (tap, tap), "all 1 ring closed"]
+    assert lines == ["cell_%s ring (%s)  closed; nothing crosses" % (tap, tap), "all 1 ring of 1 cell closed, nothing crosses"]
 
 
 def test_one_grid_step_cut_fails(tmp_path, capsys):
     cut = (None, (INNER[2], 3000, INNER[2] + WIDTH, 3005))
     status, lines, _ = check(capsys, write_cell(tmp_path, "cut", cuts=[cut]))
     assert status == 1
-    assert lines == ["cut ring (ptap)  open: gap 5 nm on Activ, right side at y = 3.000 um",
+    assert lines == ["cut ring (ptap)  open: gap 5 nm on Activ, right side at y = 3.000 um; nothing crosses",
                      "worst: cut ring, gap 5 nm"]
 
 
@@ -94,7 +110,7 @@ def test_one_grid_step_cut_fails(tmp_path, capsys):
 def test_cut_just_past_corner_fails(tmp_path, capsys, cut, where):
     status, lines, _ = check(capsys, write_cell(tmp_path, "corner", cuts=[(None, cut)]))
     assert status == 1
-    assert lines[0].endswith("gap 5 nm on Activ, " + where)
+    assert lines[0].endswith("gap 5 nm on Activ, %s; nothing crosses" % where)
 
 
 def test_gap_in_one_layer_names_it(tmp_path, capsys):
@@ -119,7 +135,7 @@ def test_shapes_in_subcells_and_neighbours_count(tmp_path):
     draw_ring(layout, child, layers=["Metal1"], cuts=[(None, (2000, BOTTOM, 2100, INNER[1]))])
     top.shapes(layout.layer(*LAYERS["Metal1"])).insert(kdb.Box(1900, BOTTOM - 100, 2200, INNER[1]))
     top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans()))
-    assert [result.gap for result in ring_gaps(layout, [ring()], "top")] == [0]
+    assert [result.gap for result in check_layout(layout, [ring()], "top")] == [0]
 
 
 # ------------------------------------------------------------------------------
@@ -144,6 +160,244 @@ def test_worst_of_two_rings_in_one_cell(tmp_path, capsys, names):
     status, lines, _ = check(capsys, path)
     assert status == 1
     assert lines[-1] == "worst: pair outer, gap 20 nm"
+
+
+# ------------------------------------------------------------------------------
+# Enclosure: one grid step either side of the inner edge
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("box", [
+    (INNER[0] + 5, 2500, 2000, 3000),
+    (5000, 3000, INNER[2] - 5, 3500),
+    (2000, INNER[1] + 5, 3000, 2500),
+    (2000, 3500, 3000, INNER[3] - 5),
+])
+def test_shape_one_grid_step_inside_passes(tmp_path, capsys, box):
+    status, lines, _ = check(capsys, write_cell(tmp_path, "inside", extra=[("Metal2", box)]))
+    assert status == 0, lines
+
+
+@pytest.mark.parametrize("box, where, reach", [
+    ((INNER[0], 2500, 2000, 3000), "(1.000, 2.500; 2.000, 3.000)", "on the inner edge"),
+    ((5000, 3000, INNER[2], 3500), "(5.000, 3.000; 6.000, 3.500)", "on the inner edge"),
+    ((2000, INNER[1], 3000, 2500), "(2.000, 2.000; 3.000, 2.500)", "on the inner edge"),
+    ((2000, 3500, 3000, INNER[3]), "(2.000, 3.500; 3.000, 4.000)", "on the inner edge"),
+    ((INNER[0] - 5, 2500, 2000, 3000), "(0.995, 2.500; 2.000, 3.000)", "0.005 um past the inner edge"),
+    ((2000, 3500, 3000, INNER[3] + 5), "(2.000, 3.500; 3.000, 4.005)", "0.005 um past the inner edge"),
+])
+def test_shape_on_or_past_the_inner_edge_fails(tmp_path, capsys, box, where, reach):
+    status, lines, _ = check(capsys, write_cell(tmp_path, "edge", extra=[("Metal2", box)]))
+    assert status == 1
+    assert lines == ["edge ring (ptap)  closed; crossed: Metal2 (10/0) box %s um, %s" % (where, reach),
+                     "worst crossing: edge ring, Metal2 " + reach]
+
+
+def test_shape_outside_the_ring_fails(tmp_path, capsys):
+    status, lines, _ = check(capsys, write_cell(tmp_path, "out", extra=[("Metal4", (7000, 2000, 8000, 2500))]))
+    assert status == 1
+    assert "crossed: Metal4 (50/0) box (7.000, 2.000; 8.000, 2.500) um, 2.000 um past the inner edge" in lines[0]
+
+
+def test_pins_and_labels_inside_are_ordinary_shapes(tmp_path, capsys):
+    pad = (2000, 2500, 3000, 3000)
+    inside = [("Metal1", pad), ("Metal1 pin", pad), ("Metal1 text", "IN", 2500, 2750)]
+    status, lines, _ = check(capsys, write_cell(tmp_path, "pins", extra=inside))
+    assert status == 0, lines
+
+    edge = [("Metal2", (INNER[0] + 5, 2500, 2000, 3000)), ("Metal2 text", "OUT", INNER[0], 2750)]
+    status, lines, _ = check(capsys, write_cell(tmp_path, "label", extra=edge))
+    assert status == 1
+    assert "crossed: Metal2 text (10/25) text 'OUT' at (1.000, 2.750) um, on the inner edge" in lines[0]
+
+
+def test_shape_in_a_subcell_names_its_cell(tmp_path):
+    layout = kdb.Layout()
+    top = layout.create_cell("top")
+    child = layout.create_cell("device")
+    draw_ring(layout, top)
+    child.shapes(layout.layer(*LAYERS["TRANS"])).insert(kdb.Box(0, 0, 500, 400))
+    top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(INNER[0] - 100, 3000)))
+    result = check_layout(layout, [ring()], "top")[0]
+    assert result.closed and len(result.crossings) == 1
+    assert result.worst_crossing.describe() == "layer 26/0 box (0.900, 3.000; 1.400, 3.400) um in device, 0.100 um past the inner edge"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_furthest_shape_is_named_either_order(tmp_path, capsys, order):
+    shapes = [("Metal2", (INNER[0] - 5, 2500, 2000, 3000)), ("Metal4", (2000, 2500, INNER[2] + 20, 3000))]
+    path = write_cell(tmp_path, "two", extra=[shapes[index] for index in order])
+    status, lines, _ = check(capsys, path)
+    assert status == 1
+    assert lines[0].endswith("crossed: Metal4 (50/0) box (2.000, 2.500; 6.020, 3.000) um, "
+                             "0.020 um past the inner edge; 2 shapes in all")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_crossing_of_two_cells_either_order(tmp_path, capsys, order):
+    near = write_cell(tmp_path, "near", extra=[("Metal2", (INNER[0] - 5, 2500, 2000, 3000))])
+    far = write_cell(tmp_path, "far", extra=[("Metal2", (INNER[0] - 50, 2500, 2000, 3000))])
+    records = [near, far]
+    status, lines, _ = check(capsys, *(records[index] for index in order))
+    assert status == 1
+    assert lines[-1] == "worst crossing: far ring, Metal2 0.050 um past the inner edge"
+
+
+def test_gap_and_crossing_both_reported(tmp_path, capsys):
+    cut = (None, (3000, BOTTOM, 3005, INNER[1]))
+    path = write_cell(tmp_path, "both", cuts=[cut], extra=[("Metal2", (INNER[0], 2500, 2000, 3000))])
+    status, lines, _ = check(capsys, path)
+    assert status == 1
+    assert lines[-2:] == ["worst: both ring, gap 5 nm", "worst crossing: both ring, Metal2 on the inner edge"]
+
+
+# ------------------------------------------------------------------------------
+# Enclosure: shapes of the ring's own
+# ------------------------------------------------------------------------------
+
+VIA_IN_BAND  = ("Via1", (600, 2900, 800, 3100))
+TIE          = ("Metal2", (LEFT, 2800, 2000, 3200))
+
+
+def test_metal_tied_through_a_via_in_the_band_passes(tmp_path, capsys):
+    status, lines, _ = check(capsys, write_cell(tmp_path, "tie", extra=[VIA_IN_BAND, TIE]))
+    assert status == 0, lines
+
+
+def test_metal_over_the_ring_without_a_via_fails(tmp_path, capsys):
+    status, lines, _ = check(capsys, write_cell(tmp_path, "over", extra=[TIE]))
+    assert status == 1
+    assert "crossed: Metal2 (10/0) box (0.500, 2.800; 2.000, 3.200) um, 0.500 um past the inner edge" in lines[0]
+
+
+def test_tie_past_the_outer_edge_fails(tmp_path, capsys):
+    long_tie = ("Metal2", (LEFT - 5, 2800, 2000, 3200))
+    status, lines, _ = check(capsys, write_cell(tmp_path, "long", extra=[VIA_IN_BAND, long_tie]))
+    assert status == 1
+    assert "crossed: Metal2 (10/0) box (0.495, 2.800; 2.000, 3.200) um, 0.505 um past the inner edge" in lines[0]
+
+
+def test_via_across_the_inner_edge_is_no_tie(tmp_path, capsys):
+    via = ("Via1", (INNER[0] - 100, 2900, INNER[0] + 100, 3100))
+    status, lines, _ = check(capsys, write_cell(tmp_path, "via", extra=[via, TIE]))
+    assert status == 1
+    assert lines[0].endswith("0.500 um past the inner edge; 2 shapes in all")
+
+
+def test_metal1_strap_onto_the_ring_passes_and_its_activ_fails(tmp_path, capsys):
+    strap = ("Metal1", (INNER[0], 2900, 2000, 3100))
+    status, lines, _ = check(capsys, write_cell(tmp_path, "strap", extra=[strap]))
+    assert status == 0, lines
+
+    # the strap is taken as the ring's, so a short to it is left to LVS
+    activ = ("Activ", (INNER[0], 2900, 2000, 3100))
+    status, lines, _ = check(capsys, write_cell(tmp_path, "device", extra=[strap, activ]))
+    assert status == 1
+    assert "crossed: Activ (1/0) box (1.000, 2.900; 2.000, 3.100) um, on the inner edge" in lines[0]
+
+
+def test_ntap_well_may_fill_its_ring(tmp_path, capsys):
+    well = ("NWell", (LEFT - 240, BOTTOM - 240, INNER[2] + WIDTH + 240, INNER[3] + WIDTH + 240))
+    status, lines, _ = check(capsys, write_cell(tmp_path, "filled", [ring(tap="ntap")], extra=[well]))
+    assert status == 0, lines
+
+
+def test_well_inside_a_ptap_ring_must_clear_it(tmp_path, capsys):
+    well = ("NWell", (INNER[0], 2500, 2000, 3000))
+    status, lines, _ = check(capsys, write_cell(tmp_path, "well", extra=[well]))
+    assert status == 1
+    assert "crossed: NWell (31/0) box (1.000, 2.500; 2.000, 3.000) um, on the inner edge" in lines[0]
+
+
+# ------------------------------------------------------------------------------
+# Enclosure: a ring inside a ring
+# ------------------------------------------------------------------------------
+
+AROUND = (0, 0, 7000, 6500)         # nm, clears INNER's outer edge by 500 nm
+DEVICE = ("Metal2", (2000, 2500, 3000, 3000))
+
+
+def nest(tmp_path, name, extra, order=("inner", "outer")):
+    rings = {"inner": ring("inner"), "outer": ring("outer", inner=AROUND)}
+    return write_cell(tmp_path, name, [rings[item] for item in order], extra=extra)
+
+
+@pytest.mark.parametrize("order", [("inner", "outer"), ("outer", "inner")])
+def test_nested_rings_pass(tmp_path, capsys, order):
+    status, lines, _ = check(capsys, nest(tmp_path, "nest", [DEVICE], order))
+    assert status == 0, lines
+    assert lines[-1] == "all 2 rings of 1 cell closed, nothing crosses"
+
+
+def test_shape_between_the_rings_is_left_to_the_outer_ring(tmp_path, capsys):
+    between = ("Metal2", (INNER[2] + WIDTH + 5, 2000, AROUND[2] - 5, 4000))
+    status, lines, _ = check(capsys, nest(tmp_path, "between", [DEVICE, between]))
+    assert status == 0, lines
+
+
+def test_shape_touching_the_inner_ring_from_outside_fails(tmp_path, capsys):
+    touching = ("Metal2", (INNER[2] + WIDTH, 2000, AROUND[2] - 5, 4000))
+    status, lines, _ = check(capsys, nest(tmp_path, "touch", [DEVICE, touching]))
+    assert status == 1
+    assert lines[0] == "touch inner (ptap)  closed; crossed: Metal2 (10/0) box (6.500, 2.000; 6.995, 4.000) um, " \
+                       "0.995 um past the inner edge"
+    assert lines[1] == "touch outer (ptap)  closed; nothing crosses"
+
+
+def test_shape_on_the_outer_ring_fails_only_there(tmp_path, capsys):
+    touching = ("Metal2", (INNER[2] + WIDTH + 5, 2000, AROUND[2], 4000))
+    status, lines, _ = check(capsys, nest(tmp_path, "outer_edge", [DEVICE, touching]))
+    assert status == 1
+    assert lines[0].endswith("inner (ptap)  closed; nothing crosses")
+    assert lines[1].endswith("outer (ptap)  closed; crossed: Metal2 (10/0) box (6.505, 2.000; 7.000, 4.000) um, "
+                             "on the inner edge")
+
+
+def test_side_by_side_rings_fail_each_other(tmp_path, capsys):
+    beside = ring("beside", inner=(8000, 2000, 13000, 4000))
+    status, lines, _ = check(capsys, write_cell(tmp_path, "pair", [ring("first"), beside]))
+    assert status == 1
+    assert "crossed: Activ (1/0) box (7.500, 1.500; 13.500, 2.000) um, 7.500 um past the inner edge" in lines[0]
+    assert "crossed: Activ (1/0) box (0.500, 1.500; 6.500, 2.000) um, 7.500 um past the inner edge" in lines[1]
+
+
+# ------------------------------------------------------------------------------
+# Built cells
+# ------------------------------------------------------------------------------
+
+def table_cells():
+    with open(os.path.join(ROOT, "layout", "cells.toml"), "rb") as handle:
+        return {entry.pop("name"): entry for entry in tomllib.load(handle)["cell"]}
+
+
+@pytest.mark.parametrize("cell", sorted(table_cells()))
+def test_built_cell_rings_closed_and_clear(cell):
+    path = os.path.join(BUILD, "json", cell + ".json")
+    if not os.path.isfile(path):
+        pytest.fail("no %s; run make cells first" % path)
+    name, results = check_record(path)
+    assert name == cell and results
+    assert all(result.passed for result in results), [result.verdict() for result in results]
+
+
+SHIFT = 3000        # nm, the bottom side moved up
+
+
+def test_ring_moved_over_the_lowest_track_fails(templates_dir, tmp_path, monkeypatch):
+    drawn, recorded = hbt_row.ring_shapes, hbt_row.Ring
+    monkeypatch.setattr(hbt_row, "ring_shapes", lambda x0, y0, *rest, **options: drawn(x0, y0 + SHIFT, *rest, **options))
+    monkeypatch.setattr(hbt_row, "Ring", lambda name, tap, inner, width:
+                        recorded(name, tap, (inner[0], inner[1] + SHIFT, inner[2], inner[3]), width))
+    entry = dict(table_cells()["quad_nx2"])
+    build_cell("moved", entry.pop("primitive"), entry, templates_dir, str(tmp_path))
+
+    _, [result] = check_record(str(tmp_path / "json" / "moved.json"))
+    assert result.closed and not result.clear
+    tracks = [item for item in result.crossings if item.layer == "Metal4"]
+    lowest = min(tracks, key=lambda item: item.box[1])
+
+    # The lowest track ends RING_CLEAR inside the unmoved inner edge, so the moved edge is SHIFT - RING_CLEAR past it.
+    assert lowest.box[1] == result.ring.inner[1] - SHIFT + hbt_row.RING_CLEAR
+    assert lowest.depth == SHIFT - hbt_row.RING_CLEAR == 1500
 
 
 # ------------------------------------------------------------------------------
@@ -223,7 +477,7 @@ def test_absent_ring_layer_fails(tmp_path, capsys):
 def test_empty_ring_list_reports_no_ring(tmp_path, capsys):
     status, lines, _ = check(capsys, write_cell(tmp_path, "bare", [], record={"cell": "bare", "rings": []}))
     assert status == 0
-    assert lines == ["bare  no ring", "no ring in 1 record"]
+    assert lines == ["bare  no ring, not judged", "no ring in 1 record"]
 
 
 def test_gds_dir_option_and_module_entry(tmp_path):
@@ -232,4 +486,4 @@ def test_gds_dir_option_and_module_entry(tmp_path):
     command = [sys.executable, "-m", "flowquad.ring_check", "--gds-dir", str(tmp_path / "elsewhere"), str(path)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "moved ring (ptap)  closed\nall 1 ring closed\n"
+    assert result.stdout == "moved ring (ptap)  closed; nothing crosses\nall 1 ring of 1 cell closed, nothing crosses\n"
