@@ -685,4 +685,4 @@ The cells that signoff judges are listed in the following table, with their figu
      - pmos, 4, 4 and 8 fingers of 4 um by 4 um, 2 dummies a side
      - 2527.6 um2
 
-Four planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults`, 5 of 5 caught); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %).
+Five planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %).

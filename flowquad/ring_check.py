@@ -313,8 +313,6 @@ def cell_shapes(layout, top, holes, what):
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         layer, purpose = LAYER_NAMES.get((info.layer, info.datatype), (None, None))
-        if purpose in ("pin", "text"):
-            purpose = "pin"
         iterator = top.begin_shapes_rec(index)
         while not iterator.at_end():
             shape, trans = iterator.shape(), iterator.trans()
@@ -362,26 +360,24 @@ def ring_owns(ring, shapes):
     below = kdb.Region()
     for layer in STACK:
         on_layer = [index for index, shape in enumerate(shapes) if shape.layer == layer and shape.polygon is not None]
-        region = kdb.Region([shapes[index].polygon for index in on_layer if index in own])
-        if layer.startswith("Via"):
+        for index in on_layer:
+            shape = shapes[index]
+            placed = in_band(shape, outer, hole) if layer.startswith("Via") else within(shape.box, outer)
+            if index not in own and placed and not kdb.Region(shape.polygon).overlapping(below).is_empty():
+                own.add(index)
+
+        # metal joined to the ring's own by touching it
+        grown = layer.startswith("Metal")
+        while grown:
+            grown = False
+            region = kdb.Region([shapes[index].polygon for index in on_layer if index in own])
             for index in on_layer:
                 shape = shapes[index]
-                if index not in own and in_band(shape, outer, hole) and not kdb.Region(shape.polygon).overlapping(below).is_empty():
+                if index not in own and within(shape.box, outer) and not kdb.Region(shape.polygon).interacting(region).is_empty():
                     own.add(index)
-        else:
-            for index in on_layer:
-                shape = shapes[index]
-                if index not in own and within(shape.box, outer) and not kdb.Region(shape.polygon).overlapping(below).is_empty():
-                    own.add(index)
-            grown = True
-            while grown:
-                grown = False
-                region = kdb.Region([shapes[index].polygon for index in on_layer if index in own])
-                for index in on_layer:
-                    shape = shapes[index]
-                    if index not in own and within(shape.box, outer) and not kdb.Region(shape.polygon).interacting(region).is_empty():
-                        own.add(index)
-                        grown = True
+                    grown = True
+
+        # labels on the ring's own metal
         region = kdb.Region([shapes[index].polygon for index in on_layer if index in own])
         for index, shape in enumerate(shapes):
             if shape.layer == layer and shape.polygon is None and index not in own and in_band(shape, outer, hole):
