@@ -386,7 +386,18 @@ Both listed cells passed `signoff run signoff/mixer.toml --only drc,lvs,pex`. Ei
 6.1 Ring check
 --------------
 
-flowquad/ring_check.py reads each cell's JSON record and GDS, and holds every recorded ring to full coverage of its band, the area between the inner box and the inner box grown by the ring width. A ptap ring must be covered by Activ, pSD and Metal1, and an ntap ring by Activ, NWell and Metal1, each flattened over the whole cell. A missing piece on the bottom or top side is reported by its length in x, and one on the left or right side by its length in y. The largest piece is the ring's gap, and the last line of the report names the worst ring over all records. `make rings` runs it on every cell of the table and is part of `make test`.
+flowquad/ring_check.py reads each cell's JSON record and GDS, and holds every recorded ring to full coverage of its band, the area between the inner box and the inner box grown by the ring width. A ptap ring must be covered by Activ, pSD and Metal1, and an ntap ring by Activ, NWell and Metal1, each flattened over the whole cell. A missing piece on the bottom or top side is reported by its length in x, and one on the left or right side by its length in y. The largest piece is the ring's gap.
+
+Every ring must also enclose the rest of its cell. A shape of the flattened cell, on any layer and in any subcell, crosses a ring when it touches or passes the ring's inner edge and is not the ring's own. Port pins and labels are judged like any other shape. The ring's own shapes are the following:
+
+* Activ, Cont and Metal1 lying in the band, with Metal1 pins and labels.
+* pSD of a ptap ring lying in the band grown by 0.03 um on both edges.
+* NWell of an ntap ring lying inside its outer edge grown by 0.24 um, because the well that the ring contacts may fill the ring (hv_mirror).
+* Ties, which are metal inside the ring's outer edge that touches the ring's metal, or reaches it through a via cut lying in the band (shields of the resistor arrays, rail of hv_mirror, shield planes of diff_route).
+
+A Metal1 shape that touches the ring's Metal1 is taken as a tie, so a short of a signal to the ring is left to LVS. Its Activ or implant still crosses the ring.
+
+The outermost ring of a cell judges every other shape. A ring that lies inside the inner edge of another ring judges only the shapes that reach its outer edge, less the shapes of the rings around it. A shape in the space between two rings is therefore judged by the outer ring alone. Two rings side by side with no ring around them each cross the other. A record with no ring is listed as not judged and leaves the exit status at 0. Each crossing ring names its furthest shape by layer, box in um and distance past the inner edge. The last lines of the report name the widest gap and the furthest crossing over all records. `make rings` runs the check on every cell of the table and is part of `make test`. On the cells of layout/cells.toml it judged 20 rings in 17 cells, and all were closed with nothing crossing (`make rings`).
 
 The exit status is listed in the following table.
 
@@ -397,9 +408,9 @@ The exit status is listed in the following table.
    * - Status
      - Meaning
    * - 0
-     - Every recorded ring is closed on every layer
+     - Every recorded ring is closed on every layer and nothing crosses it
    * - 1
-     - At least one ring has a gap
+     - At least one ring has a gap or is crossed
    * - 2
      - A record or GDS is missing or unreadable, a record lacks its rings, or a ring's layer has no shape at all
 
@@ -699,4 +710,4 @@ The cells that signoff judges are listed in the following table, with their figu
      - pmos, 4, 4 and 8 fingers of 4 um by 4 um, 2 dummies a side
      - 2527.6 um2
 
-Four planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults`, 5 of 5 caught); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %).
+Five planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %).
