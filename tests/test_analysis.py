@@ -145,6 +145,26 @@ def test_factor_two_in_capacitance_coefficient_is_caught(core, monkeypatch):
 # Transconductor
 # ------------------------------------------------------------------------------
 
+def test_device_capacitances_take_the_overlap(analysed):
+    """C_be of the amplifier and of a conducting switch is the junction's own
+    plus the model card's base-emitter overlap; an off switch holds the
+    zero-bias depletion plus the same overlap. The capacitances are some
+    femtofarads, under approx's default absolute tolerance, so it is set to 0."""
+    from flowquad.analysis.kit import ModelCard
+
+    point, on, _ = analysed
+    device = point.transconductor
+    overlap = ModelCard("typ").parameter("cbeo", device.nx)
+    assert overlap > 0.02 * device.cbe
+    assert device.cbeo == pytest.approx(overlap, rel=1e-9, abs=0)
+    assert report.amplifier(device).cbe == pytest.approx(device.cbe + overlap, rel=1e-9, abs=0)
+    assert report.amplifier(device).cbc == pytest.approx(device.cbc + device.cbep + device.cbco, rel=1e-9, abs=0)
+
+    rest = point.quad
+    assert report.switch(on, rest).c_on == pytest.approx(on.cbe + on.cbeo, rel=1e-9, abs=0)
+    assert report.switch(on, rest).c_off == pytest.approx(rest.cje0 + rest.cbeo, rel=1e-9, abs=0)
+
+
 @pytest.mark.parametrize("frequency", [1e6, 0.4e9, 2.4e9, 10e9, 30e9])
 def test_transconductance_against_matrix(core, frequency):
     assert within(closed.transconductance(core, frequency), matrix.transconductance(core, W * frequency),

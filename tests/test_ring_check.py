@@ -162,6 +162,23 @@ def test_worst_of_two_rings_in_one_cell(tmp_path, capsys, names):
     assert lines[-1] == "worst: pair outer, gap 20 nm"
 
 
+@pytest.mark.parametrize("sides", [("bottom", "top"), ("top", "bottom")])
+def test_longest_gap_of_one_ring_is_named_either_side(tmp_path, capsys, sides):
+    boxes = {"bottom": lambda width: (3000, BOTTOM, 3000 + width, INNER[1]),
+             "top": lambda width: (3000, INNER[3], 3000 + width, INNER[3] + WIDTH)}
+    short, long = sides
+    cuts = [(None, boxes[short](5)), (None, boxes[long](40))]
+    path = write_cell(tmp_path, "two_gaps", cuts=cuts)
+    status, lines, _ = check(capsys, path)
+    assert status == 1
+    assert lines[0].startswith("two_gaps ring (ptap)  open: gap 40 nm on Activ, %s side at x = 3.000 um" % long)
+    assert lines[-1] == "worst: two_gaps ring, gap 40 nm"
+
+    cell, (result,) = check_record(path)
+    lengths = [gap.length for gap in result.pieces]
+    assert lengths == sorted(lengths, reverse=True) and lengths[0] == 40 and lengths[-1] == 5
+
+
 # ------------------------------------------------------------------------------
 # Enclosure: one grid step either side of the inner edge
 # ------------------------------------------------------------------------------
