@@ -29,6 +29,9 @@ TAP_LAYERS = {
 # metal and via stack that a tie may climb from the ring's Metal1
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
 
+# a Metal1 wire across a ring would short to the ring's own Metal1
+PASSAGE_LAYERS = ("Metal2", "Metal3", "Metal4", "Metal5")
+
 LAYER_NAMES = {value: (name, purpose) for (name, purpose), value in TECH_LAYERS.items()}
 
 
@@ -37,11 +40,23 @@ class RingError(Exception):
 
 
 @dataclasses.dataclass(frozen=True)
+class Passage:
+    net: str
+    layer: str
+    box: tuple          # x0, y0, x1, y1 (nm)
+
+    def admits(self, shape):
+        """A drawn shape on the passage's metal lying wholly in its box."""
+        return shape.purpose == "drawing" and shape.layer == self.layer and within(shape.box, kdb.Box(*self.box))
+
+
+@dataclasses.dataclass(frozen=True)
 class Ring:
     name: str
     tap: str
     inner: tuple        # x0, y0, x1, y1 (nm)
     width: int          # nm
+    passages: tuple = ()
 
     def outer(self):
         x0, y0, x1, y1 = self.inner
@@ -161,6 +176,8 @@ def parse_ring(entry, what):
         entry = dataclasses.asdict(entry)
         entry["inner_um"] = [value / 1000 for value in entry.pop("inner")]
         entry["width_um"] = entry.pop("width") / 1000
+        entry["passages"] = [{"net": item["net"], "layer": item["layer"], "box_um": [value / 1000 for value in item["box"]]}
+                             for item in entry["passages"]]
     if not isinstance(entry, dict):
         raise RingError("%s is not an object" % what)
     missing = [key for key in RING_KEYS if key not in entry]
@@ -184,7 +201,32 @@ def parse_ring(entry, what):
     width = nanometres(entry["width_um"], what + " width_um")
     if width <= 0:
         raise RingError("%s: width_um %r is not positive" % (what, entry["width_um"]))
-    return Ring(name, tap, (x0, y0, x1, y1), width)
+    ring = Ring(name, tap, (x0, y0, x1, y1), width)
+    passages = entry.get("passages", [])
+    if not isinstance(passages, list):
+        raise RingError("%s: passages %r is not a list" % (what, passages))
+    return dataclasses.replace(ring, passages=tuple(parse_passage(ring, item, "%s passage %d" % (what, index + 1))
+                                                    for index, item in enumerate(passages)))
+
+
+def parse_passage(ring, entry, what):
+    """A passage names a net, a metal above Metal1 and a box that crosses the ring's band."""
+    if not isinstance(entry, dict) or sorted(entry) != ["box_um", "layer", "net"]:
+        raise RingError("%s is not an object of net, layer and box_um" % what)
+    net, layer, box = entry["net"], entry["layer"], entry["box_um"]
+    if not isinstance(net, str) or not net:
+        raise RingError("%s: net %r is not a name" % (what, net))
+    if layer not in PASSAGE_LAYERS:
+        raise RingError("%s: layer %r is not one of %s" % (what, layer, ", ".join(PASSAGE_LAYERS)))
+    if not isinstance(box, list) or len(box) != 4:
+        raise RingError("%s: box_um %r is not [x0, y0, x1, y1]" % (what, box))
+    x0, y0, x1, y1 = (nanometres(value, what + " box_um") for value in box)
+    if not (x0 < x1 and y0 < y1):
+        raise RingError("%s: box_um %r must have x0 < x1 and y0 < y1" % (what, box))
+    passage = kdb.Box(x0, y0, x1, y1)
+    if strictly_inside(passage, kdb.Box(*ring.inner)) or not touches(passage, kdb.Box(*ring.outer())):
+        raise RingError("%s: box_um %r does not cross the ring" % (what, box))
+    return Passage(net, layer, (x0, y0, x1, y1))
 
 
 def parse_rings(entries, what="ring"):
@@ -407,6 +449,8 @@ def ring_crossings(index, rings, shapes, owners):
     found = []
     for number, shape in enumerate(shapes):
         if number in exempt or strictly_inside(shape.box, hole):
+            continue
+        if any(passage.admits(shape) for passage in ring.passages):
             continue
         if around and not touches(shape.box, outer):
             continue

@@ -180,9 +180,11 @@ def test_one_instance_per_device_and_no_multiplier(cell):
     inner = record["parameters"].get("encloses")
     if inner:
         record = json.load(open(os.path.join(BUILD, "json", inner + ".json")))
-    dummies = 2 * record["parameters"].get("dummies", 0)
-    if record["primitive"] == "hv_mirror":
-        dummies = 0
+    parts = [record]
+    if record["primitive"] == "joined_route":
+        parts = [json.load(open(os.path.join(BUILD, "json", record["parameters"][side] + ".json")))
+                 for side in ("left", "right")]
+    dummies = sum(2 * part["parameters"].get("dummies", 0) for part in parts if part["primitive"] != "hv_mirror")
     if record["primitive"] in ("guard_ring", "diff_route"):
         assert not devices and not drawn
     else:

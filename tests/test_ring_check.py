@@ -16,7 +16,7 @@ from flowquad.primitives import build_cell, hbt_row
 from flowquad.ring_check import check_layout, check_record, main
 
 LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal1 pin": (8, 2),
-          "Metal1 text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "Metal2 text": (10, 25), "Metal4": (50, 0),
+          "Metal1 text": (8, 25), "Via1": (19, 0), "Metal2": (10, 0), "Metal2 text": (10, 25), "Metal3": (30, 0), "Metal4": (50, 0),
           "TRANS": (26, 0)}
 TAPS   = {"ptap": ("Activ", "pSD", "Metal1"), "ntap": ("Activ", "NWell", "Metal1")}
 INNER  = (1000, 2000, 6000, 4000)     # nm
@@ -375,6 +375,76 @@ def test_side_by_side_rings_fail_each_other(tmp_path, capsys):
     assert status == 1
     assert "crossed: Activ (1/0) box (7.500, 1.500; 13.500, 2.000) um, 7.500 um past the inner edge" in lines[0]
     assert "crossed: Activ (1/0) box (0.500, 1.500; 6.500, 2.000) um, 7.500 um past the inner edge" in lines[1]
+
+
+# ------------------------------------------------------------------------------
+# Passages: a declared wire may cross a ring
+# ------------------------------------------------------------------------------
+
+WIRE = (-1000, 2800, 2000, 3200)        # Metal3 across the left side, into the ring
+
+
+def passage(layer="Metal3", box=WIRE, net="P"):
+    return {"net": net, "layer": layer, "box_um": [value / 1000 for value in box]}
+
+
+def with_passages(*passages):
+    return [dict(ring(), passages=list(passages))]
+
+
+def test_declared_wire_passes(tmp_path, capsys):
+    path = write_cell(tmp_path, "through", with_passages(passage()), extra=[("Metal3", WIRE)])
+    status, lines, _ = check(capsys, path)
+    assert status == 0, lines
+
+
+@pytest.mark.parametrize("box", [
+    (WIRE[0] + 5, WIRE[1], WIRE[2], WIRE[3]),
+    (WIRE[0], WIRE[1], WIRE[2] - 5, WIRE[3]),
+    (WIRE[0], WIRE[1] + 5, WIRE[2], WIRE[3]),
+])
+def test_wire_one_grid_step_past_its_passage_fails(tmp_path, capsys, box):
+    path = write_cell(tmp_path, "past", with_passages(passage(box=box)), extra=[("Metal3", WIRE)])
+    status, lines, _ = check(capsys, path)
+    assert status == 1
+    assert "crossed: Metal3 (30/0) box (-1.000, 2.800; 2.000, 3.200) um" in lines[0]
+
+
+def test_passage_on_another_metal_fails(tmp_path, capsys):
+    path = write_cell(tmp_path, "other", with_passages(passage(layer="Metal2")), extra=[("Metal3", WIRE)])
+    status, lines, _ = check(capsys, path)
+    assert status == 1
+    assert "crossed: Metal3" in lines[0]
+
+
+def test_second_wire_beside_a_passage_fails(tmp_path, capsys):
+    beside = (WIRE[0], 3400, WIRE[2], 3600)
+    path = write_cell(tmp_path, "beside", with_passages(passage()), extra=[("Metal3", WIRE), ("Metal3", beside)])
+    status, lines, _ = check(capsys, path)
+    assert status == 1
+    assert "crossed: Metal3 (30/0) box (-1.000, 3.400; 2.000, 3.600) um" in lines[0]
+    assert "shapes in all" not in lines[0]
+
+
+@pytest.mark.parametrize("entry, message", [
+    (passage(box=(1500, 2800, 2000, 3200)), "does not cross the ring"),
+    (passage(box=(-3000, 2800, -2000, 3200)), "does not cross the ring"),
+    (passage(layer="Metal1"), "layer 'Metal1' is not one of Metal2, Metal3, Metal4, Metal5"),
+    (passage(box=(2000, 2800, -1000, 3200)), "must have x0 < x1"),
+    (passage(box=(-1000, 2800, 2000)), "is not [x0, y0, x1, y1]"),
+    (passage(box=(-1000, 2800, 2000, 3202)), "not on the 5 nm grid"),
+    (passage(net=""), "net '' is not a name"),
+    ({"net": "P", "layer": "Metal3"}, "is not an object of net, layer and box_um"),
+    ({"net": "P", "layer": "Metal3", "box_um": [-1, 2.8, 2, 3.2], "why": "x"}, "is not an object of net, layer and box_um"),
+])
+def test_bad_passage_fails(tmp_path, capsys, entry, message):
+    path = write_cell(tmp_path, "bad", with_passages(entry), extra=[("Metal3", WIRE)])
+    bad_input(capsys, message, path)
+
+
+def test_passages_not_a_list_fails(tmp_path, capsys):
+    rings = [dict(ring(), passages=passage())]
+    bad_input(capsys, "is not a list", write_cell(tmp_path, "bad", rings))
 
 
 # ------------------------------------------------------------------------------

@@ -16,6 +16,7 @@ from .diff_route import DiffRoute
 from .guard_ring import Enclosed, GuardRing
 from .hbt_pair import HbtPair
 from .hv_mirror import HvMirror
+from .joined_route import Joined, JoinedRoute
 from .quad import Quad
 from .resistor_array import RppdArray, RsilArray
 
@@ -27,6 +28,7 @@ PRIMITIVES = {
     "guard_ring": GuardRing,
     "diff_route": DiffRoute,
     "hv_mirror": HvMirror,
+    "joined_route": JoinedRoute,
 }
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]{0,47}$")
 OUTPUTS = {"gds": ".gds", "spice": ".spice", "pins": ".pins", "json": ".json"}
@@ -70,7 +72,18 @@ def pins_text(name, design):
 
 def resolve(name, item, table):
     """The object that draws a cell: a ring that encloses another cell of
-    the table is drawn together with it. table: {name: (primitive, values)}."""
+    the table, or a route joining two, is drawn together with them.
+    table: {name: (primitive, values)}."""
+    if isinstance(item, JoinedRoute):
+        cells = {}
+        for role, cell in item.cells().items():
+            if cell not in (table or {}):
+                raise ParameterError("%s: %s %s is not a cell of the table" % (name, role, cell))
+            primitive, values = table[cell]
+            if primitive in ("guard_ring", "joined_route"):
+                raise ParameterError("%s: %s %s is a %s; join the cells themselves" % (name, role, cell, primitive))
+            cells[role] = make_params(cell, primitive, values)
+        return Joined(item, cells["route"], cells["left"], cells["right"])
     if not isinstance(item, GuardRing) or not item.encloses:
         return item
     if item.encloses == name:

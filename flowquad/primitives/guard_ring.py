@@ -26,6 +26,18 @@ TAP_NET = {"ptap": "VSS", "ntap": "VDD"}
 
 
 @dataclass(frozen=True)
+class Passage:
+    """A wire that a ring lets through: its net, metal and box (nm)."""
+
+    net: str
+    layer: str
+    box: tuple
+
+    def record(self):
+        return {"net": self.net, "layer": self.layer, "box_um": [round(value / 1000, 3) for value in self.box]}
+
+
+@dataclass(frozen=True)
 class Ring:
     """Inner box and width (nm) of one drawn ring, as the ring check reads it."""
 
@@ -33,14 +45,18 @@ class Ring:
     tap: str
     inner: tuple
     width: int
+    passages: tuple = ()
 
     def record(self):
-        return {
+        record = {
             "name": self.name,
             "tap": self.tap,
             "inner_um": [round(value / 1000, 3) for value in self.inner],
             "width_um": round(self.width / 1000, 3),
         }
+        if self.passages:
+            record["passages"] = [passage.record() for passage in self.passages]
+        return record
 
 
 def _fit(length, space):
