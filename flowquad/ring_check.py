@@ -46,8 +46,10 @@ class Passage:
     box: tuple          # x0, y0, x1, y1 (nm)
 
     def admits(self, shape):
-        """A drawn shape on the passage's metal lying wholly in its box."""
-        return shape.purpose == "drawing" and shape.layer == self.layer and within(shape.box, kdb.Box(*self.box))
+        """The passage's own wire: a drawn box on its metal, equal to its box.
+        The net is the record's word for the reader; LVS judges nets."""
+        return (shape.purpose == "drawing" and shape.layer == self.layer and shape.polygon is not None
+                and shape.polygon.is_box() and shape.box == kdb.Box(*self.box))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -223,10 +225,22 @@ def parse_passage(ring, entry, what):
     x0, y0, x1, y1 = (nanometres(value, what + " box_um") for value in box)
     if not (x0 < x1 and y0 < y1):
         raise RingError("%s: box_um %r must have x0 < x1 and y0 < y1" % (what, box))
-    passage = kdb.Box(x0, y0, x1, y1)
-    if strictly_inside(passage, kdb.Box(*ring.inner)) or not touches(passage, kdb.Box(*ring.outer())):
-        raise RingError("%s: box_um %r does not cross the ring" % (what, box))
+    if not spans_band(kdb.Box(x0, y0, x1, y1), ring):
+        raise RingError("%s: box_um %r does not run across one side of the ring, from outside its outer edge "
+                        "to inside its inner edge" % (what, box))
     return Passage(net, layer, (x0, y0, x1, y1))
+
+
+def spans_band(box, ring):
+    """A wire across one side: past both edges of the band, and within the
+    side's length, so it crosses no corner and no second side."""
+    hole, outer = kdb.Box(*ring.inner), kdb.Box(*ring.outer())
+    across_y = box.bottom >= hole.bottom and box.top <= hole.top
+    across_x = box.left >= hole.left and box.right <= hole.right
+    return ((across_y and box.left < outer.left and hole.left < box.right < hole.right)
+            or (across_y and box.right > outer.right and hole.left < box.left < hole.right)
+            or (across_x and box.bottom < outer.bottom and hole.bottom < box.top < hole.top)
+            or (across_x and box.top > outer.top and hole.bottom < box.bottom < hole.top))
 
 
 def parse_rings(entries, what="ring"):

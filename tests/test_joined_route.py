@@ -71,6 +71,10 @@ def test_bad_value_fails(field, value, message):
     ({"left": "guard_ring_ptap_around_rsil"}, "is a guard_ring; join the cells themselves"),
     ({"right": "diff_route_m2_l2_w0p2"}, "must hold devices, not a route"),
     ({"right_ports": ["C1", "E1"]}, "has no port E1"),
+    ({"left": "rppd_array_4x2_w6"}, "B1 and B2 of rppd_array_4x2_w6 are not the two legs of one matched group"),
+    ({"left": "rsil_array_4x4_w0p5", "left_ports": ["B1", "B3"]}, "are not the two legs of one matched group"),
+    ({"right": "quad_nx2", "right_ports": ["OUTP", "LOP"]}, "OUTP and LOP of quad_nx2 are not the two legs"),
+    ({"right": "hv_mirror_nmos_2_4", "right_ports": ["REF", "OUT1"]}, "are not the two legs of one matched group"),
 ])
 def test_bad_join_fails(change, message):
     with pytest.raises(ParameterError, match=message):
@@ -81,6 +85,7 @@ def test_bad_join_fails(change, message):
     ({"left_ports": ["A1", "A2"]}, "port A1 of rsil_array_2x2_w4 is not the right end of its row on Metal3"),
     ({"right_ports": ["C2", "C1"]}, "port C2 of hbt_pair_shared_nx4 must lie above port C1"),
     ({"route": "diff_route_m2_l2_w0p2"}, "holds no via"),
+    ({"right": "quad_nx2", "right_ports": ["OUTP", "OUTN"]}, "leg LOP of the group lo of quad_nx2 has no leg beside it"),
 ])
 def test_join_that_cannot_be_drawn_fails_and_writes_nothing(tmp_path, templates_dir, change, message):
     with pytest.raises(ParameterError, match=message):
@@ -155,6 +160,42 @@ def test_pair_side_jogs_are_mirror_images(built):
     mirrored = metal.transformed(kdb.Trans(kdb.Trans.M0))
     assert (metal ^ mirrored).is_empty()
     assert metal.bbox().top == 5750 and metal.bbox().bottom == -5750
+
+
+def test_every_ring_is_tied_to_the_outer_ring_in_metal1(built):
+    layout = kdb.Layout()
+    layout.read(str(built / "gds" / "joined_test.gds"))
+    metal = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(8, 0)))
+    record = json.load(open(built / "json" / "joined_test.json"))
+    outer = next(ring for ring in record["rings"] if ring["name"] == "ring")
+    x0, y0, x1, y1 = (round(value * 1000) for value in outer["inner_um"])
+    outer_piece = metal.interacting(kdb.Region(kdb.Box(x0 - 10, y0 - 10, x0, y0))).merged()
+    assert outer_piece.count() == 1
+    for ring in record["rings"]:
+        if ring["name"] in ("route_ring", "left_ring", "right_ring"):
+            left, bottom = (round(value * 1000) for value in ring["inner_um"][:2])
+            corner = kdb.Region(kdb.Box(left - 10, bottom - 10, left, bottom))
+            assert not (metal.merged().interacting(corner) & outer_piece).is_empty(), ring["name"]
+
+
+def test_narrow_jog_grows_its_landing_to_the_minimum_area(tmp_path, templates_dir, monkeypatch):
+    """A Metal2 route 0.3 um wide meets the pair's Metal4 tracks through a
+    Metal3 landing, which must hold 0.144 um2 (M3.d)."""
+    cells = table()
+    cells["route_m2_w0p3"] = ("diff_route", {"length_um": 20.0, "width_um": 0.3, "spacing_um": 0.3,
+                                             "layer": "Metal2", "shield_layers": []})
+    monkeypatch.setattr(__import__(__name__), "table", lambda: cells)
+    build(tmp_path, templates_dir, route="route_m2_w0p3")
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "joined_test.gds"))
+    rings = {ring["name"]: [round(value * 1000) for value in ring["inner_um"]]
+             for ring in json.load(open(tmp_path / "json" / "joined_test.json"))["rings"]}
+    between = kdb.Region(kdb.Box(rings["route_ring"][2], -20000, rings["right_ring"][0], 20000))
+    landings = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(30, 0))) & between
+    landings = landings.interacting(kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(49, 0))))
+    assert landings.count() == 2
+    assert all(polygon.area() >= 144000 for polygon in landings.each())
+    assert all(polygon.bbox().height() == 300 for polygon in landings.each())
 
 
 def test_spice_subckt_lists_the_ports(built):

@@ -410,6 +410,17 @@ def test_wire_one_grid_step_past_its_passage_fails(tmp_path, capsys, box):
     assert "crossed: Metal3 (30/0) box (-1.000, 2.800; 2.000, 3.200) um" in lines[0]
 
 
+def test_passage_wider_than_its_wire_fails(tmp_path, capsys):
+    """A passage admits its own wire only, so a box grown round a wire, or
+    round a second wire, lets nothing through."""
+    wide = (WIRE[0], 2000, WIRE[2], 4000)
+    path = write_cell(tmp_path, "wide", with_passages(passage(box=wide)),
+                      extra=[("Metal3", WIRE), ("Metal3", (WIRE[0], 3400, WIRE[2], 3600))])
+    status, lines, _ = check(capsys, path)
+    assert status == 1
+    assert "2 shapes in all" in lines[0]
+
+
 def test_passage_on_another_metal_fails(tmp_path, capsys):
     path = write_cell(tmp_path, "other", with_passages(passage(layer="Metal2")), extra=[("Metal3", WIRE)])
     status, lines, _ = check(capsys, path)
@@ -427,8 +438,11 @@ def test_second_wire_beside_a_passage_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("entry, message", [
-    (passage(box=(1500, 2800, 2000, 3200)), "does not cross the ring"),
-    (passage(box=(-3000, 2800, -2000, 3200)), "does not cross the ring"),
+    (passage(box=(1500, 2800, 2000, 3200)), "does not run across one side of the ring"),
+    (passage(box=(-3000, 2800, 500, 3200)), "does not run across one side of the ring"),
+    (passage(box=(-3000, 2800, 1000, 3200)), "does not run across one side of the ring"),
+    (passage(box=(-1000, 0, 8000, 6000)), "does not run across one side of the ring"),
+    (passage(box=(-1000, 1800, 2000, 3200)), "does not run across one side of the ring"),
     (passage(layer="Metal1"), "layer 'Metal1' is not one of Metal2, Metal3, Metal4, Metal5"),
     (passage(box=(2000, 2800, -1000, 3200)), "must have x0 < x1"),
     (passage(box=(-1000, 2800, 2000)), "is not [x0, y0, x1, y1]"),

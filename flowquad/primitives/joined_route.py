@@ -22,6 +22,8 @@ from .guard_ring import Passage, Ring, ring_shapes
 METALS     = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS       = ("Via1", "Via2", "Via3", "Via4")     # VIAS[k] joins METALS[k] and METALS[k + 1]
 CELL_GAP   = 2000       # implant edge of a cell to a jog column, and jog column to the next cell
+MIN_AREA   = 144000     # nm2, M2.d to M5.d, for the landing metal of a via stack
+STRAP      = 1000       # Metal1 tie from each cell's ring to the outer ring
 RING_CLEAR = 1500       # outermost implant of the cells to the outer ring's inner edge
 PREFIX     = {"left": "L_", "right": "R_"}
 CELL_NAME  = re.compile(r"^[a-z][a-z0-9_]{0,47}$")
@@ -101,12 +103,16 @@ def via_stack(lower, upper, box):
     if columns < 1 or rows < 1:
         raise check.ParameterError("joined_route: a jog of %g um by %g um holds no via"
                                    % ((x1 - x0) / 1000, (y1 - y0) / 1000))
+    # a landing as narrow as the jog is grown along x, away from the other leg, to its minimum area
+    landing = max(x1 - x0, -(-MIN_AREA // (y1 - y0)))
+    landing += -landing % (2 * tech.MANUFACTURING_GRID)
+    grow = (landing - (x1 - x0)) // 2
     shapes = []
     for level in range(lower, upper):
         shapes += tech.square_array(VIAS[level], x0 + inset, y0 + inset, x1 - inset, y1 - inset,
                                     tech.VIA_SIZE, tech.VIA_SPACE, tech.VIA_SPACE, columns, rows)
         if level + 1 < upper:
-            shapes.append(tech.rect(METALS[level + 1], x0, y0, x1, y1))
+            shapes.append(tech.rect(METALS[level + 1], x0 - grow, y0, x1 + grow, y1))
     return shapes
 
 
@@ -134,6 +140,13 @@ class Joined:
             if "VSS" not in ports:
                 raise check.ParameterError("%s: %s cell %s has no VSS port for the shared substrate ring"
                                            % (spec.kind, side, name))
+            joined = set(getattr(spec, side + "_ports"))
+            groups = [group for group in item.leg_groups()
+                      if len(group["legs"]) == 2 and all(len(joined & set(ports)) == 1 for ports in group["legs"].values())]
+            if not groups:
+                raise check.ParameterError(
+                    "%s: %s and %s of %s are not the two legs of one matched group of that cell, so the route "
+                    "would join legs that are not alike" % ((spec.kind,) + tuple(getattr(spec, side + "_ports")) + (name,)))
         if route.layer not in METALS or any(layer not in METALS for layer in route.shield_layers):
             raise check.ParameterError("%s: route %s uses a layer outside Metal1 to Metal5" % (spec.kind, spec.route))
 
@@ -225,6 +238,32 @@ class Joined:
                                        % (self.spec.kind, first, getattr(self.spec, side), second))
         return rows
 
+    def check_balance(self, side, design, dy):
+        """Each leg group of an end cell must keep its legs alike about the
+        route's centre line: every leg's pins stand at the same x as every
+        other's and mirror the pins of a leg of its group, so the route, the
+        jogs and the stubs load the legs alike."""
+        joined = set(getattr(self.spec, side + "_ports"))
+        boxes = {}
+        for pin in design.pins.values():
+            x0, y0, x1, y1 = box_of(pin.xy)
+            boxes.setdefault(pin.netname, set()).add((pin.layer[0], x0, y0 + dy, x1, y1 + dy))
+
+        def mirrored(shapes):
+            return {(layer, x0, -y1, x1, -y0) for layer, x0, y0, x1, y1 in shapes}
+
+        for group in self.ends[side].leg_groups():
+            legs = {name: set().union(*(boxes.get(port, set()) for port in ports if port not in joined))
+                    for name, ports in group["legs"].items()}
+            spans = {name: sorted((x0, x1) for _, x0, _, x1, _ in shapes) for name, shapes in legs.items()}
+            for name, shapes in legs.items():
+                partners = [other for other in legs if other != name or len(legs) == 1]
+                if not any(mirrored(shapes) == legs[other] and spans[other] == spans[name] for other in partners):
+                    raise check.ParameterError(
+                        "%s: leg %s of the group %s of %s has no leg beside it mirrored about the route's centre "
+                        "line, so the join would load its legs unequally"
+                        % (self.spec.kind, name, group["group"], getattr(self.spec, side)))
+
     def leg_shapes(self, port, route_leg, column, route_end):
         """Stub from the port's bus to the column, the jog, the vias and the
         stub on to the route leg. Returns the shapes and the two stubs."""
@@ -253,6 +292,7 @@ class Joined:
         for side in ("left", "right"):
             rows = self.port_ends(side, drawn[side][0], 0)
             shift_y[side] = -snap((rows[0][1][0] + rows[0][1][1] + rows[1][1][0] + rows[1][1][1]) // 4)
+            self.check_balance(side, drawn[side][0], shift_y[side])
 
         # horizontal placement: left cell, column, route, column, right cell
         width = int(round(self.route.width_um * 1000))
@@ -303,6 +343,21 @@ class Joined:
         ring_width = int(round(self.spec.ring_width_um * 1000))
         for shape in ring_shapes(*inner, ring_width, "ptap", net="VSS"):
             design.append(shape)
+
+        # The cells' VSS reaches the port through these ties, not through the substrate alone,
+        # because a MOS source on VSS must join its net in metal.
+        for role in SHAPES:
+            own = max((ring for ring in rings if ring.name.startswith(role + "_")),
+                      key=lambda ring: (ring.inner[2] - ring.inner[0]) * (ring.inner[3] - ring.inner[1]))
+            if own.tap != "ptap":
+                raise check.ParameterError("%s: the outermost ring of %s is an %s ring, so it cannot be tied to VSS"
+                                           % (self.spec.kind, getattr(self.spec, role), own.tap))
+            middle = snap((own.inner[0] + own.inner[2]) // 2)
+            x0, x1 = middle - STRAP // 2, middle + STRAP // 2
+            if own.inner[1] - own.width > inner[1]:
+                design.append(tech.rect("Metal1", x0, inner[1], x1, own.inner[1] - own.width))
+            if own.inner[3] + own.width < inner[3]:
+                design.append(tech.rect("Metal1", x0, own.inner[3] + own.width, x1, inner[3]))
         return design, rings + [Ring("ring", "ptap", inner, ring_width)]
 
     def copy_into(self, design, part, role, dx, dy):
