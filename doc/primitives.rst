@@ -313,7 +313,42 @@ The ports are listed in the following table.
 
 The JSON record states the symmetry, the leg length, the squares of one leg (length over width, and the same between the inner edges of the pins), the shield vias beside each leg, the plane metals and the plane width. The record names P and N as one group of matched legs.
 
-A route holds no device, so signoff's lvs fails it with "the schematic holds no device", as it does a ring alone. DRC and extraction pass. Magic's extraction of diff_route_m3_l100 gave 28.06 fF from each leg to VSS and 3.92 fF between the legs. Even with parasitics "rc" it gives the route's wires no resistance, so the leg check traces it (Section 7).
+A route holds no device, so signoff's lvs fails it with "the schematic holds no device", as it does a ring alone. DRC and extraction pass. The same route passes lvs where joined_route joins it to devices at both ends (Section 4.1), and there its three nets and its pins are matched. Magic's extraction of diff_route_m3_l100 gave 28.06 fF from each leg to VSS and 3.92 fF between the legs. Even with parasitics "rc" it gives the route's wires no resistance, so the leg check traces it (Section 7).
+
+4.1 Joined route
+----------------
+
+joined_route draws a diff_route of the table between two other cells of the table, a left cell and a right cell, each inside its own ring, and closes a ptap ring around all three. Two ports of each end cell are joined to the route's legs, the first to P and the second to N. The left cell's two ports must be the rightmost shapes of their rows on their metal and the right cell's the leftmost, so each leg leaves its bus straight towards the route. Each end cell is moved up or down until its two ports straddle the route's centre line. Each leg then runs from its port's bus on the bus's metal to a jog column 2 um outside the end cell's implant, jogs there to the height of the route's leg, and meets the route's leg on the route's metal through a via stack. A landing metal between two via levels is widened along the column to the minimum area of 0.144 um2 (M2.d to M5.d). A Metal1 tie runs from the middle of the top and bottom sides of each inner ring to the outer ring, so the VSS of every cell joins the one VSS port in metal and not through the substrate alone.
+
+A join is refused before anything is drawn when the route's jog cannot hold a via, when the joined ports are not the two legs of one matched group of their cell (C1 and C2 of a pair, B1 and B2 of a two-resistor array), or when another group of the end cell would be loaded unequally. The last rule asks that the pins of every leg of a group stand at the same x as those of the other legs and mirror the pins of another leg about the route's centre line. It refuses the quad from the left, because LOP faces the jog column and LON does not. A first draft without it put 6.02 fF on LOP against 5.49 fF on LON (9.5 %), which the leg check caught.
+
+The parameters are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Parameter
+     - Range
+     - Notes
+   * - route
+     - a diff_route of the table
+     - Its legs become P and N
+   * - left, right
+     - cells of the table that hold devices
+     - Not a ring, a route or another join
+   * - left_ports, right_ports
+     - two ports of that cell
+     - The two legs of one matched group, the first above the second; VSS is never joined
+   * - ring_width_um
+     - 0.3 um to 10 um, in 10 nm steps
+     - Width of the outer ptap ring, 1.5 um outside the cells' outermost implant
+
+joined_rsil_route_m2_pair joins Metal3 and Metal4 ports to a Metal2 route 0.3 um wide, so it holds jogs on both sides and a Metal3 landing grown to 0.48 um by 0.3 um between Via2 and Via3.
+
+The ports are P and N, labelled on the route's legs at its left end, every other port of the left cell with the prefix L\_, every other port of the right cell with the prefix R\_, and VSS on the outer ring. The netlist repeats the end cells' devices with their nets renamed in the same way. The record's leg groups are P and N of the route and the end cells' groups that hold an unjoined port, renamed.
+
+Each wire that crosses an inner ring is written into that ring's record as a passage, with its net, metal and box. The ring check lets that wire through and nothing else (Section 6.1).
 
 5 Current mirror
 ================
@@ -396,6 +431,8 @@ Every ring must also enclose the rest of its cell. A shape of the flattened cell
 * Ties, which are metal inside the ring's outer edge that touches the ring's metal, or reaches it through a via cut lying in the band (shields of the resistor arrays, rail of hv_mirror, shield planes of diff_route).
 
 A Metal1 shape that touches the ring's Metal1 is taken as a tie, so a short of a signal to the ring is left to LVS. Its Activ or implant still crosses the ring.
+
+A ring's record may list passages, each a net, a metal from Metal2 to Metal5 and a box. The box must run across one side of the ring, from outside its outer edge to inside its inner edge, and within the length of that side. A passage admits one drawn box on its metal that equals its box to the nanometre, and nothing else, so a box grown around a wire lets the wire through no more than before. The net is written for the reader and is not traced, since LVS judges nets. joined_route writes a passage for each wire that it draws across an inner ring.
 
 The outermost ring of a cell judges every other shape. A ring that lies inside the inner edge of another ring judges only the shapes that reach its outer edge, less the shapes of the rings around it. A shape in the space between two rings is therefore judged by the outer ring alone. Two rings side by side with no ring around them each cross the other. A record with no ring is listed as not judged and leaves the exit status at 0. Each crossing ring names its furthest shape by layer, box in um and distance past the inner edge. The last lines of the report name the widest gap and the furthest crossing over all records. `make rings` runs the check on every cell of the table and is part of `make test`. On the cells of layout/cells.toml it judged 20 rings in 17 cells, and all were closed with nothing crossing (`make rings`).
 
@@ -643,8 +680,92 @@ The figures of every listed cell with legs are listed in the following table, fr
      - 0.96 to 0.96 fF
      - 0.00 %
      - 0.00 %
+   * - joined_rsil_route_pair
+     - route
+     - Magic
+     - 15.42 ohm
+     - 69.35 to 69.42 fF
+     - 0.00 %
+     - 0.10 %
+   * - joined_rsil_route_pair
+     - left_resistors
+     - Magic
+     - 15.42 ohm
+     - 69.35 to 69.42 fF
+     - 0.00 %
+     - 0.10 %
+   * - joined_rsil_route_pair
+     - right_base
+     - trace
+     - 19.09 ohm
+     - 10.31 to 10.32 fF
+     - 0.00 %
+     - 0.04 %
+   * - joined_rppd_route_pair
+     - route
+     - trace
+     - 220.63 to 221.00 ohm
+     - 81.39 to 81.46 fF
+     - 0.17 %
+     - 0.09 %
+   * - joined_rppd_route_pair
+     - left_resistors
+     - trace
+     - 220.63 to 221.00 ohm
+     - 81.39 to 81.46 fF
+     - 0.17 %
+     - 0.09 %
+   * - joined_rppd_route_pair
+     - right_base
+     - trace
+     - 11.04 ohm
+     - 15.04 to 15.04 fF
+     - 0.00 %
+     - 0.00 %
+   * - joined_rppd_route_pair
+     - right_emitter
+     - trace
+     - 2.30 ohm
+     - 19.25 to 19.26 fF
+     - 0.00 %
+     - 0.05 %
+   * - joined_rsil_route_m2_pair
+     - route
+     - Magic
+     - 25.33 ohm
+     - 45.17 to 45.25 fF
+     - 0.00 %
+     - 0.18 %
+   * - joined_rsil_route_m2_pair
+     - left_resistors
+     - Magic
+     - 25.33 ohm
+     - 45.17 to 45.25 fF
+     - 0.00 %
+     - 0.18 %
+   * - joined_rsil_route_m2_pair
+     - right_base
+     - trace
+     - 19.22 ohm
+     - 9.38 to 9.38 fF
+     - 0.00 %
+     - 0.00 %
+   * - joined_rsil_route_m2_pair
+     - right_emitter
+     - trace
+     - 3.76 ohm
+     - 12.28 to 12.29 fF
+     - 0.00 %
+     - 0.09 %
+   * - diff_route_m2_l20_w0p3
+     - signal
+     - trace
+     - 5.57 ohm
+     - 6.99 to 6.99 fF
+     - 0.00 %
+     - 0.00 %
 
-Every one of the 24 groups passes. The shields and crossovers that bring the legs within 2 % were added after the first run of the check, which found the single-row HBT cells 12 % to 27 % apart in C and up to 46 % apart in R (the quad's emitters), and the arrays with four resistors 23 % to 29 % apart in C.
+Every one of the 24 groups passes. The eleven groups of the three joined cells and the group of diff_route_m2_l20_w0p3 were added later, from `make legs` on the commit that lists joined_rppd_route_pair with parasitics "c", and pass too. The route's leg in a joined cell is the route with the end cells' buses and, in the left array, the resistor chain, so its R and C include them. The shields and crossovers that bring the legs within 2 % were added after the first run of the check, which found the single-row HBT cells 12 % to 27 % apart in C and up to 46 % apart in R (the quad's emitters), and the arrays with four resistors 23 % to 29 % apart in C.
 
 8 Listed cells and faults
 =========================
@@ -709,5 +830,17 @@ The cells that signoff judges are listed in the following table, with their figu
    * - hv_mirror_pmos_4_4_8
      - pmos, 4, 4 and 8 fingers of 4 um by 4 um, 2 dummies a side
      - 2527.6 um2
+   * - joined_rsil_route_pair
+     - rsil_array_2x2_w4 (B1, B2) through diff_route_m3_l100 to hbt_pair_shared_nx4 (C1, C2), 0.3 um ring
+     - 7358.4 um2
+   * - diff_route_m2_l20_w0p3
+     - Metal2, 20 um by 0.3 um, 0.3 um apart, Metal1 plane
+     - 148.2 um2
+   * - joined_rppd_route_pair
+     - rppd_array_2x8_w0p5 (B1, B2) through diff_route_m3_l100 to hbt_pair_split_nx2_x4 (C1, C2), 10 um ring
+     - 13354.0 um2
+   * - joined_rsil_route_m2_pair
+     - rsil_array_2x2_w4 (B1, B2) through diff_route_m2_l20_w0p3 to hbt_pair_split_nx2 (C1, C2), 1 um ring
+     - 4606.1 um2
 
-Five planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %).
+Six planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %). joined_route_via_dropped leaves out the via stack where the P leg of joined_rsil_route_pair meets the pair's C1 track, so the route and the collectors of side 1 are drawn apart while the netlist joins them. `signoff extract` of a patched copy outside CI failed the match ("in the layout, port P lacks 1 npn13g2 collector"), and the entry names lvs of that cell.
