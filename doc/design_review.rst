@@ -247,3 +247,55 @@ The findings are listed in the following table, each with what was done. The fig
      - recorded
 
 The sizing after these actions was not reviewed a second time; its figures are in the mixer core sizing record. The review found no failure at the three signed-off corners: the least gain over its grid was 13.55 dB, the largest VCE 1.336 V, and the IF response had no -3 dB point below 15 GHz at tt, slow_hot and fast_cold. These figures are of the revision reviewed.
+
+6 Review of the joined route
+============================
+
+The joined route primitive (joined_route) and the passages of the ring check were reviewed by a reviewer who had only the requirements of the primitives, the rings and the leg check, and the change at e3f657d. The reviewer built eight more cells in a copy, ran signoff's drc, lvs and extraction and the project's ring, pin and leg checks on them, and altered ring records by script. The findings are listed in the following table with what was done. Each mended finding is held by a test or by a listed cell, named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Action
+     - Status
+   * - 1
+     - The listed cell joined_rppd_route_quad joined the quad's outputs from the left, where LOP faces the jog column. The leg check gave LOP 6.015 fF against LON 5.494 fF (9.48 %), and the quad alone is within 0.18 %.
+     - high
+     - A join is refused when another leg group of an end cell would not stand alike about the route's centre line. The cell was replaced by joined_rppd_route_pair, whose right cell is hbt_pair_split_nx2_x4.
+     - mended (test_join_that_cannot_be_drawn_fails_and_writes_nothing, quad case)
+   * - 2
+     - A Metal2 route 0.3 um wide joined to Metal4 tracks put a Metal3 landing of 0.3 um by 0.3 um between Via2 and Via3, under the 0.144 um2 of M3.d. DRC failed.
+     - high
+     - The landing is widened along the jog column to the minimum area. joined_rsil_route_m2_pair is listed with such a route and passes DRC.
+     - mended (test_narrow_jog_grows_its_landing_to_the_minimum_area, joined_rsil_route_m2_pair)
+   * - 3
+     - With hv_mirror_nmos_2_4 as an end cell, the NMOS sources reached VSS only through the substrate, because the end cells' VSS pins became plain metal and only the outer ring carried the port. LVS failed.
+     - high
+     - Each inner ring is tied to the outer ring in Metal1 at the middle of its top and bottom sides. The mirror is now refused at the door, because its ports are no matched pair (item 4).
+     - mended (test_every_ring_is_tied_to_the_outer_ring_in_metal1, mirror case of test_bad_join_fails)
+   * - 4
+     - Joining B1 and B2 of a four-resistor array left a leg group in which two legs carry the route and two do not. The leg check failed by 177 % in C, and no parameter could mend it.
+     - medium
+     - The two joined ports must be the two legs of one matched group of two legs.
+     - mended (test_bad_join_fails)
+   * - 5
+     - A passage box grown to the whole height of a ring side let a second wire of another net through, and a box that only touched the outer edge, or held the whole ring, was accepted.
+     - medium
+     - A passage admits one drawn box equal to its own and nothing else, and its box must run across one side of the ring, past both edges of the band and within the side's length.
+     - mended (test_passage_wider_than_its_wire_fails, test_bad_passage_fails)
+   * - 6
+     - The net of a passage is written but read by no check.
+     - low
+     - The primitives datasheet says so, and LVS judges the nets.
+     - recorded
+   * - 7
+     - A cell that is both the left and the right end is refused, although the prefixes would keep its nets apart.
+     - low
+     - Kept, since a join of a cell to itself is no differential path of the core.
+     - recorded
+
+After the review, signoff's extraction of joined_rppd_route_pair with its 10 um outer ring took 9.6 min with parasitics "rc", against 8.6 s for the same cell with a 1 um ring, run once outside CI. That cell is extracted with parasitics "c", and its legs are traced (release1:tool:magic_r:joined_route in signoff/pending).
