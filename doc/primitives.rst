@@ -434,7 +434,7 @@ A Metal1 shape that touches the ring's Metal1 is taken as a tie, so a short of a
 
 A ring's record may list passages, each a net, a metal from Metal2 to Metal5 and a box. The box must run across one side of the ring, from outside its outer edge to inside its inner edge, and within the length of that side. A passage admits one drawn box on its metal that equals its box to the nanometre, and nothing else, so a box grown around a wire lets the wire through no more than before. The net is written for the reader and is not traced, since LVS judges nets. joined_route writes a passage for each wire that it draws across an inner ring.
 
-The outermost ring of a cell judges every other shape. A ring that lies inside the inner edge of another ring judges only the shapes that reach its outer edge, less the shapes of the rings around it. A shape in the space between two rings is therefore judged by the outer ring alone. Two rings side by side with no ring around them each cross the other. A record with no ring is listed as not judged and leaves the exit status at 0. Each crossing ring names its furthest shape by layer, box in um and distance past the inner edge. The last lines of the report name the widest gap and the furthest crossing over all records. `make rings` runs the check on every cell of the table and is part of `make test`. On the cells of layout/cells.toml it judged 20 rings in 17 cells, and all were closed with nothing crossing (`make rings`).
+The outermost ring of a cell judges every other shape. A ring that lies inside the inner edge of another ring judges only the shapes that reach its outer edge, less the shapes of the rings around it. A shape in the space between two rings is therefore judged by the outer ring alone. Two rings side by side with no ring around them each cross the other. A record with no ring is listed as not judged and leaves the exit status at 0. Each crossing ring names its furthest shape by layer, box in um and distance past the inner edge. The last lines of the report name the widest gap and the furthest crossing over all records. `make rings` runs the check on every cell of the table and is part of `make test`. On the 37 cells of layout/cells.toml it judged 51 rings, and all were closed with nothing crossing (`make rings`, on the commit that lists the range ends).
 
 The exit status is listed in the following table.
 
@@ -471,7 +471,7 @@ The exit status of ``python -m flowquad.pin_check CELL... [--build DIR]`` is lis
    * - 2
      - A GDS, pin list or netlist is missing or unreadable, a pin list line is garbled, or the netlist has no .subckt line for the cell
 
-`make pins` runs it on every cell of the table. On the 17 cells of the table it read 95 port shapes of 91 ports, all in agreement (`make -o .venv/ready pins`). The pin check is not part of `make test`, since tests/test_pin_check.py calls it directly on the built cells and on altered copies.
+`make pins` runs it on every cell of the table. On the 37 cells of the table it read 203 port shapes of 189 ports, all in agreement (`make -o .venv/ready pins`, on the commit that lists the range ends). The pin check is not part of `make test`, since tests/test_pin_check.py calls it directly on the built cells and on altered copies.
 
 7 Leg check
 ===========
@@ -842,5 +842,55 @@ The cells that signoff judges are listed in the following table, with their figu
    * - joined_rsil_route_m2_pair
      - rsil_array_2x2_w4 (B1, B2) through diff_route_m2_l20_w0p3 to hbt_pair_split_nx2 (C1, C2), 1 um ring
      - 4606.1 um2
+   * - hbt_pair_shared_nx2_r10
+     - Nx 2, 2 per side, shared emitter, 10 um ring
+     - 2484.2 um2
+   * - hbt_pair_split_nx10_x8_r0p3
+     - Nx 10, 8 per side, split emitters, 0.3 um ring
+     - 6976.6 um2
+   * - quad_nx2_r10
+     - Nx 2, 10 um ring
+     - 2637.9 um2
+   * - quad_nx10_r0p3
+     - Nx 10, 0.3 um ring
+     - 1987.4 um2
+   * - rppd_array_2x2_w10_l50_r0p3
+     - 2 resistors, 2 strips of 10 um by 50 um, 1 dummy a side, 0.3 um ring
+     - 4550.2 um2
+   * - rppd_array_2x2_w0p5_r10
+     - 2 resistors, 2 strips of 0.5 um by 0.5 um, 1 dummy a side, 10 um ring
+     - 1141.1 um2
+   * - rsil_array_2x8_w10_l50_r0p3
+     - 2 resistors, 8 strips of 10 um by 50 um, 2 dummies, 0.3 um ring
+     - 14102 um2
+   * - rsil_array_2x2_w0p5_r10
+     - 2 resistors, 2 strips of 0.5 um by 0.5 um, 1 dummy a side, 10 um ring
+     - 1134.1 um2
+   * - guard_ring_ptap_w10_2x2
+     - ptap, 10 um, inner box 2 um by 2 um
+     - 486.6 um2
+   * - guard_ring_ntap_w0p3_400x400
+     - ntap, 0.3 um, inner box 400 um by 400 um
+     - 160870 um2
+   * - diff_route_m4_l2_w10_r10
+     - Metal4, 2 um by 10 um, 3 um apart, Metal1, Metal2, Metal3 and Metal5 planes, 10 um ring
+     - 1242.9 um2
+   * - diff_route_m2_l1000_w0p2_r0p3
+     - Metal2, 1000 um by 0.2 um, 0.21 um apart, side shields only, 0.3 um ring
+     - 4301.4 um2
+   * - hv_mirror_nmos_2_2_min_r10
+     - nmos, 2 and 2 fingers of 0.3 um by 0.45 um, 2 dummies a side, 10 um ring
+     - 1178.8 um2
+   * - hv_mirror_pmos_2_2_min
+     - pmos, 2 and 2 fingers of 0.3 um by 0.4 um, 1 dummy a side, 0.3 um ring
+     - 302.2 um2
+   * - hv_mirror_nmos_16x4_max
+     - nmos, four branches of 16 fingers of 10 um by 10 um, 2 dummies a side, 0.3 um ring, parasitics "c"
+     - 16447 um2
+   * - hv_mirror_pmos_16x4_max
+     - pmos, four branches of 16 fingers of 10 um by 10 um, 1 dummy a side, 0.3 um ring, parasitics "c"
+     - 19161 um2
+
+The last sixteen cells of the table stand at the ends of every range that a primitive accepts, besides the sizes that the core uses: Nx 2 and 10, two and eight instances a side, rings of 0.3 um and 10 um, inner boxes of 2 um and 400 um, strips of 0.5 um to 10 um by 0.5 um to 50 um, two to eight strips, routes of 2 um to 1000 um and 0.2 um to 10 um on Metal2 and Metal4, and mirrors of 2 to 16 fingers a branch, two to four branches, 0.3 um to 10 um wide and from the least length of each device to 10 um. Each range end is met by one cell, not every combination of ends, and the widest rings stand on small cells, because Magic's resistance extraction time grows with the contact area of a ring. In one run outside CI the same joined cell took 8.6 s to extract with a 1 um ring and 9.6 min with a 10 um ring, while a 10 um ring on a small cell took 6 s to 21 s. The two largest mirrors took 291 s (nmos) and 208 s (pmos) to extract with parasitics "rc" in that run, and are listed with "c", since no check reads a mirror's wiring R. Every range end passes drc, lvs where the cell holds a device, and pex, and every leg group of the new cells is within 2 %, so no accepted value had to be refused.
 
 Six planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %). joined_route_via_dropped leaves out the via stack where the P leg of joined_rsil_route_pair meets the pair's C1 track, so the route and the collectors of side 1 are drawn apart while the netlist joins them. `signoff extract` of a patched copy outside CI failed the match ("in the layout, port P lacks 1 npn13g2 collector"), and the entry names lvs of that cell.
