@@ -157,7 +157,7 @@ The findings are listed in the following table. Each fix is adopted as a rule fo
 4 Measured CI budget
 ====================
 
-The lines of the plan's CI budget that have a part to run are replaced by measured times in the following table. The times come from one run of .ci/run on a clean clone with an empty HOME, held to two cores with taskset, which took 2 min 20 s in all. signoff reports the spec check as one time, so the binding benches and the mismatch runs share a line. The lines for the stretch benches and the margin have nothing to measure yet.
+The lines of the plan's CI budget that have a part to run are replaced by measured times in the following table. The times come from one run of .ci/run on a clean clone with an empty HOME, held to two cores with taskset, on the commit that merged the range-end cells. It took 20 min 39 s in all. signoff reports each check's time, and the checks overlap, so the lines do not add up to the whole. The binding benches and the mismatch runs share the spec check's time. The lines for the stretch benches and the margin have nothing to measure yet.
 
 .. list-table::
    :header-rows: 1
@@ -166,18 +166,20 @@ The lines of the plan's CI budget that have a part to run are replaced by measur
    * - Item
      - Budget on 2 cores
      - Measured on 2 cores
-   * - Build and pytest (make, with the Python environment and the schematic netlist, then make test)
+   * - Build and pytest (make, with the Python environment and the schematic netlist, then make test with the extraction of every cell for the leg check)
      - 5 min
-     - 37 s
-   * - DRC, LVS and extraction of every cell (five primitive cells; the mixer core has no layout yet)
+     - 6 min 33 s (185 s and 208 s)
+   * - DRC, LVS and extraction of every cell (37 primitive cells; the mixer core has no layout yet)
      - 8 min
-     - 27 s
-   * - Binding benches at 3 corners (conversion, headroom) and the mismatch runs (90 of feedthrough, none of ripple yet), on the schematic
+     - 73 s, 110 s and 137 s
+   * - Binding benches at 3 corners (conversion, headroom, startup and its extremes) and the mismatch runs (90 of feedthrough, none of ripple yet), on the schematic
      - 5 min and 12 min
-     - 97 s
-   * - Planted faults on copies (feedback_resistor_halved)
+     - 291 s
+   * - Planted faults on copies (nine)
      - 10 min
-     - 5 s
+     - 553 s
+
+Build and pytest are over their line by 1 min 33 s. Most of it is the extraction of every cell that make test runs for the leg check, the Python environment, and the range-end cells with wide rings, whose contacts take the longest to draw. The faults come within 47 s of their line, because three of them rebuild every cell of the table in their copy. Both are the next things to shorten when the core's benches arrive.
 
 5 Review of the schematic sizing
 ================================
