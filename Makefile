@@ -95,9 +95,10 @@ rings: cells
 pins: cells
 	$(PYTHON) -m flowquad.pin_check $(CELLS)
 
-# Magic's netlists with wiring R and C, which the leg check reads
+# Magic's netlists with wiring R and C, which the leg check reads; a cell
+# whose record names no leg group is left to signoff's own extraction
 extracted: cells
-	signoff extract signoff/mixer.toml $(CELLS)
+	signoff extract signoff/mixer.toml $$(grep -l '"group"' $(CELLS:%=build/json/%.json) | sed 's#.*/##; s#\.json$$##')
 
 # Differential legs equal in R and C; pytest runs the same check cell by cell
 legs: extracted

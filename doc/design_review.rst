@@ -166,7 +166,7 @@ The lines of the plan's CI budget that have a part to run are replaced by measur
    * - Item
      - Budget on 2 cores
      - Measured on 2 cores
-   * - Build and pytest (make, with the Python environment and the schematic netlist, then make test with the extraction of every cell for the leg check)
+   * - Build and pytest (make, with the Python environment and the schematic netlist, then make test with the extraction of every cell for the leg check, since narrowed to the cells with leg groups)
      - 5 min
      - 6 min 33 s (185 s and 208 s)
    * - DRC, LVS and extraction of every cell (37 primitive cells; the mixer core has no layout yet)
@@ -179,7 +179,7 @@ The lines of the plan's CI budget that have a part to run are replaced by measur
      - 10 min
      - 553 s
 
-Build and pytest are over their line by 1 min 33 s. Most of it is the extraction of every cell that make test runs for the leg check, the Python environment, and the range-end cells with wide rings, whose contacts take the longest to draw. The faults come within 47 s of their line, because three of them rebuild every cell of the table in their copy. Both are the next things to shorten when the core's benches arrive.
+Build and pytest are over their line by 1 min 33 s. Most of it is the extraction of every cell that make test ran for the leg check, the Python environment, and the range-end cells with wide rings, whose contacts take the longest to draw. make test now extracts only the cells whose record names a leg group (27 of 37), which leaves out the two largest mirrors; that change was not timed on two cores. The faults come within 47 s of their line, because three of them rebuild every cell of the table in their copy. Both are the next things to shorten when the core's benches arrive.
 
 5 Review of the schematic sizing
 ================================

@@ -9,7 +9,7 @@ The machine must hold the IHP SG13G2 kit under `$PDK_ROOT` and the tools of Sect
 | Purpose | Command |
 |---|---|
 | Main job: kit templates, every primitive's GDS, SPICE, pin list and JSON, and the mixer netlist from the schematics, under build/ | `make` |
-| Tests: builds first, checks that every guard ring is closed, has signoff extract every cell, then runs pytest (the leg-matching check among it) | `make test` |
+| Tests: builds first, checks that every guard ring is closed, has signoff extract every cell with matched legs, then runs pytest (the leg-matching check among it) | `make test` |
 
 The first `make` creates a Python 3.11 environment in .venv and installs the package into it. On a fresh clone with an empty HOME, held to two cores, `make` took 26 s to 28 s, most of it in pip, and the whole of .ci/run 2 min 20 s.
 
