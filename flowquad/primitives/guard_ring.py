@@ -59,6 +59,16 @@ class Ring:
         return record
 
 
+def implant_box(rings):
+    """Outermost implant or well edge of a cell's rings (nm)."""
+    boxes = []
+    for item in rings:
+        grow = item.width + (PSD_OVER_ACTIV if item.tap == "ptap" else NWELL_OVER_ACTIV)
+        boxes.append((item.inner[0] - grow, item.inner[1] - grow, item.inner[2] + grow, item.inner[3] + grow))
+    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
+            max(box[2] for box in boxes), max(box[3] for box in boxes))
+
+
 def _fit(length, space):
     return (length + space) // (CONTACT_SIZE + space)
 
@@ -227,16 +237,8 @@ class Enclosed:
         design, rings = self.inner.draw(cell_name, templates)
         if not rings:
             raise check.ParameterError("%s: %s draws no ring to size an outer ring from" % (self.ring.kind, self.inner_name))
-        boxes = []
-        for item in rings:
-            grow = item.width + (PSD_OVER_ACTIV if item.tap == "ptap" else NWELL_OVER_ACTIV)
-            boxes.append((item.inner[0] - grow, item.inner[1] - grow, item.inner[2] + grow, item.inner[3] + grow))
-        inner = (
-            min(box[0] for box in boxes) - RING_CLEAR,
-            min(box[1] for box in boxes) - RING_CLEAR,
-            max(box[2] for box in boxes) + RING_CLEAR,
-            max(box[3] for box in boxes) + RING_CLEAR,
-        )
+        low_x, low_y, high_x, high_y = implant_box(rings)
+        inner = (low_x - RING_CLEAR, low_y - RING_CLEAR, high_x + RING_CLEAR, high_y + RING_CLEAR)
         width = int(round(self.ring.ring_width_um * 1000))
         for shape in ring_shapes(*inner, width, self.ring.tap, port=self.ring.tap == "ntap"):
             design.append(shape)

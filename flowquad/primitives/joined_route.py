@@ -16,11 +16,9 @@ from laygo2.object.physical import Instance, Pin, Rect, Text
 
 from .. import params as check
 from .. import tech
-from .diff_route import DiffRoute
-from .guard_ring import Passage, Ring, ring_shapes
+from .diff_route import METALS, VIAS, DiffRoute
+from .guard_ring import Passage, Ring, implant_box, ring_shapes
 
-METALS     = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-VIAS       = ("Via1", "Via2", "Via3", "Via4")     # VIAS[k] joins METALS[k] and METALS[k + 1]
 CELL_GAP   = 2000       # implant edge of a cell to a jog column, and jog column to the next cell
 MIN_AREA   = 144000     # nm2, M2.d to M5.d, for the landing metal of a via stack
 STRAP      = 1000       # Metal1 tie from each cell's ring to the outer ring
@@ -83,16 +81,6 @@ def snap(value):
     return value - value % tech.MANUFACTURING_GRID
 
 
-def extent(rings):
-    """Outermost implant or well edge of a cell's rings."""
-    boxes = []
-    for ring in rings:
-        grow = ring.width + (tech.PSD_OVER_ACTIV if ring.tap == "ptap" else tech.NWELL_OVER_ACTIV)
-        boxes.append((ring.inner[0] - grow, ring.inner[1] - grow, ring.inner[2] + grow, ring.inner[3] + grow))
-    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
-            max(box[2] for box in boxes), max(box[3] for box in boxes))
-
-
 def via_stack(lower, upper, box):
     """Vias and landing metal from METALS[lower] to METALS[upper] in box."""
     x0, y0, x1, y1 = box
@@ -130,9 +118,8 @@ class Joined:
         self.ends = {"left": left, "right": right}
         for side, item in self.ends.items():
             name = getattr(spec, side)
-            if isinstance(item, (DiffRoute, Joined)) or getattr(item, "kind", "") in ("guard_ring", "joined_route"):
-                raise check.ParameterError("%s: %s cell %s must hold devices, not a route or a bare ring"
-                                           % (spec.kind, side, name))
+            if isinstance(item, DiffRoute):
+                raise check.ParameterError("%s: %s cell %s must hold devices, not a route" % (spec.kind, side, name))
             ports = item.ports()
             missing = [port for port in getattr(spec, side + "_ports") if port not in ports]
             if missing:
@@ -147,8 +134,6 @@ class Joined:
                 raise check.ParameterError(
                     "%s: %s and %s of %s are not the two legs of one matched group of that cell, so the route "
                     "would join legs that are not alike" % ((spec.kind,) + tuple(getattr(spec, side + "_ports")) + (name,)))
-        if route.layer not in METALS or any(layer not in METALS for layer in route.shield_layers):
-            raise check.ParameterError("%s: route %s uses a layer outside Metal1 to Metal5" % (spec.kind, spec.route))
 
     # --------------------------------------------------------------------------
     # Nets
@@ -211,7 +196,7 @@ class Joined:
     # Drawing
     # --------------------------------------------------------------------------
 
-    def port_ends(self, side, design, dy):
+    def port_ends(self, side, design):
         """Layer, row (y0, y1) and facing edge x of each joined port, P first."""
         facing_right = side == "left"
         rows = []
@@ -231,7 +216,7 @@ class Joined:
                 raise check.ParameterError(
                     "%s: port %s of %s is not the %s end of its row on %s, so no leg can leave it straight"
                     % (self.spec.kind, port, getattr(self.spec, side), "right" if facing_right else "left", layer))
-            rows.append((layer, (y0 + dy, y1 + dy), edge))
+            rows.append((layer, (y0, y1), edge))
         if not rows[0][1][0] > rows[1][1][1]:
             first, second = getattr(self.spec, side + "_ports")
             raise check.ParameterError("%s: port %s of %s must lie above port %s, as P lies above N"
@@ -289,14 +274,15 @@ class Joined:
 
         # vertical shifts: each end's two ports straddle the route's centre line
         shift_y = {"route": 0}
+        port_rows = {}
         for side in ("left", "right"):
-            rows = self.port_ends(side, drawn[side][0], 0)
+            rows = port_rows[side] = self.port_ends(side, drawn[side][0])
             shift_y[side] = -snap((rows[0][1][0] + rows[0][1][1] + rows[1][1][0] + rows[1][1][1]) // 4)
             self.check_balance(side, drawn[side][0], shift_y[side])
 
         # horizontal placement: left cell, column, route, column, right cell
         width = int(round(self.route.width_um * 1000))
-        boxes = {role: extent(drawn[role][1]) for role in SHAPES}
+        boxes = {role: implant_box(drawn[role][1]) for role in SHAPES}
         shift_x = {"left": 0}
         left_column = (boxes["left"][2] + CELL_GAP, boxes["left"][2] + CELL_GAP + width)
         shift_x["route"] = left_column[1] + CELL_GAP - boxes["route"][0]
@@ -319,8 +305,7 @@ class Joined:
         route_ends = {"left": shift_x["route"], "right": shift_x["route"] + int(round(self.route.length_um * 1000))}
         passages = {role: [] for role in SHAPES}
         for side, column in (("left", left_column), ("right", right_column)):
-            ports = self.port_ends(side, drawn[side][0], 0)
-            for net, (layer, row, edge) in zip(("P", "N"), ports):
+            for net, (layer, row, edge) in zip(("P", "N"), port_rows[side]):
                 port = (layer, (row[0] + shift_y[side], row[1] + shift_y[side]), edge + shift_x[side])
                 shapes, port_stub, route_stub = self.leg_shapes(port, route_legs[net], column, route_ends[side])
                 for shape in shapes:
