@@ -391,7 +391,47 @@ At the typical corner the analysis gives 15.50 dB against 15.82 dB simulated. Th
 
 The IF peaking of the analysis comes from the transconductor and not from the feedback loop, whose damping is near 1. With the LO held at 2.0 GHz the RF rises with the IF, and CE and the tail capacitance lift Gm toward its peaking zero (6.7 GHz to 17 GHz) before its poles at 16 GHz to 34 GHz take over. The stretch row if_peaking (at most 1 dB) is predicted to be missed at all three corners, by 0.1 dB to 1.8 dB. The IF bandwidth of at least 4 GHz is predicted with margin at every corner.
 
+5.1 Against the simulated sweeps
+--------------------------------
+
+The analysis is compared at tt with the IF and RF sweep benches on the benches' own points, and the comparison is listed in the following table. The simulated side is the record tests/cases/crosscheck/tt.toml, written by ``python -m flowquad.analysis.crosscheck record`` from the tables of ``signoff sim signoff/mixer.toml if_sweep --corner tt --schematic`` and the same for rf_sweep. ``python -m flowquad.analysis.crosscheck compare`` prints the table, and tests/test_crosscheck.py holds it to its limits. The record carries a digest of the core netlist and the two sweep decks, and the test fails once either changes, until the record is made again. Both sides take the IF bandwidth and peaking against the gain at 0.1 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 34
+
+   * - Figure at tt
+     - Simulated
+     - Analysis
+     - Limit
+   * - Gain at IF 0.4 GHz (dB)
+     - 15.83
+     - 15.50
+     - within 1 dB
+   * - Gain at IF 1.7 GHz (dB)
+     - 16.17
+     - 15.95
+     - within 1 dB
+   * - Gain at IF 8.1 GHz (dB)
+     - 17.11
+     - 17.22
+     - within 1 dB
+   * - IF peaking (dB)
+     - 1.34
+     - 1.82
+     - within 1 dB
+   * - 3-dB IF bandwidth (GHz)
+     - 22.3
+     - 28.0
+     - ratio within 1.4
+   * - 3-dB RF bandwidth (GHz)
+     - above 32.4
+     - above 32.4
+     - both above the sweep's top, or ratio within 1.4
+
+The gain limit of 1 dB fails a factor of 2 (6 dB). At an IF of 1.7 GHz the lower sideband, with its RF of 0.3 GHz at the DC block's corner, lies 3.6 dB below the simulated upper sideband, so a swapped sideband fails too, and the test plants that swap. The analysis is low by up to 0.37 dB below 5 GHz and high above it, by 1.0 dB at 18.7 GHz and 2.3 dB at 29.2 GHz, because it has no excess phase and a square LO. On the slope of about 7 dB an octave above 20 GHz that moves the crossing by about a quarter, so the bandwidth ratio limit is 1.4, which still fails a factor of 2. The analysis puts the peak at the same point, 8.1 GHz, and 0.48 dB higher.
+
 6 Limits
 ========
 
-The analysis is small-signal about the square-wave LO. The LO of the bench is a sine of 0.6 V peak differential, so its transition takes a part of each period that the analysis leaves out. The VBIC values are taken at the DC point, with no excess phase, and they are not trusted above about a third of the device's transit frequency, so the bandwidths above 30 GHz are trends only. The following were not derived: the base-collector capacitance of the quad, which is time varying; the base resistance of the feedback devices and their C_mu in the closed forms (the network holds them); the collector resistance; the output conductance of every HBT; the bias block's noise and supply paths; the LO port's coupling capacitors and the common-mode feeds RB1 to RB4. The comparison of the predicted bandwidths with simulation waits for the IF and RF sweep benches (signoff/pending, release1:analysis:cross_check).
+The analysis is small-signal about the square-wave LO. The LO of the bench is a sine of 0.6 V peak differential, so its transition takes a part of each period that the analysis leaves out. The VBIC values are taken at the DC point, with no excess phase, and they are not trusted above about a third of the device's transit frequency, so the bandwidths above 30 GHz are trends only. The following were not derived: the base-collector capacitance of the quad, which is time varying; the base resistance of the feedback devices and their C_mu in the closed forms (the network holds them); the collector resistance; the output conductance of every HBT; the bias block's noise and supply paths; the LO port's coupling capacitors and the common-mode feeds RB1 to RB4. The bandwidths are compared with simulation only at tt, on the benches' points (Section 5.1).

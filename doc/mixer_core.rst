@@ -219,8 +219,33 @@ The figures of the benches at the three corners are listed in the following tabl
      - 0.142
      - 0.142
      - 0.141
+   * - if_sweep.bw_ghz (GHz)
+     - at least 4
+     - 22.3
+     - 19.7
+     - 25.6
+   * - if_sweep.peaking_db (dB), stretch
+     - at most 1
+     - 1.34 at 8.1 GHz
+     - 2.17 at 6.9 GHz
+     - 0.76 at 8.1 GHz
+   * - rf_sweep.bw_ghz (GHz), stretch
+     - at least 10
+     - above 32.4
+     - above 32.4
+     - above 32.4
+   * - rf_sweep.lo_pin_min_v (V), bench condition
+     - at least 0.57
+     - 0.585
+     - 0.576
+     - 0.589
+   * - compression.ip1db_dbm (dBm), stretch
+     - at least -10
+     - -16.9
+     - -13.6
+     - -19.6
 
-The design target of 12 dB at slow_hot before extraction is met with 2.4 dB to spare. The largest VCE is that of a quad device at fast_cold. The quad base-collector forward bias and the tail drain pull against each other through the LO drop, and both are set against the crossings of Section 7 rather than the three corners, where the margins are wider.
+The sweep and compression figures are from ``signoff sim signoff/mixer.toml BENCH --schematic`` for if_sweep, rf_sweep and compression, and their methods are given in Section 10. The design target of 12 dB at slow_hot before extraction is met with 2.4 dB to spare. The largest VCE is that of a quad device at fast_cold. The quad base-collector forward bias and the tail drain pull against each other through the LO drop, and both are set against the crossings of Section 7 rather than the three corners, where the margins are wider.
 
 4 LO-to-IF isolation
 ====================
@@ -295,7 +320,7 @@ The prediction takes the half circuit of one load side. The quad current enters 
 6 Gain against the hand analysis
 ================================
 
-The conversion-matrix analysis of the project is not built yet, so the simulated gain is not compared with it yet. A first estimate is (2/pi) Z_t / Z_e, with Z_e = RE + re + 1/gm = 30.1 + 7.13 + 18.2 = 55.4 ohm for Q1 at Nx = 4 and 1.448 mA, and Z_t = 573 ohm from Section 5. It gives 16.4 dB against the simulated 15.82 dB at tt. The estimate leaves out the blocking capacitor, the quad's own loss beyond 2/pi and every device capacitance, so it is a check against gross errors only.
+The simulated gain, IF and RF responses are compared with the conversion-matrix analysis in Section 5 of the mixer core hand analysis. A first estimate, made before the analysis existed, was (2/pi) Z_t / Z_e, with Z_e = RE + re + 1/gm = 30.1 + 7.13 + 18.2 = 55.4 ohm for Q1 at Nx = 4 and 1.448 mA, and Z_t = 573 ohm from Section 5. It gives 16.4 dB against the simulated 15.82 dB at tt, and it leaves out the blocking capacitor, the quad's own loss beyond 2/pi and every device capacitance.
 
 7 Crossings run once
 ====================
@@ -429,3 +454,19 @@ The ripple bench is not built yet. The plan lets a short form, the LO-averaged o
      - 0.335
 
 The differential response is 3.8 dB higher at 1 MHz than at DC. The tail gate line vbn moves 3.4 times more, and the common modes fall by a fifth as the bench capacitors begin to hold the pins. For the same mismatch sample, doc/review/ripple_ac/run_compare.sh gave 59.1 dB of rejection at 1 MHz from a full 1 us transient (10 mV of ripple) and 58.8 dB from the two-supply short form, so the two agreed for that sample although the condition fails. The full transient took about 2.5 minutes on one core, which is too long for 90 samples in CI. The ripple bench must therefore take a method that the frozen response allows, or the supply path must be made flat to 1 MHz first.
+
+10 IF and RF sweeps and compression
+===================================
+
+The IF sweep holds the LO at 2.0 GHz and drives nine RF tones at once in each of three runs, with RF = LO + IF and the IF points on the 100 MHz grid from 0.1 GHz to 49.4 GHz. A tone at IF_k reaches the output only at |IF_k + n 2 GHz|, so no two IF points of a run are equal or opposite modulo 2 GHz and none lies on a multiple of 1 GHz. The post script refuses a run that breaks this rule. Each tone is -47 dBm at the pins. Nine tones of -40 dBm lowered the gain by 0.16 dB through cross-compression, and nine of -46 dBm by 0.04 dB. The gain at 0.4 GHz, 15.83 dB at tt, agrees with the conversion bench's 15.82 dB at -30 dBm. The bandwidth and peaking are taken against the gain at 0.1 GHz, the lowest point, and the crossing is interpolated in log frequency. Halving the time step of every run (and more, to 0.25 ps) moved no gain by more than 0.023 dB and the bandwidth by 0.001 GHz at tt.
+
+The IF peaking misses the stretch limit at tt and slow_hot. The response rises from 0.1 GHz to its peak near 8 GHz because the RF rises with the IF, and CE and the tail capacitance lift the transconductor's Gm toward its peaking zero, as the hand analysis predicts. The bandwidth is at least 19.7 GHz at every corner, about five times the limit.
+
+The RF sweep holds the IF at 0.4 GHz and moves the LO on the 0.4 GHz grid from 2.0 GHz to 32 GHz, one run a point, with the RF source at -30 dBm. The LO source keeps its 2.0 GHz setting, so the LO at the pins falls with frequency. At an LO of 40 GHz it fell to 0.562 V at slow_hot, outside the 5 % of the drive condition, so the sweep stops at 32 GHz. The post script refuses a sweep in which the LO at the pins falls below 0.57 V, and so prints no bandwidth. The gain stays above its 2.4 GHz value over the whole sweep at every corner, so the bandwidth is printed as the sweep's top, a lower bound.
+
+The compression bench steps the RF source from -40 dBm, the small-signal reference, through -30 dBm and -25 dBm and then in 1 dB steps from -22 dBm to 0 dBm at the pins. The input power is read from the differential RF amplitude at the pins into 100 ohm, and the 1-dB point is interpolated linearly in dBm between the two steps around it. The post refuses a reference less than 10 dB below the point found. The stretch limit of -10 dBm is missed at every corner, by 3.6 dB at slow_hot to 9.6 dB at fast_cold.
+
+The output stage sets the compression. In one run at tt outside CI, with 0 V sources added in a copy of the netlist to read the stage currents, the change from -40 dBm to -17 dBm was -0.11 dB in the transconductor's current, none in the quad's conversion, and -0.79 dB from the quad output current to the IF voltage. Q7's collector current swings from 0.08 mA to 3.17 mA about its 1.48 mA, and the output holds the 4.4 GHz sum product at about the same amplitude as the 0.4 GHz tone, since nothing filters it. The largest differential output is the load tail times RC in parallel with RF, 2.96 mA x 213 ohm = 0.63 V, and with a gain of 6.2 and the sum product's 1.5 times crest that gives 68 mV peak at the input, -16.4 dBm against the -16.9 dBm measured. Trial sizings in the same copy gave -13.2 dBm at tt with RE three times longer (12.3 dB gain), and -10.3 dBm with that and a 1.5 times wider MT3 (13.0 dB gain, 8.2 mA), but -12.1 dBm at fast_cold at best. Neither trial was run through the other rows, and the sizing is unchanged.
+
+The times of one tt run on one core (``taskset -c 7 signoff sim ... --corner tt --schematic``) were 27.5 s for the IF sweep, 27.4 s for the RF sweep and 39.2 s for the compression bench, 94 s together, or about 4.7 min for the three corners on one core.
+

@@ -81,8 +81,7 @@ def parse_requests(arguments):
 # Waveform file
 # ------------------------------------------------------------------------------
 
-def read_waveform(path):
-    """Vector names, a samples-by-vectors array and the time resolution of the text."""
+def read_lines(path):
     try:
         with open(path, encoding="ascii") as handle:
             lines = handle.read().splitlines()
@@ -94,11 +93,16 @@ def read_waveform(path):
         lines.pop()
     if not lines:
         raise WaveformError("%s is empty" % path)
+    return lines
 
+
+def parse_block(path, lines, first_line=1):
+    """Vector names, a samples-by-vectors array and the time resolution of the
+    text; lines[0] is the header, line first_line of the file."""
     names = lines[0].split()
     if not names or names[0] != "time":
-        raise WaveformError("%s: the first line must name the vectors, starting with time "
-                            "(set wr_vecnames before wrdata)" % path)
+        raise WaveformError("%s line %d: the header must name the vectors, starting with time "
+                            "(set wr_vecnames before wrdata)" % (path, first_line))
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise WaveformError("%s: vector %s appears more than once (set wr_singlescale before wrdata)"
@@ -106,7 +110,7 @@ def read_waveform(path):
 
     rows = []
     resolution = 0.0
-    for line_number, line in enumerate(lines[1:], start=2):
+    for line_number, line in enumerate(lines[1:], start=first_line + 1):
         fields = line.split()
         if len(fields) != len(names):
             raise WaveformError("%s line %d: %d fields, the header names %d"
@@ -116,8 +120,26 @@ def read_waveform(path):
         if rows[-1][0] != 0:
             resolution = max(resolution, 10.0 ** decimal.Decimal(fields[0]).as_tuple().exponent)
     if len(rows) < 2:
-        raise WaveformError("%s holds fewer than two samples" % path)
+        raise WaveformError("%s line %d: the block holds fewer than two samples" % (path, first_line))
     return names, np.array(rows), resolution
+
+
+def read_waveform(path):
+    """The one block of a wrdata file."""
+    lines = read_lines(path)
+    return parse_block(path, lines)
+
+
+def read_blocks(path):
+    """Every block of a file that wrdata appended to (set appendwrite), one a
+    run; each starts with its own header line."""
+    lines = read_lines(path)
+    starts = [index for index, line in enumerate(lines) if line.split()[:1] == ["time"]]
+    if not starts or starts[0] != 0:
+        raise WaveformError("%s: the first line must name the vectors, starting with time "
+                            "(set wr_vecnames before wrdata)" % path)
+    ends = starts[1:] + [len(lines)]
+    return [parse_block(path, lines[start:end], start + 1) for start, end in zip(starts, ends)]
 
 
 def uniform_step(path, time, resolution):

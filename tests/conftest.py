@@ -37,3 +37,13 @@ def need_core_netlist():
 def tt():
     from flowquad.analysis.kit import corner
     return corner(os.path.join(ROOT, "signoff", "mixer.limits.toml"), "tt")
+
+
+@pytest.fixture(scope="session")
+def analysed_tt():
+    """Operating points and small-signal values of the core at tt, shared by
+    the analysis tests because each analysis runs ngspice."""
+    need_ngspice_kit()
+    need_core_netlist()
+    from flowquad.analysis import report
+    return report.analyse("tt")

@@ -32,8 +32,8 @@ def within(value, reference, tolerance):
 
 
 @pytest.fixture(scope="module")
-def analysed():
-    return report.analyse("tt")
+def analysed(analysed_tt):
+    return analysed_tt
 
 
 @pytest.fixture(scope="module")
@@ -351,13 +351,6 @@ def test_closed_form_without_a_value_fails():
 # ------------------------------------------------------------------------------
 # Figures of the report
 # ------------------------------------------------------------------------------
-
-def test_crossing_finds_first_fall():
-    frequencies = np.array([1.0, 10.0, 100.0, 1000.0])
-    assert report.crossing(frequencies, np.array([0.0, -1.0, -5.0, -1.0]), -3.0) == pytest.approx(
-        math.exp(math.log(10) + 0.5 * math.log(10)))
-    assert report.crossing(frequencies, np.array([0.0, -1.0, -2.0, -2.5]), -3.0) is None
-
 
 @pytest.mark.parametrize("gains", [[15.0, 16.5, 14.5, 10.0], [15.0, 14.5, 16.5, 10.0]])
 def test_peaking_is_the_greatest_rise(gains):

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, need_core_netlist, need_ngspice_kit
-from flowquad.analysis import matrix, report
+from flowquad.analysis import matrix
 from flowquad.analysis.core_point import NETLIST
 from flowquad.analysis.stage_sims import StageSimError, core_transconductance
 
@@ -38,8 +38,8 @@ def tools():
 
 
 @pytest.fixture(scope="module")
-def core():
-    return report.analyse("tt")[2]
+def core(analysed_tt):
+    return analysed_tt[2]
 
 
 @pytest.fixture(scope="module")

@@ -12,6 +12,7 @@ from dataclasses import replace
 import numpy as np
 
 from . import closed
+from ..sweep import crossing
 from .core_point import BENCH, NETLIST, CorePoint, core_point
 from .hbt_op import LIMITS, OperatingPointError, emitter_resistance_table, simulate
 from .kit import KitError, corner as read_corner, corners as read_corners, rsil_tc_ppm
@@ -61,17 +62,6 @@ def quad_on_point(point, corner_table, workdir=None):
 
 def db(value):
     return 20 * math.log10(abs(value))
-
-
-def crossing(frequencies, gains_db, level_db):
-    """First frequency at which the gain falls below the level, interpolated in
-    log frequency; None if it stays above over the sweep."""
-    for index in range(1, len(frequencies)):
-        if gains_db[index] < level_db <= gains_db[index - 1]:
-            low, high = math.log(frequencies[index - 1]), math.log(frequencies[index])
-            fraction = (gains_db[index - 1] - level_db) / (gains_db[index - 1] - gains_db[index])
-            return math.exp(low + fraction * (high - low))
-    return None
 
 
 def if_response(core, f_lo=F_LO, sweep=IF_SWEEP):
