@@ -157,7 +157,7 @@ The findings are listed in the following table. Each fix is adopted as a rule fo
 4 Measured CI budget
 ====================
 
-The lines of the plan's CI budget that have a part to run are replaced by measured times in the following table. The times come from one run of .ci/run on a clean clone with an empty HOME, held to two cores with taskset, on the commit that merged the range-end cells. It took 20 min 39 s in all. signoff reports each check's time, and the checks overlap, so the lines do not add up to the whole. The binding benches and the mismatch runs share the spec check's time. The lines for the stretch benches and the margin have nothing to measure yet.
+The lines of the plan's CI budget that have a part to run are replaced by measured times in the following table. The times come from one run of .ci/run on a clean clone with an empty HOME, held to two cores with taskset, on the commit that added the IF sweep, RF sweep and compression benches. It took 20 min 53 s in all. signoff reports each check's time, and the checks overlap, so the lines do not add up to the whole. The binding benches, the stretch benches and the mismatch runs share the spec check's time. The margin has nothing to measure.
 
 .. list-table::
    :header-rows: 1
@@ -166,20 +166,20 @@ The lines of the plan's CI budget that have a part to run are replaced by measur
    * - Item
      - Budget on 2 cores
      - Measured on 2 cores
-   * - Build and pytest (make, with the Python environment and the schematic netlist, then make test with the extraction of every cell for the leg check, since narrowed to the cells with leg groups)
+   * - Build and pytest (make, with the Python environment and the schematic netlist, then make test with the extraction of the cells that have leg groups)
      - 5 min
-     - 6 min 33 s (185 s and 208 s)
+     - 5 min 54 s (168 s and 186 s)
    * - DRC, LVS and extraction of every cell (37 primitive cells; the mixer core has no layout yet)
      - 8 min
-     - 73 s, 110 s and 137 s
-   * - Binding benches at 3 corners (conversion, headroom, startup and its extremes) and the mismatch runs (90 of feedthrough, none of ripple yet), on the schematic
-     - 5 min and 12 min
-     - 291 s
+     - 82 s, 141 s and 164 s
+   * - Binding benches at 3 corners (conversion, headroom, startup and its extremes, IF sweep), the stretch benches (RF sweep and compression; no noise bench yet) and the mismatch runs (90 of feedthrough, none of ripple yet), on the schematic
+     - 5 min, 8 min and 14 min
+     - 428 s
    * - Planted faults on copies (nine)
      - 10 min
-     - 553 s
+     - 469 s
 
-Build and pytest are over their line by 1 min 33 s. Most of it is the extraction of every cell that make test ran for the leg check, the Python environment, and the range-end cells with wide rings, whose contacts take the longest to draw. make test now extracts only the cells whose record names a leg group (27 of 37), which leaves out the two largest mirrors; that change was not timed on two cores. The faults come within 47 s of their line, because three of them rebuild every cell of the table in their copy. Both are the next things to shorten when the core's benches arrive.
+Build and pytest are over their line by 54 s. Most of it is the extraction of the cells with leg groups that make test runs for the leg check, the Python environment, and the range-end cells with wide rings, whose contacts take the longest to draw. The three sweep benches added 137 s to the spec check against the run before them (291 s). One tt run of each on one core took 27.5 s (IF sweep), 27.4 s (RF sweep) and 39.2 s (compression) (mixer core sizing record, Section 10).
 
 5 Review of the schematic sizing
 ================================

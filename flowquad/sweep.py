@@ -124,10 +124,8 @@ def read_runs(path, window):
         def tone(name, value):
             return fft.amplitude(samples[:, names.index(name)], bins[value])
 
-        points = []
-        for f_rf, f_if in zip(radio, intermediates):
-            v_lo = tone("vlo", f_lo) if "vlo" in names else None
-            points.append((f_rf, f_if, tone("vrf", f_rf), tone("vif", f_if), v_lo))
+        v_lo = tone("vlo", f_lo) if "vlo" in names else None
+        points = [(f_rf, f_if, tone("vrf", f_rf), tone("vif", f_if), v_lo) for f_rf, f_if in zip(radio, intermediates)]
         largest = max(point[2] for point in points)
         for point in points:
             if not point[2] >= TONE_SHARE * largest or not point[2] > 0:
