@@ -20,6 +20,13 @@ def templates_dir():
     return TEMPLATES
 
 
+def fails(result, message):
+    """A command-line tool refused its input: exit 2, nothing on stdout."""
+    assert result.returncode == 2, result.stdout
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
 def need_ngspice_kit():
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is not on PATH")

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, fails
 
 STEP    = 1e-9
 TONE    = 3e6
@@ -51,12 +51,6 @@ def figures(result):
         name, value = line.split(" = ")
         values[name] = float(value)
     return values
-
-
-def fails(result, message):
-    assert result.returncode == 2, result.stdout
-    assert result.stdout == ""
-    assert message in result.stderr
 
 
 # ------------------------------------------------------------------------------

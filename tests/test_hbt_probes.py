@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, fails
 from flowquad.hbt_probes import Hbt, find_hbts, parse_netlist
 
 HERE       = os.path.join(CASES, "hbt_probes")
@@ -56,12 +56,6 @@ def write(netlist, out, nets=BENCH_NETS):
 
 def check(netlist, log):
     return run("check", netlist, log, *TOP)
-
-
-def fails(result, message):
-    assert result.returncode == 2, result.stdout
-    assert result.stdout == ""
-    assert message in result.stderr
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, fails
 from flowquad import sweep
 
 STEP   = 2.5e-12
@@ -59,12 +59,6 @@ def figures(result):
             name, value = line.split(" = ")
             values[name] = float(value)
     return values
-
-
-def fails(result, message):
-    assert result.returncode == 2, result.stdout
-    assert result.stdout == ""
-    assert message in result.stderr
 
 
 def if_runs(gains_db, intermediates, per_run=3, amplitude=1e-3):
