@@ -6,6 +6,7 @@ import argparse
 import math
 import re
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -24,6 +25,15 @@ class SweepError(Exception):
     """The runs cannot give a trustworthy figure."""
 
 
+class Point(NamedTuple):
+    """One RF tone of a run, its IF and the amplitudes in the window."""
+    rf: float
+    intermediate: float
+    v_rf: float
+    v_if: float
+    v_lo: float = None
+
+
 # ------------------------------------------------------------------------------
 # Figures of a response
 # ------------------------------------------------------------------------------
@@ -37,6 +47,11 @@ def crossing(frequencies, gains_db, level_db):
             fraction = (gains_db[index - 1] - level_db) / (gains_db[index - 1] - gains_db[index])
             return math.exp(low + fraction * (high - low))
     return None
+
+
+def edge(frequencies, gains_db, reference):
+    """3-dB crossing above the reference point, or None when the sweep ends first."""
+    return crossing(frequencies[reference:], gains_db[reference:], gains_db[reference] - LEVEL_DB)
 
 
 def peaking(gains_db, reference_db):
@@ -101,8 +116,8 @@ def check_tones(path, run, f_lo, intermediates):
 
 
 def read_runs(path, window):
-    """Each run as (f_lo, [(f_rf, f_if, v_rf, v_if, v_lo)]), amplitudes from the
-    coherent window; v_lo is None where the run wrote no vlo."""
+    """Each run as (f_lo, [Point]), amplitudes from the coherent window; v_lo is
+    None where the run wrote no vlo."""
     runs = []
     for run, (names, data, resolution) in enumerate(fft.read_blocks(path), start=1):
         for name in ("vif", "vrf"):
@@ -125,21 +140,22 @@ def read_runs(path, window):
             return fft.amplitude(samples[:, names.index(name)], bins[value])
 
         v_lo = tone("vlo", f_lo) if "vlo" in names else None
-        points = [(f_rf, f_if, tone("vrf", f_rf), tone("vif", f_if), v_lo) for f_rf, f_if in zip(radio, intermediates)]
-        largest = max(point[2] for point in points)
+        points = [Point(f_rf, f_if, tone("vrf", f_rf), tone("vif", f_if), v_lo)
+                  for f_rf, f_if in zip(radio, intermediates)]
+        largest = max(point.v_rf for point in points)
         for point in points:
-            if not point[2] >= TONE_SHARE * largest or not point[2] > 0:
+            if not point.v_rf >= TONE_SHARE * largest or not point.v_rf > 0:
                 raise SweepError("%s run %d: the RF at %.6g GHz is %.3g V at the pins, against %.3g V for "
                                  "the run's largest tone; is the tone driven?"
-                                 % (path, run, point[0] / 1e9, point[2], largest))
+                                 % (path, run, point.rf / 1e9, point.v_rf, largest))
         runs.append((f_lo, points))
     return runs
 
 
 def gain_db(point):
-    if not point[3] > 0:
-        raise SweepError("no IF output at %.6g GHz" % (point[1] / 1e9))
-    return 20 * math.log10(point[3] / point[2])
+    if not point.v_if > 0:
+        raise SweepError("no IF output at %.6g GHz" % (point.intermediate / 1e9))
+    return 20 * math.log10(point.v_if / point.v_rf)
 
 
 def find(frequencies, value, what):
@@ -167,13 +183,13 @@ def response(points, key):
 def bandwidth(swept, gains, reference, what):
     """The 3-dB figure, and a lower bound at the top point when the gain never
     falls that far."""
-    edge = crossing(swept, gains, gains[reference] - LEVEL_DB)
+    figure = edge(swept, gains, reference)
     lines = []
-    if edge is None:
-        edge = swept[-1]
+    if figure is None:
+        figure = swept[-1]
         lines.append("the %s gain stays within %.0f dB up to the sweep's top; bw_ghz is its top, "
                      "a lower bound" % (what, LEVEL_DB))
-    return edge, lines
+    return figure, lines
 
 
 def if_sweep(path, window, reference_hz):
@@ -182,20 +198,20 @@ def if_sweep(path, window, reference_hz):
     if len(f_lo) != 1:
         raise SweepError("%s: the LO must stay fixed, the runs hold %s GHz"
                          % (path, ", ".join("%.6g" % (value / 1e9) for value in sorted(f_lo))))
-    points, swept = response([point for _, run in runs for point in run], key=lambda point: point[1])
+    points, swept = response([point for _, run in runs for point in run], key=lambda point: point.intermediate)
     gains = [gain_db(point) for point in points]
     reference = find(swept, reference_hz, "reference IF")
     if reference != 0:
         raise SweepError("the reference IF %.6g GHz must be the lowest point" % (reference_hz / 1e9))
 
-    edge, notes = bandwidth(swept, gains, reference, "IF")
+    width, notes = bandwidth(swept, gains, reference, "IF")
     rise, peak = peaking(gains, gains[reference])
     if peak == len(swept) - 1 and rise > 0:
         notes.append("the gain is largest at the sweep's top, so peaking_db is a lower bound")
-    lines = ["IF %8.3f GHz  RF %8.3f GHz  gain %8.3f dB" % (point[1] / 1e9, point[0] / 1e9, gain)
+    lines = ["IF %8.3f GHz  RF %8.3f GHz  gain %8.3f dB" % (point.intermediate / 1e9, point.rf / 1e9, gain)
              for point, gain in zip(points, gains)]
     lines += notes
-    figures = [("bw_ghz", edge / 1e9), ("peaking_db", rise), ("peak_ghz", swept[peak] / 1e9)]
+    figures = [("bw_ghz", width / 1e9), ("peaking_db", rise), ("peak_ghz", swept[peak] / 1e9)]
     return lines, figures, list(zip(swept, gains))
 
 
@@ -206,50 +222,51 @@ def rf_sweep(path, window, reference_hz, lo_min=None):
         if len(run) != 1:
             raise SweepError("%s: an RF sweep run holds one RF tone, the run at LO %.6g GHz holds %d"
                              % (path, f_lo / 1e9, len(run)))
-        if run[0][4] is None:
+        if run[0].v_lo is None:
             raise SweepError("%s: the run at LO %.6g GHz wrote no vlo" % (path, f_lo / 1e9))
         points.append(run[0])
-    intermediates = {point[1] for point in points}
+    intermediates = {point.intermediate for point in points}
     if max(intermediates) - min(intermediates) > FREQUENCY_SLACK * max(intermediates):
         raise SweepError("%s: the IF must stay fixed, the runs hold %s GHz"
                          % (path, ", ".join("%.6g" % (value / 1e9) for value in sorted(intermediates))))
-    points, swept = response(points, key=lambda point: point[0])
+    points, swept = response(points, key=lambda point: point.rf)
     if lo_min is not None:
         for point in points:
-            if point[4] < lo_min:
+            if point.v_lo < lo_min:
                 raise SweepError("the LO at the pins is %.4f V at an LO of %.6g GHz, below %.4g V, so the "
                                  "sweep is not under its drive condition"
-                                 % (point[4], (point[0] - point[1]) / 1e9, lo_min))
+                                 % (point.v_lo, (point.rf - point.intermediate) / 1e9, lo_min))
     gains = [gain_db(point) for point in points]
     reference = find(swept, reference_hz, "reference RF")
 
-    edge, notes = bandwidth(swept[reference:], gains[reference:], 0, "RF")
+    width, notes = bandwidth(swept, gains, reference, "RF")
     lines = ["RF %8.3f GHz  LO %8.3f GHz  LO at the pins %.4f V  gain %8.3f dB"
-             % (point[0] / 1e9, (point[0] - point[1]) / 1e9, point[4], gain) for point, gain in zip(points, gains)]
+             % (point.rf / 1e9, (point.rf - point.intermediate) / 1e9, point.v_lo, gain)
+             for point, gain in zip(points, gains)]
     lines += notes
-    figures = [("bw_ghz", edge / 1e9), ("lo_pin_min_v", min(point[4] for point in points))]
+    figures = [("bw_ghz", width / 1e9), ("lo_pin_min_v", min(point.v_lo for point in points))]
     return lines, figures, list(zip(swept, gains))
 
 
 def compression(path, window):
     runs = read_runs(path, window)
-    tones = {(point[0], point[1]) for _, run in runs for point in run}
+    tones = {(point.rf, point.intermediate) for _, run in runs for point in run}
     if len(tones) != 1 or any(len(run) != 1 for _, run in runs):
         raise SweepError("%s: every compression run holds the same single RF tone" % path)
     points = [run[0] for _, run in runs]
-    powers = [power_dbm(point[2]) for point in points]
+    powers = [power_dbm(point.v_rf) for point in points]
     gains = [gain_db(point) for point in points]
-    point = compression_point(powers, gains)
+    ip1db = compression_point(powers, gains)
 
     lines = ["input %8.2f dBm  gain %8.3f dB" % pair for pair in zip(powers, gains)]
-    if point is None:
-        point = powers[-1]
+    if ip1db is None:
+        ip1db = powers[-1]
         lines.append("the gain has not fallen %.0f dB at the last step; ip1db_dbm is its input power, "
                      "a lower bound" % COMPRESSION_DB)
-    elif point - powers[0] < REFERENCE_BACKOFF_DB:
+    elif ip1db - powers[0] < REFERENCE_BACKOFF_DB:
         raise SweepError("the first step, %.2f dBm, is less than %.0f dB below the 1-dB point at %.2f dBm, "
-                         "so it is no small-signal reference" % (powers[0], REFERENCE_BACKOFF_DB, point))
-    return lines, [("ip1db_dbm", point)], list(zip(powers, gains))
+                         "so it is no small-signal reference" % (powers[0], REFERENCE_BACKOFF_DB, ip1db))
+    return lines, [("ip1db_dbm", ip1db)], list(zip(powers, gains))
 
 
 def write_table(path, header, rows):

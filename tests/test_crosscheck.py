@@ -7,6 +7,7 @@ import math
 import pytest
 
 from conftest import CASES
+from flowquad import sweep
 from flowquad.analysis import crosscheck
 from flowquad.analysis.matrix import conversion_gain
 from flowquad.analysis.report import F_LO, db
@@ -77,8 +78,8 @@ def test_bandwidth_against_a_lower_bound():
 def test_if_bandwidth_halved_fails():
     # the same shape at half the frequency: every crossing halves
     halved = {"if_sweep": ([value / 2 for value in IF_HZ], FLAT_IF), "rf_sweep": (RF_HZ, FLAT_RF)}
-    simulated = crosscheck.edge(halved["if_sweep"][0], FLAT_IF, 0)
-    predicted = crosscheck.edge(IF_HZ, FLAT_IF, 0)
+    simulated = sweep.edge(halved["if_sweep"][0], FLAT_IF, 0)
+    predicted = sweep.edge(IF_HZ, FLAT_IF, 0)
     assert simulated == pytest.approx(predicted / 2, rel=1e-12)
     assert not crosscheck.bandwidths_agree(simulated, predicted, IF_HZ[-1])
 

@@ -131,11 +131,6 @@ def point(frequencies, value):
     raise CrossCheckError("the sweep has no point at %.6g GHz" % (value / 1e9))
 
 
-def edge(frequencies, gains, reference):
-    """3-dB crossing above the reference, or None when the sweep ends first."""
-    return sweep.crossing(frequencies[reference:], gains[reference:], gains[reference] - sweep.LEVEL_DB)
-
-
 def bandwidths_agree(simulated, predicted, top):
     """Both crossings within the ratio, or a crossing beyond top / ratio where
     the other sweep ended above its level."""
@@ -166,7 +161,7 @@ def compare(simulated, predicted):
     for table, name, at in (("if_sweep", "IF", IF_REFERENCE), ("rf_sweep", "RF", F_RF)):
         frequencies = simulated[table][0]
         reference = point(frequencies, at)
-        edges = [edge(frequencies, gains, reference) for gains in (simulated[table][1], predicted[table][1])]
+        edges = [sweep.edge(frequencies, gains, reference) for gains in (simulated[table][1], predicted[table][1])]
         shown = [value / 1e9 if value is not None else math.nan for value in edges]
         rows.append(("%s 3-dB bandwidth, GHz" % name, shown[0], shown[1],
                      "ratio within %.1f (nan: above %.1f GHz)" % (BANDWIDTH_RATIO, frequencies[-1] / 1e9),
