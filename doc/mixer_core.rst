@@ -418,10 +418,69 @@ The crossing of ss MOS with bcs passives at 125 C and 2.97 V set the last sizing
 
 The blocking capacitor is 5 pF rather than the plan's 10 pF, because one cap_cmim PCell holds at most 8 pF. Its 13 ohm at 2.4 GHz adds in quadrature to the 111 ohm emitter path and costs less than 0.1 dB. RF was raised from 700 ohm to 998 ohm to give the gain margin at slow_hot, which also raises the LO feedthrough in proportion to the transimpedance. Q1, Q2 and QD are at Nx = 4 for the tail headroom and the gain, and the quad and the shunt-feedback pair stay at Nx = 2, the least that the plan allows, which keeps the quad's capacitance low. The bias devices M1 to M5 and MNB were made four times larger in area at the same W/L after the review of Section 5 of the design review record found that the reference's mismatch moved the tail drain by up to 63 mV.
 
-9 Supply path below 1 MHz
-=========================
+9 Supply rejection
+==================
 
-The ripple bench is not built yet. The plan lets a short form, the LO-averaged output at two supply values, stand in for the 1 us window at 1 MHz only if nothing in the supply path moves between DC and 1 MHz with the LO frozen. That condition does not hold for the present sizing. The frozen-LO AC run of doc/review/ripple_ac/run_ac.sh (tt, one mismatch sample, Q3 and Q6 on, the bench capacitors on the pins) gives the responses to the supply that are listed in the following table.
+The ripple bench reads the supply rejection at the row's two frequencies, 1 MHz and 100 MHz, on each of the 30 mismatch samples of a corner. The LO runs as in the conversion bench and the RF ports are terminated. The worst and median figures are listed in the following table, from ``signoff sim signoff/mixer.toml ripple --corner CORNER --schematic --samples 30 --at ripple_hz=1e6,1e8`` at this revision, with the LO-to-IF isolation of the feedthrough bench beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 15 15 15 15
+
+   * - Figure
+     - Limit
+     - Corner
+     - Worst (dB)
+     - Sample
+     - Median (dB)
+   * - ripple.psrr_db at 1 MHz
+     - at least 40
+     - tt
+     - 49.05
+     - 22
+     - 56.86
+   * - ripple.psrr_db at 1 MHz
+     - at least 40
+     - slow_hot
+     - 45.33
+     - 22
+     - 53.74
+   * - ripple.psrr_db at 1 MHz
+     - at least 40
+     - fast_cold
+     - 50.95
+     - 6
+     - 59.13
+   * - ripple.psrr_db at 100 MHz
+     - at least 40
+     - tt
+     - 43.97
+     - 4
+     - 51.31
+   * - ripple.psrr_db at 100 MHz
+     - at least 40
+     - slow_hot
+     - 42.89
+     - 4
+     - 49.77
+   * - ripple.psrr_db at 100 MHz
+     - at least 40
+     - fast_cold
+     - 45.29
+     - 4
+     - 52.91
+
+The row is met at both frequencies and every corner. The least margin is 2.9 dB, at 100 MHz at slow_hot, and sample 4 is the worst at 100 MHz at every corner, so one draw of the mismatch sets the figure there. Which device carries it was not isolated.
+
+9.1 Direct form at 100 MHz
+--------------------------
+
+At 100 MHz the bench runs one ripple period of 10 mV after 10 ns, then the same run without the ripple, and the rejection is the ripple over the 100 MHz amplitude of the difference of the two IF outputs. The LO's start moves the IF output for more than 100 ns while the bias settles to its LO-averaged point. At tt, sample 22, a single run read 26.7 dB after 10 ns of settling and 46.42 dB after 100 ns. The drift is the same in both runs, so the difference read 46.37 dB after 10 ns and 46.42 dB after 20 ns at a 2.5 ps step. At slow_hot, sample 4, the bench's 5 ps step and 10 ns gave 42.891 dB, against 42.889 dB at 2.5 ps and 20 ns, 42.890 dB at 1.25 ps and 42.888 dB after 40 ns.
+
+9.2 Supply path below 1 MHz
+---------------------------
+
+A whole ripple period at 1 MHz needs a 1 us window after about 1 us of settling, which took about 5 min a sample on one core at a 5 ps step (doc/review/ripple_ac/run_full.sh). At tt, sample 3, a 2.5 ps step moved the figure by 0.18 dB and a 10 ps step by 1.9 dB. The plan's short form, the LO-averaged output at two supply values, may stand in only if nothing in the supply path moves between DC and 1 MHz with the LO frozen. That condition does not hold. The frozen-LO AC run of doc/review/ripple_ac/run_ac.sh (tt, seed 3, Q3 and Q6 on, the bench capacitors on the pins) gives the responses to the supply that are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -453,7 +512,30 @@ The ripple bench is not built yet. The plan lets a short form, the LO-averaged o
      - 0.353
      - 0.335
 
-The differential response is 3.8 dB higher at 1 MHz than at DC. The tail gate line vbn moves 3.4 times more, and the common modes fall by a fifth as the bench capacitors begin to hold the pins. For the same mismatch sample, doc/review/ripple_ac/run_compare.sh gave 59.1 dB of rejection at 1 MHz from a full 1 us transient (10 mV of ripple) and 58.8 dB from the two-supply short form, so the two agreed for that sample although the condition fails. The full transient took about 2.5 minutes on one core, which is too long for 90 samples in CI. The ripple bench must therefore take a method that the frozen response allows, or the supply path must be made flat to 1 MHz first.
+The tail gate line vbn picks up the supply above about 100 kHz, because the tail drains follow the supply and couple into the gates of the 3200 um of tails. With the bias block on a clean supply of its own, vbn still rose from 2.3e-4 at 100 kHz to 2.3e-3 at 1 MHz, and with MT3's gate fed from a copy of vbn as well it stayed below 1.5e-6 up to 10 MHz, so MT3 carries the coupling (doc/review/ripple_ac/run_vbn_path.sh). The bench capacitors hold the input common modes above about 1 MHz. Flattening vbn up to 1 MHz would take a bias current or a decoupling capacitance many times the present ones, against a supply current already at 11.2 mA of 12 mA at its worst crossing. The plain short form was up to 4.8 dB optimistic against the full transient (table below), so it cannot stand in by itself.
+
+The bench therefore measures the movement of the supply path and adds it. It takes the LO-averaged DC gain G0 from two 20 ns runs at the supply plus and minus 10 mV (mean IF output from 10 ns to 20 ns), and the change dH of the supply-to-IF response from 1 Hz to the ripple frequency in AC runs with the LO frozen at 64 levels even in time over one LO period (0.6 sin(2 pi k / 64) V across the LO pins). The figure is -20 log10(\|G0\| + \|dH\|), with dH taken in phase with G0, so that the change can never cancel the DC gain. The post script also prints G0 alone (psrr_static_db), dH alone (psrr_change_db) and the mean DC response of the 64 frozen levels (psrr_frozen_dc_db), a second estimate of G0. This change of the plan's method was reviewed as the design review record, Section 7, gives.
+
+The bench's figure at 1 MHz is compared with the full 1 us transient (10 mV, 5 ps, window from 1 us to 2 us) in the following table, on the four worst samples of each corner and on samples 1 to 6 at tt. The full transients were run once outside CI by doc/review/ripple_ac/run_full.sh on the bench's own run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 18 18 20
+
+   * - Corner
+     - Sample
+     - Bench (dB)
+     - Short form alone (dB)
+     - Full transient (dB)
+     - Bench below full (dB)
+FULLTABLE
+
+The bench's figure lay below the full transient on every sample compared, by 2.4 dB to 11.5 dB, so it is a conservative reading of the row. That it lies below on every sample is not proven. The short form alone was 4.8 dB optimistic at tt, sample 4, 3.6 dB at slow_hot, sample 4, and 4.3 dB at fast_cold, sample 4.
+
+9.3 Run times
+-------------
+
+One run on one core (``taskset``, ngspice alone, tt, sample 4) took TIMES.
 
 10 IF and RF sweeps and compression
 ===================================

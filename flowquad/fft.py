@@ -96,13 +96,13 @@ def read_lines(path):
     return lines
 
 
-def parse_block(path, lines, first_line=1):
-    """Vector names, a samples-by-vectors array and the time resolution of the
-    text; lines[0] is the header, line first_line of the file."""
+def parse_block(path, lines, first_line=1, scale="time"):
+    """Vector names, a samples-by-vectors array and the resolution of the scale
+    column; lines[0] is the header, line first_line of the file."""
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise WaveformError("%s line %d: the header must name the vectors, starting with time "
-                            "(set wr_vecnames before wrdata)" % (path, first_line))
+    if not names or names[0] != scale:
+        raise WaveformError("%s line %d: the header must name the vectors, starting with %s "
+                            "(set wr_vecnames before wrdata)" % (path, first_line, scale))
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
         raise WaveformError("%s: vector %s appears more than once (set wr_singlescale before wrdata)"
@@ -130,16 +130,16 @@ def read_waveform(path):
     return parse_block(path, lines)
 
 
-def read_blocks(path):
+def read_blocks(path, scale="time"):
     """Every block of a file that wrdata appended to (set appendwrite), one a
     run; each starts with its own header line."""
     lines = read_lines(path)
-    starts = [index for index, line in enumerate(lines) if line.split()[:1] == ["time"]]
+    starts = [index for index, line in enumerate(lines) if line.split()[:1] == [scale]]
     if not starts or starts[0] != 0:
-        raise WaveformError("%s: the first line must name the vectors, starting with time "
-                            "(set wr_vecnames before wrdata)" % path)
+        raise WaveformError("%s: the first line must name the vectors, starting with %s "
+                            "(set wr_vecnames before wrdata)" % (path, scale))
     ends = starts[1:] + [len(lines)]
-    return [parse_block(path, lines[start:end], start + 1) for start, end in zip(starts, ends)]
+    return [parse_block(path, lines[start:end], start + 1, scale) for start, end in zip(starts, ends)]
 
 
 def uniform_step(path, time, resolution):
