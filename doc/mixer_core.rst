@@ -244,8 +244,23 @@ The figures of the benches at the three corners are listed in the following tabl
      - -16.9
      - -13.6
      - -19.6
+   * - ripple.psrr_db at 1 MHz (dB), worst of 30 samples
+     - at least 40
+     - 49.05
+     - 45.33
+     - 50.95
+   * - ripple.psrr_db at 100 MHz (dB), worst of 30 samples
+     - at least 40
+     - 43.97
+     - 42.89
+     - 45.29
+   * - feedthrough.lo_if_db (dB), worst of 30 samples
+     - at least 30
+     - 35.0
+     - 34.4
+     - 34.7
 
-The sweep and compression figures are from ``signoff sim signoff/mixer.toml BENCH --schematic`` for if_sweep, rf_sweep and compression, and their methods are given in Section 10. The design target of 12 dB at slow_hot before extraction is met with 2.4 dB to spare. The largest VCE is that of a quad device at fast_cold. The quad base-collector forward bias and the tail drain pull against each other through the LO drop, and both are set against the crossings of Section 7 rather than the three corners, where the margins are wider.
+The sweep and compression figures are from ``signoff sim signoff/mixer.toml BENCH --schematic`` for if_sweep, rf_sweep and compression, and their methods are given in Section 10. The mismatch figures and their medians are given in Sections 4 and 9. The design target of 12 dB at slow_hot before extraction is met with 2.4 dB to spare. The largest VCE is that of a quad device at fast_cold. The quad base-collector forward bias and the tail drain pull against each other through the LO drop, and both are set against the crossings of Section 7 rather than the three corners, where the margins are wider.
 
 4 LO-to-IF isolation
 ====================
@@ -514,7 +529,7 @@ A whole ripple period at 1 MHz needs a 1 us window after about 1 us of settling,
 
 The tail gate line vbn picks up the supply above about 100 kHz, because the tail drains follow the supply and couple into the gates of the 3200 um of tails. With the bias block on a clean supply of its own, vbn still rose from 2.3e-4 at 100 kHz to 2.3e-3 at 1 MHz, and with MT3's gate fed from a copy of vbn as well it stayed below 1.5e-6 up to 10 MHz, so MT3 carries the coupling (doc/review/ripple_ac/run_vbn_path.sh). The bench capacitors hold the input common modes above about 1 MHz. Flattening vbn up to 1 MHz would take a bias current or a decoupling capacitance many times the present ones, against a supply current already at 11.2 mA of 12 mA at its worst crossing. The plain short form was up to 4.8 dB optimistic against the full transient (table below), so it cannot stand in by itself.
 
-The bench therefore measures the movement of the supply path and adds it. It takes the LO-averaged DC gain G0 from two 20 ns runs at the supply plus and minus 10 mV (mean IF output from 10 ns to 20 ns), and the change dH of the supply-to-IF response from 1 Hz to the ripple frequency in AC runs with the LO frozen at 64 levels even in time over one LO period (0.6 sin(2 pi k / 64) V across the LO pins). The figure is -20 log10(\|G0\| + \|dH\|), with dH taken in phase with G0, so that the change can never cancel the DC gain. The post script also prints G0 alone (psrr_static_db), dH alone (psrr_change_db) and the mean DC response of the 64 frozen levels (psrr_frozen_dc_db), a second estimate of G0. This change of the plan's method was reviewed as the design review record, Section 7, gives.
+The bench therefore measures the movement of the supply path and adds it. It takes the LO-averaged DC gain G0 from two 20 ns runs at the supply plus and minus 10 mV (mean IF output from 10 ns to 20 ns, at a 5 ps step that moved G0 of tt, sample 22, by 0.01 dB against 2.5 ps), and the change dH of the supply-to-IF response from 1 Hz to the ripple frequency in AC runs with the LO frozen at 64 levels even in time over one LO period (0.6 sin(2 pi k / 64) V across the LO pins). The figure is -20 log10(\|G0\| + \|dH\|), with dH taken in phase with G0, so that the change can never cancel the DC gain. The post script also prints G0 alone (psrr_static_db), dH alone (psrr_change_db) and the mean DC response of the 64 frozen levels (psrr_frozen_dc_db), a second estimate of G0. This change of the plan's method was reviewed as the design review record, Section 7, gives.
 
 The bench's figure at 1 MHz is compared with the full 1 us transient (10 mV, 5 ps, window from 1 us to 2 us) in the following table, on the four worst samples of each corner and on samples 1 to 6 at tt. The full transients were run once outside CI by doc/review/ripple_ac/run_full.sh on the bench's own run folders.
 
@@ -528,14 +543,109 @@ The bench's figure at 1 MHz is compared with the full 1 us transient (10 mV, 5 p
      - Short form alone (dB)
      - Full transient (dB)
      - Bench below full (dB)
-FULLTABLE
+   * - tt
+     - 1
+     - 53.53
+     - 60.01
+     - 59.03
+     - 5.50
+   * - tt
+     - 2
+     - 55.53
+     - 63.70
+     - 67.06
+     - 11.52
+   * - tt
+     - 3
+     - 53.25
+     - 59.53
+     - 59.10
+     - 5.85
+   * - tt
+     - 4
+     - 50.50
+     - 58.04
+     - 53.27
+     - 2.76
+   * - tt
+     - 5
+     - 54.33
+     - 61.83
+     - 58.88
+     - 4.55
+   * - tt
+     - 6
+     - 49.53
+     - 56.71
+     - 56.12
+     - 6.59
+   * - tt
+     - 7
+     - 50.66
+     - 57.35
+     - 56.87
+     - 6.21
+   * - tt
+     - 22
+     - 49.05
+     - 56.20
+     - 57.16
+     - 8.11
+   * - slow_hot
+     - 4
+     - 49.17
+     - 55.10
+     - 51.55
+     - 2.39
+   * - slow_hot
+     - 6
+     - 46.44
+     - 50.65
+     - 51.73
+     - 5.29
+   * - slow_hot
+     - 7
+     - 47.71
+     - 51.40
+     - 52.49
+     - 4.77
+   * - slow_hot
+     - 22
+     - 45.33
+     - 49.09
+     - 51.62
+     - 6.28
+   * - fast_cold
+     - 4
+     - 51.66
+     - 59.09
+     - 54.84
+     - 3.18
+   * - fast_cold
+     - 6
+     - 50.95
+     - 57.88
+     - 55.55
+     - 4.60
+   * - fast_cold
+     - 7
+     - 52.42
+     - 59.53
+     - 58.54
+     - 6.11
+   * - fast_cold
+     - 22
+     - 51.14
+     - 58.75
+     - 58.73
+     - 7.59
 
 The bench's figure lay below the full transient on every sample compared, by 2.4 dB to 11.5 dB, so it is a conservative reading of the row. That it lies below on every sample is not proven. The short form alone was 4.8 dB optimistic at tt, sample 4, 3.6 dB at slow_hot, sample 4, and 4.3 dB at fast_cold, sample 4.
 
 9.3 Run times
 -------------
 
-One run on one core (``taskset``, ngspice alone, tt, sample 4) took TIMES.
+One run on one core (``taskset``, ngspice alone, tt, sample 4) took 9.6 s at 1 MHz (two 20 ns transients and 64 AC runs), 4.8 s at 100 MHz (two 20 ns transients) and 3.0 s for the feedthrough bench. A sample of the two mismatch rows thus takes 17.4 s, and the 90 samples of the three corners about 26 min of one core. The time of the mismatch runs inside CI is given in the design review record, Section 4.
 
 10 IF and RF sweeps and compression
 ===================================

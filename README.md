@@ -49,6 +49,7 @@ The sources are arranged as in the following table.
 | flowquad/hbt_probes.py | The headroom bench's list of every npn13G2, from the netlist, and its check |
 | flowquad/startup.py | Post script of the startup bench: ratio to the forced start-up-free current, time to 95 % and start-up current |
 | flowquad/sweep.py | Post script of the IF sweep, RF sweep and compression benches: 3-dB bandwidth, IF peaking and input 1-dB compression from runs appended to one file |
+| flowquad/ripple.py | Post script of the ripple bench: supply rejection from the direct form at 100 MHz and from the short form with the frozen-LO change at 1 MHz |
 | flowquad/analysis/ | Hand analysis of the core: kit values and operating points, the three-frequency conversion matrix, sympy closed forms, stage simulations, the report (`make analysis`) and the comparison with the simulated sweeps at tt (crosscheck.py) |
 | schematic/ | xschem schematics and symbols of mixer_core and mixer_bias |
 | benches/ | ngspice decks of the benches that signoff runs |
