@@ -301,3 +301,45 @@ The joined route primitive (joined_route) and the passages of the ring check wer
      - recorded
 
 After the review, signoff's extraction of joined_rppd_route_pair with its 10 um outer ring took 9.6 min with parasitics "rc", against 8.6 s for the same cell with a 1 um ring, run once outside CI. That cell is extracted with parasitics "c", and its legs are traced (release1:tool:magic_r:joined_route in signoff/pending).
+
+7 Review of the ripple method
+=============================
+
+The plan lets the short form stand in for the 1 us window at 1 MHz only if nothing in the supply path moves between DC and 1 MHz with the LO frozen. That does not hold for the sized core (mixer core sizing record, Section 9.2), so the ripple bench was given another method at 1 MHz: the LO-averaged DC gain G0 from the short form, with the frozen-LO change of the supply-to-IF response from DC to the ripple frequency added in phase, and a direct form at 100 MHz that subtracts a run without the ripple. The change was reviewed by a reviewer who had only the row, the bench conditions, the plan's paragraph on the short form, the findings that led to the change and the change itself. The reviewer ran the bench's own run folders again with edited control sections, four full 1 us transients among them. Those decks and scripts were not kept, and the full transients of the samples that the findings name were run again by doc/review/ripple_ac/run_full.sh (mixer core sizing record, Section 9.2). The reviewer found no sample on which the bench read above the full transient. The findings are listed in the following table, each with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Action
+     - Status
+   * - 1
+     - The frozen-LO change is not the change of the circuit with the LO running. At slow_hot, sample 24, the running change from DC to 1 MHz (full transient less G0) was 3.90e-4 against a frozen change of 1.47e-5, because the changes of the two switching states cancelled in the mean. At slow_hot, sample 22, the two changes pointed almost opposite ways. Had the change of sample 24 pointed along G0, the bench would have read 4.7 dB above the full transient (reasoned from the run, not simulated).
+     - medium
+     - The change is taken as the mean over the 64 LO levels of the size of each level's change, so the two states cannot cancel. On the three samples with full runs it is 2.52e-3, 1.62e-3 and 1.02e-3 against running changes of 1.04e-3, 3.63e-4 and 3.90e-4.
+     - mended; not proven, so the full comparison of item 2 stands
+   * - 2
+     - The comparison with the full transient had no check and took the worst samples, where the bench's figure is loosest (6.3 dB and 7.6 dB below the full transient at slow_hot and fast_cold).
+     - medium
+     - doc/review/ripple_ac/run_full.sh reads the bench's figure from the run's post.log and exits 1 when the full transient lies below it. At each corner the comparison takes the four worst samples and the sample whose frozen change cancels most (tt 10, slow_hot 24, fast_cold 24).
+     - mended; run once outside CI (mixer core sizing record, Section 9.2)
+   * - 3
+     - The frozen levels' mean DC response, printed as a second estimate of G0, was compared with nothing. It had the opposite sign to G0 on 4 of the 90 runs and differed by up to 5.4 dB, and on 9 runs its error exceeded the change it supplied.
+     - low
+     - The frozen model's own error at DC, the distance of its mean DC response from G0, is added to the figure.
+     - mended
+   * - 4
+     - At 1 MHz the figure is a conservative reading, 2.8 dB to 11.6 dB below the full transient, under the same name as the measured figure at 100 MHz.
+     - low
+     - The figure's name is the locked row's. The sizing record and the open item say that the 1 MHz figure is a conservative reading and give the full figures beside it.
+     - recorded
+   * - 5
+     - Figures above about 65 dB rest on output differences of a few microvolts, about the size of a solver artefact seen in step runs at fast_cold, sample 16, which moved with the time step and the drive. The benches keep ngspice's default tolerances.
+     - low
+     - None. The worst samples carry 35 uV to 75 uV at the output, and the row is judged on the worst sample.
+     - recorded
+
+The reviewer also ran checks that held. The direct form at 100 MHz moved by less than 0.01 dB for settling times from 20 ns to 200 ns at the three corners and for steps of 1.25 ps to 5 ps. 32 to 256 frozen levels agreed within 0.1 dB, and G0 from 10 ns to 20 ns lay within 0.2 dB of G0 from 190 ns to 200 ns. Subtracting a run without the ripple from the full transient moved it by 0.3 dB. The items were mended after the review and not reviewed a second time.

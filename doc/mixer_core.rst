@@ -485,7 +485,7 @@ The ripple bench reads the supply rejection at the row's two frequencies, 1 MHz 
      - 4
      - 52.91
 
-The row is met at both frequencies and every corner. The least margin is 2.9 dB, at 100 MHz at slow_hot, and sample 4 is the worst at 100 MHz at every corner, so one draw of the mismatch sets the figure there. Which device carries it was not isolated.
+The row is met at both frequencies and every corner. The least margin is 2.9 dB, at 100 MHz at slow_hot, and sample 4 is the worst at 100 MHz at every corner, so one draw of the mismatch sets the figure there. Run again with one kind of mismatch at a time (doc/review/ripple_ac/run_split.sh), slow_hot, sample 4, at 100 MHz gave 47.4 dB with the HBT mismatch alone, 74.1 dB with the resistors alone and no differential output with the MOS devices alone, against 42.9 dB with all. Sample 22 at 1 MHz gave 54.8 dB, 62.8 dB and none, against 45.3 dB. The HBT mismatch sets both figures, and the MOS mismatch adds to it only together with the HBTs' imbalance. Which HBT carries it was not isolated.
 
 9.1 Direct form at 100 MHz
 --------------------------
@@ -529,7 +529,7 @@ A whole ripple period at 1 MHz needs a 1 us window after about 1 us of settling,
 
 The tail gate line vbn picks up the supply above about 100 kHz, because the tail drains follow the supply and couple into the gates of the 3200 um of tails. With the bias block on a clean supply of its own, vbn still rose from 2.3e-4 at 100 kHz to 2.3e-3 at 1 MHz, and with MT3's gate fed from a copy of vbn as well it stayed below 1.5e-6 up to 10 MHz, so MT3 carries the coupling (doc/review/ripple_ac/run_vbn_path.sh). The bench capacitors hold the input common modes above about 1 MHz. Flattening vbn up to 1 MHz would take a bias current or a decoupling capacitance many times the present ones, against a supply current already at 11.2 mA of 12 mA at its worst crossing. The plain short form was up to 4.8 dB optimistic against the full transient (table below), so it cannot stand in by itself.
 
-The bench therefore measures the movement of the supply path and adds it. It takes the LO-averaged DC gain G0 from two 20 ns runs at the supply plus and minus 10 mV (mean IF output from 10 ns to 20 ns, at a 5 ps step that moved G0 of tt, sample 22, by 0.01 dB against 2.5 ps), and the change dH of the supply-to-IF response from 1 Hz to the ripple frequency in AC runs with the LO frozen at 64 levels even in time over one LO period (0.6 sin(2 pi k / 64) V across the LO pins). The figure is -20 log10(\|G0\| + \|dH\|), with dH taken in phase with G0, so that the change can never cancel the DC gain. The post script also prints G0 alone (psrr_static_db), dH alone (psrr_change_db) and the mean DC response of the 64 frozen levels (psrr_frozen_dc_db), a second estimate of G0. This change of the plan's method was reviewed as the design review record, Section 7, gives.
+The bench therefore measures the movement of the supply path and adds it. It takes the LO-averaged DC gain G0 from two 20 ns runs at the supply plus and minus 10 mV (mean IF output from 10 ns to 20 ns, at a 5 ps step that moved G0 of tt, sample 22, by 0.01 dB against 2.5 ps). It then runs the supply-to-IF response in AC from 1 Hz to the ripple frequency with the LO frozen at 64 levels even in time over one LO period (0.6 sin(2 pi k / 64) V across the LO pins). The figure is -20 log10(\|G0\| + m + e), where m is the mean over the 64 levels of the size of each level's change from 1 Hz to the ripple frequency, and e is the distance of the levels' mean response at 1 Hz from G0, the frozen model's own error at DC. The sizes are added, so no part can cancel another, and the sizes of the changes are averaged rather than the changes, so the two switching states cannot cancel either. The post script also prints G0 alone (psrr_static_db), m alone (psrr_change_db) and the levels' mean response at 1 Hz (psrr_frozen_dc_db). This change of the plan's method, and the rule for m and e that its review brought in, are given in the design review record, Section 7.
 
 The bench's figure at 1 MHz is compared with the full 1 us transient (10 mV, 5 ps, window from 1 us to 2 us) in the following table, on the four worst samples of each corner and on samples 1 to 6 at tt. The full transients were run once outside CI by doc/review/ripple_ac/run_full.sh on the bench's own run folders.
 
@@ -650,7 +650,7 @@ One run on one core (``taskset``, ngspice alone, tt, sample 4) took 9.6 s at 1 M
 10 IF and RF sweeps and compression
 ===================================
 
-The IF sweep holds the LO at 2.0 GHz and drives nine RF tones at once in each of three runs, with RF = LO + IF and the IF points on the 100 MHz grid from 0.1 GHz to 49.4 GHz. A tone at IF_k reaches the output only at |IF_k + n 2 GHz|, so no two IF points of a run are equal or opposite modulo 2 GHz and none lies on a multiple of 1 GHz. The post script refuses a run that breaks this rule. Each tone is -47 dBm at the pins. Nine tones of -40 dBm lowered the gain by 0.16 dB through cross-compression, and nine of -46 dBm by 0.04 dB. The gain at 0.4 GHz, 15.83 dB at tt, agrees with the conversion bench's 15.82 dB at -30 dBm. The bandwidth and peaking are taken against the gain at 0.1 GHz, the lowest point, and the crossing is interpolated in log frequency. Halving the time step of every run (and more, to 0.25 ps) moved no gain by more than 0.023 dB and the bandwidth by 0.001 GHz at tt.
+The IF sweep holds the LO at 2.0 GHz and drives nine RF tones at once in each of three runs, with RF = LO + IF and the IF points on the 100 MHz grid from 0.1 GHz to 49.4 GHz. A tone at IF_k reaches the output only at \|IF_k + n 2 GHz\|, so no two IF points of a run are equal or opposite modulo 2 GHz and none lies on a multiple of 1 GHz. The post script refuses a run that breaks this rule. Each tone is -47 dBm at the pins. Nine tones of -40 dBm lowered the gain by 0.16 dB through cross-compression, and nine of -46 dBm by 0.04 dB. The gain at 0.4 GHz, 15.83 dB at tt, agrees with the conversion bench's 15.82 dB at -30 dBm. The bandwidth and peaking are taken against the gain at 0.1 GHz, the lowest point, and the crossing is interpolated in log frequency. Halving the time step of every run (and more, to 0.25 ps) moved no gain by more than 0.023 dB and the bandwidth by 0.001 GHz at tt.
 
 The IF peaking misses the stretch limit at tt and slow_hot. The response rises from 0.1 GHz to its peak near 8 GHz because the RF rises with the IF, and CE and the tail capacitance lift the transconductor's Gm toward its peaking zero, as the hand analysis predicts. The bandwidth is at least 19.7 GHz at every corner, about five times the limit.
 

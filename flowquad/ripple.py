@@ -11,15 +11,15 @@ import numpy as np
 
 from . import fft
 
-LO_HZ          = 2e9
-DIRECT_FROM_HZ = 10e6       # below this the short form stands in for the ripple window
-SETTLE_S       = 10e-9      # direct form, before its one ripple period
-STATIC_WINDOW  = (10e-9, 20e-9)
-LOW_HZ         = 1.0        # the DC point of the frozen-LO AC runs
-LEAST_PHASES   = 32         # frozen LO levels in one period
-LEVEL_SLACK    = 1e-6       # volts, of each frozen level against its place on the sine
+LO_HZ           = 2e9
+DIRECT_FROM_HZ  = 10e6      # below this the short form stands in for the ripple window
+SETTLE_S        = 10e-9     # direct form, before its one ripple period
+STATIC_WINDOW   = (10e-9, 20e-9)
+LOW_HZ          = 1.0       # the DC point of the frozen-LO AC runs
+LEAST_PHASES    = 32        # frozen LO levels in one period
+LEVEL_SLACK     = 1e-6      # volts, of each frozen level against its place on the sine
 FREQUENCY_SLACK = 1e-6      # relative
-FLAT_SLACK     = 1e-9       # volts, of the supply in a static run
+FLAT_SLACK      = 1e-9      # volts, of the supply in a static run
 
 DIRECT_FILE = "ripple.txt"
 STATIC_FILE = "ripple_static.txt"
@@ -106,8 +106,9 @@ def static_gain(path, window=STATIC_WINDOW):
 
 
 def frozen_change(path, ripple_hz):
-    """Mean over the LO period of the frozen-LO supply-to-IF response's change
-    from DC to the ripple frequency (complex), and the mean DC response."""
+    """Mean over the LO period of the size of the frozen-LO supply-to-IF
+    response's change from DC to the ripple frequency, and the mean DC response
+    (complex)."""
     blocks = fft.read_blocks(path, scale="frequency")
     if len(blocks) < LEAST_PHASES:
         raise RippleError("%s holds %d frozen LO levels, fewer than %d" % (path, len(blocks), LEAST_PHASES))
@@ -138,18 +139,20 @@ def frozen_change(path, ripple_hz):
     if not peak > 0:
         raise RippleError("%s: every frozen LO level is 0 V" % path)
 
-    change = sum(b - a for a, b in zip(low, high)) / count
+    # Sizes, not phasors: the two switching states must not cancel
+    change = sum(abs(b - a) for a, b in zip(low, high)) / count
     return change, sum(low) / count
 
 
 def short_form(folder, ripple_hz):
-    """Rejection in dB, taken as the LO-averaged DC gain plus the frozen-LO
-    change in phase with it, and the two parts on their own."""
+    """Rejection in dB from the LO-averaged DC gain, the frozen-LO change and
+    the frozen model's own error at DC, all taken in phase; and the parts."""
     gain = static_gain(os.path.join(folder, STATIC_FILE))
     change, frozen_dc = frozen_change(os.path.join(folder, FROZEN_FILE), ripple_hz)
-    return [("psrr_db", rejection_db(abs(gain) + abs(change))),
+    model_error = abs(gain - frozen_dc)
+    return [("psrr_db", rejection_db(abs(gain) + change + model_error)),
             ("psrr_static_db", rejection_db(abs(gain))),
-            ("psrr_change_db", rejection_db(abs(change))),
+            ("psrr_change_db", rejection_db(change)),
             ("psrr_frozen_dc_db", rejection_db(abs(frozen_dc)))]
 
 

@@ -162,16 +162,22 @@ def test_direct_form_refuses_a_run_too_short_to_settle(tmp_path):
 
 def test_short_form_gives_the_hand_value(tmp_path):
     # 1e-3 static and 1e-3 of change in quadrature, taken in phase: 2e-3, 53.98 dB
-    values = figures(run(short_folder(tmp_path), F_SLOW))
+    values = figures(run(short_folder(tmp_path, dc=1e-3), F_SLOW))
     assert values["psrr_db"] == pytest.approx(-20 * math.log10(2e-3), abs=1e-3)
     assert values["psrr_static_db"] == pytest.approx(60.0, abs=1e-3)
     assert values["psrr_change_db"] == pytest.approx(60.0, abs=1e-3)
-    assert values["psrr_frozen_dc_db"] == pytest.approx(-20 * math.log10(2e-4), abs=1e-3)
+    assert values["psrr_frozen_dc_db"] == pytest.approx(60.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("dc, total", [(0.5e-3, 2.5e-3), (-1e-3, 4e-3), (1.5e-3, 2.5e-3)])
+def test_the_frozen_model_error_at_dc_adds(tmp_path, dc, total):
+    values = figures(run(short_folder(tmp_path, dc=dc), F_SLOW))
+    assert values["psrr_db"] == pytest.approx(-20 * math.log10(total), abs=1e-3)
 
 
 def test_a_change_against_the_static_gain_still_adds(tmp_path):
     # The change is never allowed to cancel the static gain
-    values = figures(run(short_folder(tmp_path, gain=1e-3, change=-1e-3), F_SLOW))
+    values = figures(run(short_folder(tmp_path, gain=1e-3, change=-1e-3, dc=1e-3), F_SLOW))
     assert values["psrr_db"] == pytest.approx(-20 * math.log10(2e-3), abs=1e-3)
 
 
@@ -189,6 +195,12 @@ def test_unequal_changes_are_averaged_over_the_period(tmp_path):
     assert change == pytest.approx(2e-3, rel=1e-6)
     reverse = write(tmp_path, "reverse.txt", frozen_runs(changes[::-1]))
     assert ripple.frozen_change(str(reverse), F_SLOW)[0] == pytest.approx(change, rel=1e-6)
+
+
+def test_changes_of_opposite_sign_do_not_cancel(tmp_path):
+    changes = [1e-3 if index < 32 else -1e-3 for index in range(64)]
+    path = write(tmp_path, ripple.FROZEN_FILE, frozen_runs(changes))
+    assert ripple.frozen_change(str(path), F_SLOW)[0] == pytest.approx(1e-3, rel=1e-6)
 
 
 @pytest.mark.parametrize("count, good", [(31, False), (32, True)])
@@ -238,7 +250,7 @@ def test_static_runs_at_one_supply_fail(tmp_path):
 
 
 def test_no_response_at_all_fails(tmp_path):
-    fails(run(short_folder(tmp_path, gain=0.0, change=0.0), F_SLOW), "has no rejection in dB")
+    fails(run(short_folder(tmp_path, gain=0.0, change=0.0, dc=0.0), F_SLOW), "has no rejection in dB")
 
 
 # ------------------------------------------------------------------------------
