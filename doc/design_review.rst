@@ -325,7 +325,7 @@ The plan lets the short form stand in for the 1 us window at 1 MHz only if nothi
      - The comparison with the full transient had no check and took the worst samples, where the bench's figure is loosest (6.3 dB and 7.6 dB below the full transient at slow_hot and fast_cold).
      - medium
      - doc/review/ripple_ac/run_full.sh reads the bench's figure from the run's post.log and exits 1 when the full transient lies below it. At each corner the comparison takes the four worst samples and the sample whose frozen change cancels most (tt 10, slow_hot 24, fast_cold 24).
-     - mended; run once outside CI (mixer core sizing record, Section 9.2)
+     - mended; run once outside CI on twenty samples, on all of which the bench read 3.4 dB to 13.3 dB below the full transient (mixer core sizing record, Section 9.2)
    * - 3
      - The frozen levels' mean DC response, printed as a second estimate of G0, was compared with nothing. It had the opposite sign to G0 on 4 of the 90 runs and differed by up to 5.4 dB, and on 9 runs its error exceeded the change it supplied.
      - low

@@ -246,9 +246,9 @@ The figures of the benches at the three corners are listed in the following tabl
      - -19.6
    * - ripple.psrr_db at 1 MHz (dB), worst of 30 samples
      - at least 40
-     - 49.05
-     - 45.33
-     - 50.95
+     - 48.66
+     - 44.04
+     - 50.32
    * - ripple.psrr_db at 100 MHz (dB), worst of 30 samples
      - at least 40
      - 43.97
@@ -451,21 +451,21 @@ The ripple bench reads the supply rejection at the row's two frequencies, 1 MHz 
    * - ripple.psrr_db at 1 MHz
      - at least 40
      - tt
-     - 49.05
+     - 48.66
      - 22
-     - 56.86
+     - 55.43
    * - ripple.psrr_db at 1 MHz
      - at least 40
      - slow_hot
-     - 45.33
+     - 44.04
      - 22
-     - 53.74
+     - 50.57
    * - ripple.psrr_db at 1 MHz
      - at least 40
      - fast_cold
-     - 50.95
-     - 6
-     - 59.13
+     - 50.32
+     - 4
+     - 56.50
    * - ripple.psrr_db at 100 MHz
      - at least 40
      - tt
@@ -485,7 +485,7 @@ The ripple bench reads the supply rejection at the row's two frequencies, 1 MHz 
      - 4
      - 52.91
 
-The row is met at both frequencies and every corner. The least margin is 2.9 dB, at 100 MHz at slow_hot, and sample 4 is the worst at 100 MHz at every corner, so one draw of the mismatch sets the figure there. Run again with one kind of mismatch at a time (doc/review/ripple_ac/run_split.sh), slow_hot, sample 4, at 100 MHz gave 47.4 dB with the HBT mismatch alone, 74.1 dB with the resistors alone and no differential output with the MOS devices alone, against 42.9 dB with all. Sample 22 at 1 MHz gave 54.8 dB, 62.8 dB and none, against 45.3 dB. The HBT mismatch sets both figures, and the MOS mismatch adds to it only together with the HBTs' imbalance. Which HBT carries it was not isolated.
+The row is met at both frequencies and every corner. The least margin is 2.9 dB, at 100 MHz at slow_hot, and sample 4 is the worst at 100 MHz at every corner, so one draw of the mismatch sets the figure there. Run again with one kind of mismatch at a time (doc/review/ripple_ac/run_split.sh), slow_hot, sample 4, at 100 MHz gave 47.4 dB with the HBT mismatch alone, 74.1 dB with the resistors alone and no differential output with the MOS devices alone, against 42.9 dB with all. Sample 22 at 1 MHz gave 51.4 dB, 62.7 dB and 80.5 dB, against 44.0 dB with all. The HBT mismatch sets both figures, and the MOS mismatch adds to it mostly together with the HBTs' imbalance. Which HBT carries it was not isolated.
 
 9.1 Direct form at 100 MHz
 --------------------------
@@ -531,7 +531,7 @@ The tail gate line vbn picks up the supply above about 100 kHz, because the tail
 
 The bench therefore measures the movement of the supply path and adds it. It takes the LO-averaged DC gain G0 from two 20 ns runs at the supply plus and minus 10 mV (mean IF output from 10 ns to 20 ns, at a 5 ps step that moved G0 of tt, sample 22, by 0.01 dB against 2.5 ps). It then runs the supply-to-IF response in AC from 1 Hz to the ripple frequency with the LO frozen at 64 levels even in time over one LO period (0.6 sin(2 pi k / 64) V across the LO pins). The figure is -20 log10(\|G0\| + m + e), where m is the mean over the 64 levels of the size of each level's change from 1 Hz to the ripple frequency, and e is the distance of the levels' mean response at 1 Hz from G0, the frozen model's own error at DC. The sizes are added, so no part can cancel another, and the sizes of the changes are averaged rather than the changes, so the two switching states cannot cancel either. The post script also prints G0 alone (psrr_static_db), m alone (psrr_change_db) and the levels' mean response at 1 Hz (psrr_frozen_dc_db). This change of the plan's method, and the rule for m and e that its review brought in, are given in the design review record, Section 7.
 
-The bench's figure at 1 MHz is compared with the full 1 us transient (10 mV, 5 ps, window from 1 us to 2 us) in the following table, on the four worst samples of each corner and on samples 1 to 6 at tt. The full transients were run once outside CI by doc/review/ripple_ac/run_full.sh on the bench's own run folders.
+The bench's figure at 1 MHz is compared with the full 1 us transient (10 mV, 5 ps, window from 1 us to 2 us) in the following table, on the four worst samples of each corner, on samples 1 to 6 at tt, and at each corner on the sample whose frozen changes cancel most across the LO levels (the least ratio of the size of the mean change to the mean size of the changes: tt 10, slow_hot 24, fast_cold 24). Samples 4 at slow_hot and 1 to 6 at tt were among the worst under the first form of the method. The full transients were run once outside CI by doc/review/ripple_ac/run_full.sh on the bench's own run folders, which exits 1 if a full figure lies below the bench's.
 
 .. list-table::
    :header-rows: 1
@@ -545,102 +545,126 @@ The bench's figure at 1 MHz is compared with the full 1 us transient (10 mV, 5 p
      - Bench below full (dB)
    * - tt
      - 1
-     - 53.53
+     - 53.16
      - 60.01
      - 59.03
-     - 5.50
+     - 5.88
    * - tt
      - 2
-     - 55.53
+     - 54.76
      - 63.70
      - 67.06
-     - 11.52
+     - 12.30
    * - tt
      - 3
-     - 53.25
+     - 53.10
      - 59.53
      - 59.10
-     - 5.85
+     - 6.00
    * - tt
      - 4
-     - 50.50
+     - 49.56
      - 58.04
      - 53.27
-     - 2.76
+     - 3.71
    * - tt
      - 5
-     - 54.33
+     - 53.49
      - 61.83
      - 58.88
-     - 4.55
+     - 5.38
    * - tt
      - 6
-     - 49.53
+     - 49.08
      - 56.71
      - 56.12
-     - 6.59
+     - 7.04
    * - tt
      - 7
-     - 50.66
+     - 50.27
      - 57.35
      - 56.87
-     - 6.21
+     - 6.60
    * - tt
      - 22
-     - 49.05
+     - 48.66
      - 56.20
      - 57.16
-     - 8.11
+     - 8.50
+   * - tt
+     - 10
+     - 64.35
+     - 97.13
+     - 69.72
+     - 5.37
    * - slow_hot
      - 4
-     - 49.17
+     - 48.19
      - 55.10
      - 51.55
-     - 2.39
+     - 3.36
    * - slow_hot
      - 6
-     - 46.44
+     - 45.73
      - 50.65
      - 51.73
-     - 5.29
+     - 6.00
    * - slow_hot
      - 7
-     - 47.71
+     - 47.28
      - 51.40
      - 52.49
-     - 4.77
+     - 5.20
+   * - slow_hot
+     - 17
+     - 48.10
+     - 55.39
+     - 58.33
+     - 10.23
    * - slow_hot
      - 22
-     - 45.33
+     - 44.04
      - 49.09
      - 51.62
-     - 6.28
+     - 7.58
+   * - slow_hot
+     - 24
+     - 55.84
+     - 65.81
+     - 69.10
+     - 13.26
    * - fast_cold
      - 4
-     - 51.66
+     - 50.32
      - 59.09
      - 54.84
-     - 3.18
+     - 4.51
    * - fast_cold
      - 6
-     - 50.95
+     - 50.79
      - 57.88
      - 55.55
-     - 4.60
+     - 4.76
    * - fast_cold
      - 7
-     - 52.42
+     - 51.78
      - 59.53
      - 58.54
-     - 6.11
+     - 6.76
    * - fast_cold
      - 22
-     - 51.14
+     - 50.73
      - 58.75
      - 58.73
-     - 7.59
+     - 8.01
+   * - fast_cold
+     - 24
+     - 63.19
+     - 78.06
+     - 76.09
+     - 12.90
 
-The bench's figure lay below the full transient on every sample compared, by 2.4 dB to 11.5 dB, so it is a conservative reading of the row. That it lies below on every sample is not proven. The short form alone was 4.8 dB optimistic at tt, sample 4, 3.6 dB at slow_hot, sample 4, and 4.3 dB at fast_cold, sample 4.
+The bench's figure lay below the full transient on every sample compared, by 3.4 dB to 13.3 dB, so it is a conservative reading of the row. That it lies below on every sample is not proven. The short form alone was 27.4 dB optimistic at tt, sample 10, where G0 nearly cancels, and 4.8 dB at tt, sample 4, 3.5 dB at slow_hot, sample 4, and 4.3 dB at fast_cold, sample 4.
 
 9.3 Run times
 -------------

@@ -18,6 +18,7 @@ STATIC_WINDOW   = (10e-9, 20e-9)
 LOW_HZ          = 1.0       # the DC point of the frozen-LO AC runs
 LEAST_PHASES    = 32        # frozen LO levels in one period
 LEVEL_SLACK     = 1e-6      # volts, of each frozen level against its place on the sine
+LO_PEAK_RANGE   = (0.57, 0.63)  # volts, differential at the pins
 FREQUENCY_SLACK = 1e-6      # relative
 FLAT_SLACK      = 1e-9      # volts, of the supply in a static run
 
@@ -136,8 +137,9 @@ def frozen_change(path, ripple_hz):
         if abs(value - wanted) > LEVEL_SLACK:
             raise RippleError("%s run %d: LO level %.6g V is not %.6g V, its place on a sine of %d "
                               "levels even in time" % (path, index + 1, value, wanted, count))
-    if not peak > 0:
-        raise RippleError("%s: every frozen LO level is 0 V" % path)
+    if not LO_PEAK_RANGE[0] <= peak <= LO_PEAK_RANGE[1]:
+        raise RippleError("%s: the frozen LO levels reach %.6g V, outside the drive's %.6g V to %.6g V"
+                          % (path, peak, *LO_PEAK_RANGE))
 
     # Sizes, not phasors: the two switching states must not cancel
     change = sum(abs(b - a) for a, b in zip(low, high)) / count
@@ -145,8 +147,8 @@ def frozen_change(path, ripple_hz):
 
 
 def short_form(folder, ripple_hz):
-    """Rejection in dB from the LO-averaged DC gain, the frozen-LO change and
-    the frozen model's own error at DC, all taken in phase; and the parts."""
+    """Rejection in dB from the sizes of the LO-averaged DC gain, the frozen-LO
+    change and the frozen model's own error at DC added together; and the parts."""
     gain = static_gain(os.path.join(folder, STATIC_FILE))
     change, frozen_dc = frozen_change(os.path.join(folder, FROZEN_FILE), ripple_hz)
     model_error = abs(gain - frozen_dc)
@@ -163,7 +165,6 @@ def short_form(folder, ripple_hz):
 def figures(folder, ripple_hz, direct_from=DIRECT_FROM_HZ):
     if not ripple_hz > 0:
         raise RippleError("ripple frequency %r Hz is not above 0" % ripple_hz)
-    wanted = [DIRECT_FILE] if ripple_hz >= direct_from else [STATIC_FILE, FROZEN_FILE]
     other = [STATIC_FILE, FROZEN_FILE] if ripple_hz >= direct_from else [DIRECT_FILE]
     stray = [name for name in other if os.path.exists(os.path.join(folder, name))]
     if stray:

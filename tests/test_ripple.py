@@ -221,6 +221,15 @@ def test_frozen_levels_even_in_time(tmp_path, offset, good):
         fails(result, "its place on a sine of 64 levels")
 
 
+@pytest.mark.parametrize("peak, good", [(0.565, False), (0.575, True), (0.625, True), (0.635, False), (0.0, False)])
+def test_frozen_levels_span_the_lo_drive(tmp_path, peak, good):
+    result = run(short_folder(tmp_path, peak=peak), F_SLOW)
+    if good:
+        figures(result)
+    else:
+        fails(result, "outside the drive's 0.57 V to 0.63 V")
+
+
 def test_frozen_levels_out_of_order_fail(tmp_path):
     write(tmp_path, ripple.STATIC_FILE, static_runs(1e-3))
     blocks = frozen_runs(1e-3)
