@@ -490,7 +490,7 @@ The row is met at both frequencies and every corner. The least margin is 2.9 dB,
 9.1 Direct form at 100 MHz
 --------------------------
 
-At 100 MHz the bench runs one ripple period of 10 mV after 10 ns, then the same run without the ripple, and the rejection is the ripple over the 100 MHz amplitude of the difference of the two IF outputs. The LO's start moves the IF output for more than 100 ns while the bias settles to its LO-averaged point. At tt, sample 22, a single run read 26.7 dB after 10 ns of settling and 46.42 dB after 100 ns. The drift is the same in both runs, so the difference read 46.37 dB after 10 ns and 46.42 dB after 20 ns at a 2.5 ps step. At slow_hot, sample 4, the bench's 5 ps step and 10 ns gave 42.891 dB, against 42.889 dB at 2.5 ps and 20 ns, 42.890 dB at 1.25 ps and 42.888 dB after 40 ns.
+At 100 MHz the bench runs one ripple period of 10 mV after 10 ns, then the same run without the ripple, and the rejection is the ripple over the 100 MHz amplitude of the difference of the two IF outputs. The LO's start moves the IF output for more than 100 ns while the bias settles to its LO-averaged point. These figures come from the bench's run folders run once more outside CI with the settling, the step or the quiet run edited in the control section. At tt, sample 22, a single run read 26.7 dB after 10 ns of settling and 46.42 dB after 100 ns. The drift is the same in both runs, so the difference read 46.37 dB after 10 ns and 46.42 dB after 20 ns at a 2.5 ps step. At slow_hot, sample 4, the bench's 5 ps step and 10 ns gave 42.891 dB, against 42.889 dB at 2.5 ps and 20 ns, 42.890 dB at 1.25 ps and 42.888 dB after 40 ns.
 
 9.2 Supply path below 1 MHz
 ---------------------------
@@ -527,11 +527,11 @@ A whole ripple period at 1 MHz needs a 1 us window after about 1 us of settling,
      - 0.353
      - 0.335
 
-The tail gate line vbn picks up the supply above about 100 kHz, because the tail drains follow the supply and couple into the gates of the 3200 um of tails. With the bias block on a clean supply of its own, vbn still rose from 2.3e-4 at 100 kHz to 2.3e-3 at 1 MHz, and with MT3's gate fed from a copy of vbn as well it stayed below 1.5e-6 up to 10 MHz, so MT3 carries the coupling (doc/review/ripple_ac/run_vbn_path.sh). The bench capacitors hold the input common modes above about 1 MHz. Flattening vbn up to 1 MHz would take a bias current or a decoupling capacitance many times the present ones, against a supply current already at 11.2 mA of 12 mA at its worst crossing. The plain short form was up to 4.8 dB optimistic against the full transient (table below), so it cannot stand in by itself.
+The tail gate line vbn picks up the supply above about 100 kHz, because the tail drains follow the supply and couple into the gates of the 3200 um of tails. With the bias block on a clean supply of its own, vbn still rose from 2.3e-4 at 100 kHz to 2.3e-3 at 1 MHz, and with MT3's gate fed from a copy of vbn as well it stayed below 1.5e-6 up to 10 MHz, so MT3 carries the coupling (doc/review/ripple_ac/run_vbn_path.sh). The bench capacitors hold the input common modes above about 1 MHz. Flattening vbn up to 1 MHz would take a bias current or a decoupling capacitance many times the present ones, against a supply current already at 11.2 mA of 12 mA at its worst crossing. The plain short form was up to 27.4 dB optimistic against the full transient (table below), so it cannot stand in by itself.
 
-The bench therefore measures the movement of the supply path and adds it. It takes the LO-averaged DC gain G0 from two 20 ns runs at the supply plus and minus 10 mV (mean IF output from 10 ns to 20 ns, at a 5 ps step that moved G0 of tt, sample 22, by 0.01 dB against 2.5 ps). It then runs the supply-to-IF response in AC from 1 Hz to the ripple frequency with the LO frozen at 64 levels even in time over one LO period (0.6 sin(2 pi k / 64) V across the LO pins). The figure is -20 log10(\|G0\| + m + e), where m is the mean over the 64 levels of the size of each level's change from 1 Hz to the ripple frequency, and e is the distance of the levels' mean response at 1 Hz from G0, the frozen model's own error at DC. The sizes are added, so no part can cancel another, and the sizes of the changes are averaged rather than the changes, so the two switching states cannot cancel either. The post script also prints G0 alone (psrr_static_db), m alone (psrr_change_db) and the levels' mean response at 1 Hz (psrr_frozen_dc_db). This change of the plan's method, and the rule for m and e that its review brought in, are given in the design review record, Section 7.
+The bench therefore measures the movement of the supply path and adds it. It takes the LO-averaged DC gain G0 from two 20 ns runs at the supply plus and minus 10 mV (mean IF output from 10 ns to 20 ns, at a 5 ps step, which moved G0 of tt, sample 22, by 0.01 dB against 2.5 ps in one run outside CI). It then runs the supply-to-IF response in AC from 1 Hz to the ripple frequency with the LO frozen at 64 levels even in time over one LO period (0.6 sin(2 pi k / 64) V across the LO pins). The figure is -20 log10(\|G0\| + m + e), where m is the mean over the 64 levels of the size of each level's change from 1 Hz to the ripple frequency, and e is the distance of the levels' mean response at 1 Hz from G0, the frozen model's own error at DC. The sizes are added, so no part can cancel another, and the sizes of the changes are averaged rather than the changes, so the two switching states cannot cancel either. The post script also prints G0 alone (psrr_static_db), m alone (psrr_change_db) and the levels' mean response at 1 Hz (psrr_frozen_dc_db). This change of the plan's method, and the rule for m and e that its review brought in, are given in the design review record, Section 7.
 
-The bench's figure at 1 MHz is compared with the full 1 us transient (10 mV, 5 ps, window from 1 us to 2 us) in the following table, on the four worst samples of each corner, on samples 1 to 6 at tt, and at each corner on the sample whose frozen changes cancel most across the LO levels (the least ratio of the size of the mean change to the mean size of the changes: tt 10, slow_hot 24, fast_cold 24). Samples 4 at slow_hot and 1 to 6 at tt were among the worst under the first form of the method. The full transients were run once outside CI by doc/review/ripple_ac/run_full.sh on the bench's own run folders, which exits 1 if a full figure lies below the bench's.
+The bench's figure at 1 MHz is compared with the full 1 us transient (10 mV, 5 ps, window from 1 us to 2 us) in the following table, on the four worst samples of each corner, on samples 1 to 6 at tt, and at each corner on the sample whose frozen changes cancel most across the LO levels (the least ratio of the size of the mean change to the mean size of the changes: tt 10, slow_hot 24, fast_cold 24). Samples 1 to 6 at tt were the first compared, and slow_hot, sample 4, was among the four worst under the first form of the method. The full transients were run once outside CI by doc/review/ripple_ac/run_full.sh on the bench's own run folders, which exits 1 if a full figure lies below the bench's.
 
 .. list-table::
    :header-rows: 1
