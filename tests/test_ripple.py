@@ -89,6 +89,14 @@ def figures(result):
             (line.split(" = ") for line in result.stdout.splitlines())}
 
 
+def judged(result, good, message):
+    """A run just inside a bound gives figures, one just outside is refused."""
+    if good:
+        figures(result)
+    else:
+        fails(result, message)
+
+
 def short_folder(tmp_path, gain=1e-3, change=1e-3j, **frozen):
     write(tmp_path, ripple.STATIC_FILE, static_runs(gain))
     write(tmp_path, ripple.FROZEN_FILE, frozen_runs(change, **frozen))
@@ -205,29 +213,17 @@ def test_changes_of_opposite_sign_do_not_cancel(tmp_path):
 
 @pytest.mark.parametrize("count, good", [(31, False), (32, True)])
 def test_least_frozen_levels(tmp_path, count, good):
-    result = run(short_folder(tmp_path, count=count), F_SLOW)
-    if good:
-        figures(result)
-    else:
-        fails(result, "31 frozen LO levels, fewer than 32")
+    judged(run(short_folder(tmp_path, count=count), F_SLOW), good, "31 frozen LO levels, fewer than 32")
 
 
 @pytest.mark.parametrize("offset, good", [(2e-6, False), (0.5e-6, True)])
 def test_frozen_levels_even_in_time(tmp_path, offset, good):
-    result = run(short_folder(tmp_path, offsets={5: offset}), F_SLOW)
-    if good:
-        figures(result)
-    else:
-        fails(result, "its place on a sine of 64 levels")
+    judged(run(short_folder(tmp_path, offsets={5: offset}), F_SLOW), good, "its place on a sine of 64 levels")
 
 
 @pytest.mark.parametrize("peak, good", [(0.565, False), (0.575, True), (0.625, True), (0.635, False), (0.0, False)])
 def test_frozen_levels_span_the_lo_drive(tmp_path, peak, good):
-    result = run(short_folder(tmp_path, peak=peak), F_SLOW)
-    if good:
-        figures(result)
-    else:
-        fails(result, "outside the drive's 0.57 V to 0.63 V")
+    judged(run(short_folder(tmp_path, peak=peak), F_SLOW), good, "outside the drive's 0.57 V to 0.63 V")
 
 
 def test_frozen_levels_out_of_order_fail(tmp_path):
