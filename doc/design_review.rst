@@ -305,7 +305,7 @@ After the review, signoff's extraction of joined_rppd_route_pair with its 10 um 
 7 Review of the ripple method
 =============================
 
-The plan lets the short form stand in for the 1 us window at 1 MHz only if nothing in the supply path moves between DC and 1 MHz with the LO frozen. That does not hold for the sized core (mixer core sizing record, Section 9.2), so the ripple bench was given another method at 1 MHz: the LO-averaged DC gain G0 from the short form, with the frozen-LO change of the supply-to-IF response from DC to the ripple frequency added in phase, and a direct form at 100 MHz that subtracts a run without the ripple. The change was reviewed by a reviewer who had only the row, the bench conditions, the plan's paragraph on the short form, the findings that led to the change and the change itself. The reviewer ran the bench's own run folders again with edited control sections, four full 1 us transients among them. Those decks and scripts were not kept, and the full transients of the samples that the findings name were run again by doc/review/ripple_ac/run_full.sh (mixer core sizing record, Section 9.2). The reviewer found no sample on which the bench read above the full transient. The findings are listed in the following table, each with what was done.
+The plan lets the short form stand in for the 1 us window at 1 MHz only if nothing in the supply path moves between DC and 1 MHz with the LO frozen. That does not hold for the sized core (mixer core sizing record, Section 9.2), so the ripple bench was given another method at 1 MHz: as reviewed, the LO-averaged DC gain G0 from the short form with the frozen-LO change of the supply-to-IF response from DC to the ripple frequency added in phase, and a direct form at 100 MHz that subtracts a run without the ripple. The change was reviewed by a reviewer who had only the row, the bench conditions, the plan's paragraph on the short form, the findings that led to the change and the change itself. The reviewer ran the bench's own run folders again with edited control sections, four full 1 us transients among them. Those decks and scripts were not kept, and the full transients of the samples that the findings name were run again by doc/review/ripple_ac/run_full.sh (mixer core sizing record, Section 9.2). The reviewer found no sample on which the bench read above the full transient. The findings are listed in the following table, each with what was done.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +334,7 @@ The plan lets the short form stand in for the 1 us window at 1 MHz only if nothi
    * - 4
      - At 1 MHz the figure is a conservative reading, 2.8 dB to 11.6 dB below the full transient, under the same name as the measured figure at 100 MHz.
      - low
-     - The figure's name is the locked row's. The sizing record and the open item say that the 1 MHz figure is a conservative reading and give the full figures beside it.
+     - The figure's name is the locked row's. The sizing record and the open item say that the 1 MHz figure is a conservative reading, and the sizing record gives the full figures beside the bench's for the twenty samples compared.
      - recorded
    * - 5
      - Figures above about 65 dB rest on output differences of a few microvolts, about the size of a solver artefact seen in step runs at fast_cold, sample 16, which moved with the time step and the drive. The benches keep ngspice's default tolerances.
