@@ -1,6 +1,6 @@
 Mixer DC operating point, no drive
 * ==============================================================================
-* operating_point.sp  DC levels and branch currents of mixer_core
+* operating_point.sp  DC levels and resistor drops of mixer_core
 * ==============================================================================
 
 Vcc  vcc  0  {vdd}
@@ -10,10 +10,11 @@ Xdut vcc 0 rfp rfn lop lon ifp ifn mixer_core
 set num_threads=1
 op
 let icore_ma   = -i(vcc) * 1e3
-let tail_ma    = @n.xdut.xmt1.nsg13_hv_nmos[ids] * 1e3
-let load_ma    = @n.xdut.xmt3.nsg13_hv_nmos[ids] * 1e3
-let replica_ma = @n.xdut.xb.xmnr.nsg13_hv_nmos[ids] * 1e3
-let ref_ua     = @n.xdut.xb.xm4.nsg13_hv_pmos[ids] * 1e6
+let rs_drop    = v(xdut.xb.s1)
+let rlo_drop   = v(vcc) - v(xdut.locm)
+let rl_drop    = v(vcc) - v(xdut.outp)
+let rc_drop    = v(vcc) - v(ifp)
+let rf_drop    = v(ifp) - v(xdut.outp)
 let vbn        = v(xdut.vbn)
 let locm       = v(xdut.locm)
 let rfcm       = v(xdut.rfcm)
@@ -23,10 +24,11 @@ let quad_output  = v(xdut.outp)
 let if_output    = v(ifp)
 let load_tail    = v(xdut.et)
 echo "icore_ma = $&icore_ma"
-echo "tail_ma = $&tail_ma"
-echo "load_ma = $&load_ma"
-echo "replica_ma = $&replica_ma"
-echo "ref_ua = $&ref_ua"
+echo "rs_drop_v = $&rs_drop"
+echo "rlo_drop_v = $&rlo_drop"
+echo "rl_drop_v = $&rl_drop"
+echo "rc_drop_v = $&rc_drop"
+echo "rf_drop_v = $&rf_drop"
 echo "vbn_v = $&vbn"
 echo "locm_v = $&locm"
 echo "rfcm_v = $&rfcm"

@@ -62,32 +62,35 @@ op
 let icore = -i(vcc)
 wrdata forced_3.txt icore
 
-* supply profiles; each file holds time, supply, core current and start-up current
+* supply profiles; each file holds time, supply, core current and the two
+* ends of the start-up branch's sense resistor RSU
 alterparam vstart = 0
 alterparam rclamp = 1e15
-save all @n.xdut.xb.xmsu.nsg13_hv_nmos[ids]
 
 alterparam tramp = 1u
 alterparam tdip = 1
 reset
 tran 0.2u 301u 0 0.2u
 let icore = -i(vcc)
-let isu = @n.xdut.xb.xmsu.nsg13_hv_nmos[ids]
-wrdata ramp_1us.txt v(vcc) icore isu
+let vsu = v(xdut.xb.su)
+let vn1 = v(xdut.xb.n1)
+wrdata ramp_1us.txt v(vcc) icore vsu vn1
 
 alterparam tramp = 1m
 reset
 tran 1u 1.3m 0 1u
 let icore = -i(vcc)
-let isu = @n.xdut.xb.xmsu.nsg13_hv_nmos[ids]
-wrdata ramp_1ms.txt v(vcc) icore isu
+let vsu = v(xdut.xb.su)
+let vn1 = v(xdut.xb.n1)
+wrdata ramp_1ms.txt v(vcc) icore vsu vn1
 
 alterparam tramp = 10m
 reset
 tran 5u 10.3m 0 5u
 let icore = -i(vcc)
-let isu = @n.xdut.xb.xmsu.nsg13_hv_nmos[ids]
-wrdata ramp_10ms.txt v(vcc) icore isu
+let vsu = v(xdut.xb.su)
+let vn1 = v(xdut.xb.n1)
+wrdata ramp_10ms.txt v(vcc) icore vsu vn1
 
 * dips of 20 us after 100 us live: to 0 V, and to 1.5 V
 alterparam tramp = 1u
@@ -96,14 +99,16 @@ alterparam vdip = 0
 reset
 tran 0.2u 425u 0 0.2u
 let icore = -i(vcc)
-let isu = @n.xdut.xb.xmsu.nsg13_hv_nmos[ids]
-wrdata dip_0v.txt v(vcc) icore isu
+let vsu = v(xdut.xb.su)
+let vn1 = v(xdut.xb.n1)
+wrdata dip_0v.txt v(vcc) icore vsu vn1
 
 alterparam vdip = 1.5
 reset
 tran 0.2u 425u 0 0.2u
 let icore = -i(vcc)
-let isu = @n.xdut.xb.xmsu.nsg13_hv_nmos[ids]
-wrdata dip_1v5.txt v(vcc) icore isu
+let vsu = v(xdut.xb.su)
+let vn1 = v(xdut.xb.n1)
+wrdata dip_1v5.txt v(vcc) icore vsu vn1
 .endc
 .end

@@ -26,6 +26,9 @@ SETTLED     = 0.95      # of the forced current, for the time to 95 %
 AGREEMENT   = 1e-3      # forced points from different .nodeset lines
 HAND_WINDOW = (1.0, 2.2)
 
+# RSU, the start-up branch's sense resistor between MSU's source (su) and n1
+SENSE = ("rppd", 1e-6, 20e-6)
+
 # Beta multiplier: M1 8 um / 4 um, M2 four times M1, RS rppd 1 um x 32 um.
 # I_ref = 2 (1 - 1/sqrt(K))^2 / (K' (W/L)_1 R^2), with K' = uo eps_ox / tox
 # from the kit's sg13_hv_nmos card (uo 0.046687 m2/Vs, toxo 7.4256 nm) and
@@ -142,13 +145,20 @@ def farthest(ratios):
     return max(ratios, key=lambda value: abs(value - 1))
 
 
+def sense_resistance(corner_table, temp_c):
+    kind, width, length = SENSE
+    return resistor(kind, width, length, corner_table, temp_c)
+
+
 def figures(folder, corner_table, temp_c):
     forced = [read_table(os.path.join(folder, name + ".txt"), ["icore"])[0][0] for name in FORCED]
     value = denominator(forced, hand_current(corner_table, temp_c))
+    sense = sense_resistance(corner_table, temp_c)
     results = {}
     for name in PROFILES:
         path = os.path.join(folder, name + ".txt")
-        time, supply, current, startup = read_table(path, ["time", "v(vcc)", "icore", "isu"])
+        time, supply, current, source, n1 = read_table(path, ["time", "v(vcc)", "icore", "vsu", "vn1"])
+        startup = (source - n1) / sense
         steps = np.nonzero(np.diff(time) <= 0)[0]
         if len(steps):
             raise StartupError("%s:%d: time does not increase" % (path, steps[0] + 3))

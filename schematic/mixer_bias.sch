@@ -28,7 +28,6 @@ N -380 -60 -220 -60 {}
 N -180 -90 -180 -120 {}
 N -180 -60 -120 -60 {}
 N -180 -30 -180 0 {}
-N -180 0 0 0 {}
 N 0 -230 0 -300 {}
 N 180 -230 180 -300 {}
 N 0 -200 -60 -200 {}
@@ -50,11 +49,6 @@ N 420 -230 420 -300 {}
 N 380 -200 360 -200 {}
 N 420 -200 480 -200 {}
 N 420 -170 420 30 {}
-N 380 60 360 60 {}
-N 360 60 360 0 {}
-N 360 0 420 0 {}
-N 420 60 480 60 {}
-N 420 90 420 300 {}
 N 640 -230 640 -300 {}
 N 640 -170 640 -110 {}
 N 600 -80 600 -140 {}
@@ -96,13 +90,14 @@ C {lab_pin.sym} -60 60 0 0 {name=l17 lab=gnd}
 C {lab_pin.sym} 240 60 2 0 {name=l18 lab=gnd}
 C {lab_pin.sym} 180 120 2 0 {name=l19 lab=s1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M5 w=96u l=4u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MNB w=80u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 -200 0 0 {name=l20 lab=p1}
 C {lab_pin.sym} 480 -200 2 0 {name=l21 lab=vcc}
-C {lab_pin.sym} 480 60 2 0 {name=l22 lab=gnd}
 C {sg13g2_pr/rppd.sym} 640 -200 0 0 {name=RLO w=6u l=22u b=0 m=1 body=gnd model=rppd spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 620 -80 0 0 {name=QD Nx=4 model=npn13G2 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 100 0 0 {name=MNR w=400u l=2u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -80 2 0 {name=l23 lab=gnd}
 C {lab_wire.sym} 490 -20 0 0 {name=l24 lab=vbn}
 C {lab_pin.sym} 700 100 2 0 {name=l25 lab=gnd}
+C {sg13g2_pr/rppd.sym} -180 30 0 0 {name=RSU w=1u l=20u b=0 m=1 body=gnd model=rppd spiceprefix=X}
+C {lab_wire.sym} -180 -15 0 0 {name=l26 lab=su}
+C {lab_pin.sym} -180 60 3 0 {name=l27 lab=n1}

@@ -174,3 +174,8 @@ C {lab_pin.sym} 900 -40 0 0 {name=l49 lab=outp}
 C {lab_pin.sym} 1340 -40 2 0 {name=l50 lab=outn}
 C {lab_pin.sym} 100 -300 0 0 {name=l51 lab=vcc}
 C {lab_pin.sym} 220 520 0 0 {name=l52 lab=gnd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 460 0 0 {name=MNB w=80u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 430 2 0 {name=l53 lab=vbn}
+C {lab_pin.sym} 430 460 0 0 {name=l54 lab=vbn}
+C {lab_pin.sym} 470 460 2 0 {name=l55 lab=gnd}
+C {lab_pin.sym} 470 490 2 0 {name=l56 lab=gnd}

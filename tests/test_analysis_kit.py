@@ -11,6 +11,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from flowquad.analysis import kit
+from flowquad import startup
 from flowquad.analysis.hbt_op import run_ngspice
 
 HERE   = os.path.join(CASES, "analysis")
@@ -196,9 +197,11 @@ Kit passives alone
 I1 0 r1 1u
 I2 0 r2 1u
 I3 0 r3 1u
+I4 0 r4 1u
 XR1 r1 0 0 rsil w=4u l=16u m=1 b=0
 XR2 r2 0 0 rppd w=6u l=6.0u m=1 b=0
 XR3 r3 0 0 rppd w=6u l=22.8u m=1 b=0
+XR4 r4 0 0 rppd w=1u l=20u m=1 b=0
 V1 c1 0 dc 0 ac 1
 XC1 c1 0 cap_cmim w=18u l=18u m=1
 V2 c2 0 dc 0 ac 1
@@ -206,7 +209,7 @@ XC2 c2 0 cap_cmim w=57.7u l=57.7u m=1
 .control
 set num_threads=1
 op
-print v(r1)/1u v(r2)/1u v(r3)/1u
+print v(r1)/1u v(r2)/1u v(r3)/1u v(r4)/1u
 ac lin 1 1e6 1e6
 let cap1 = imag(i(v1)) / (-2 * pi * 1e6)
 let cap2 = imag(i(v2)) / (-2 * pi * 1e6)
@@ -230,6 +233,7 @@ def test_passives_match_ngspice(tmp_path, table, name):
     expected = {"v(r1)/1u": kit.resistor("rsil", 4e-6, 16e-6, corner),
                 "v(r2)/1u": kit.resistor("rppd", 6e-6, 6e-6, corner),
                 "v(r3)/1u": kit.resistor("rppd", 6e-6, 22.8e-6, corner),
+                "v(r4)/1u": startup.sense_resistance(corner, corner["temp"]),
                 "cap1":     kit.cmim(18e-6, 18e-6, corner),
                 "cap2":     kit.cmim(57.7e-6, 57.7e-6, corner)}
     for vector, value in expected.items():

@@ -258,12 +258,16 @@ def test_core_levels_match_operating_point_bench(core_tt, tt, tmp_path):
     lines = open(OP_BENCH).read().splitlines()
     deck = [lines[0], *lib_lines(tt), ".include %s" % NETLIST, ".param vdd=3.3", ".temp 27", *lines[1:]]
     log = hbt_op.run_ngspice("\n".join(deck) + "\n", str(tmp_path))
-    names = ["tail_ma", "load_ma", "tail_drain_v", "quad_emitter_v", "quad_output_v", "if_output_v", "load_tail_v"]
+    names = ["rl_drop_v", "rc_drop_v", "rf_drop_v", "tail_drain_v", "quad_emitter_v", "quad_output_v",
+             "if_output_v", "load_tail_v"]
     bench = hbt_op.printed_values(open(log).read(), names, log)
 
+    # currents from the drops over RL, RC and RF: the quad outputs take the
+    # RL and RF currents, and Q7's collector the RC current less the RF current
     q1, q3, q7 = core_tt.transconductor, core_tt.quad, core_tt.feedback
-    assert (q1.ic + q1.ib) * 1e3 == pytest.approx(bench["tail_ma"], rel=1e-3)
-    assert (q7.ic + q7.ib) * 2e3 == pytest.approx(bench["load_ma"], rel=1e-3)
+    into_output = bench["rl_drop_v"] / core_tt.rl + bench["rf_drop_v"] / core_tt.rf
+    assert 2 * q3.ic + q7.ib == pytest.approx(into_output, rel=1e-3)
+    assert q7.ic == pytest.approx(bench["rc_drop_v"] / core_tt.rc_load - bench["rf_drop_v"] / core_tt.rf, rel=1e-3)
     assert q3.ic * 2 == pytest.approx(q1.ic, rel=0.01)
     assert q1.vce == pytest.approx(bench["quad_emitter_v"] - bench["tail_drain_v"], abs=1e-4)
     assert q3.vce == pytest.approx(bench["quad_output_v"] - bench["quad_emitter_v"], abs=1e-4)

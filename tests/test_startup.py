@@ -28,7 +28,9 @@ RAMP     = 1e-6             # s
 CROSSING = RAMP * 2.965 / VDD
 STEP     = 0.2e-6           # s
 SAMPLES  = 1100             # grid points after the crossing, to 220 us
-COLUMNS  = ("time", "v(vcc)", "icore", "isu")
+COLUMNS  = ("time", "v(vcc)", "icore", "vsu", "vn1")
+N1       = 0.9              # V, reference node under the sense resistor
+TT       = dict(kit.corner(os.path.join(ROOT, "signoff", "mixer.limits.toml"), "tt"))
 
 
 def grid(step=STEP, count=SAMPLES):
@@ -51,6 +53,12 @@ def profile(rise=41e-6, level=1.0, startup_a=40e-9, forced=FORCED):
     return time, supply(time), current, startup_a * since / startup.READ_DELAY
 
 
+def sensed(time, volts, current, isu, table=None):
+    """The columns the bench writes: both ends of RSU in place of the current."""
+    resistance = startup.sense_resistance(table or TT, (table or TT)["temp"])
+    return time, volts, current, N1 + isu * resistance, np.full(len(time), N1)
+
+
 def write_table(path, names, columns):
     rows = np.column_stack(columns)
     with open(path, "w") as handle:
@@ -65,7 +73,7 @@ def write_run(folder, profiles=None):
         write_table(folder / (name + ".txt"), ("vcc", "icore"), ([VDD], [FORCED]))
     profiles = profiles or {}
     for name in startup.PROFILES:
-        write_table(folder / (name + ".txt"), COLUMNS, profiles.get(name, profile()))
+        write_table(folder / (name + ".txt"), COLUMNS, sensed(*profiles.get(name, profile())))
     return folder
 
 
@@ -167,6 +175,29 @@ def test_startup_current_read_at_read_time():
     time, volts, current, isu = profile(startup_a=-55e-9)
     result = startup.profile_figures(time, volts, current, isu, FORCED)
     assert result["startup"] == pytest.approx(55e-9, rel=1e-9)
+
+
+# The bench writes both ends of RSU; 1 mV across it at tt is 1 mV over the
+# kit's rppd of 1 um by 20 um, about 190 nA
+def test_startup_current_from_sense_resistor(tmp_path, kit_ready):
+    resistance = startup.sense_resistance(TT, 27)
+    assert 5.0e3 < resistance < 5.5e3
+    time, volts, current, _ = profile()
+    columns = (time, volts, current, np.full(len(time), N1 + 1e-3), np.full(len(time), N1))
+    folder = write_run(tmp_path / "run")
+    write_table(folder / "dip_0v.txt", COLUMNS, columns)
+
+    _, results = startup.figures(str(folder), TT, 27)
+    assert results["dip_0v"]["startup"] == pytest.approx(1e-3 / resistance, rel=1e-9)
+    assert results["ramp_1us"]["startup"] == pytest.approx(40e-9, rel=1e-9)
+
+
+# The sense resistor follows the passive corner and the temperature
+def test_sense_resistance_follows_corner(kit_ready):
+    table = dict(kit.corner(os.path.join(ROOT, "signoff", "mixer.limits.toml"), "slow_hot"))
+    hot = startup.sense_resistance(table, 125)
+    assert hot / startup.sense_resistance(TT, 27) > 1.05
+    assert startup.sense_resistance(table, -40) < hot
 
 
 # ------------------------------------------------------------------------------
@@ -291,14 +322,14 @@ def backwards(lines):
     lines[20], lines[21] = lines[21], lines[20]
 
 
-def drop_isu(folder):
-    time, volts, current, _ = profile()
-    write_table(folder / "ramp_1us.txt", COLUMNS[:3], (time, volts, current))
+def drop_sense(folder):
+    time, volts, current, source, _ = sensed(*profile())
+    write_table(folder / "ramp_1us.txt", COLUMNS[:4], (time, volts, current, source))
 
 
 def low_supply(folder):
     time, _, current, isu = profile()
-    write_table(folder / "dip_1v5.txt", COLUMNS, (time, supply(time, ((0, 0), (RAMP, 2.964))), current, isu))
+    write_table(folder / "dip_1v5.txt", COLUMNS, sensed(time, supply(time, ((0, 0), (RAMP, 2.964))), current, isu))
 
 
 def dead_point(folder):
@@ -310,10 +341,10 @@ BAD = {
                     r"cannot read .*ramp_1ms\.txt: No such file or directory"),
     "garbled":     (lambda folder: rewrite(folder / "dip_0v.txt", garble),
                     r"dip_0v\.txt:6: a field is not a number"),
-    "no column":   (drop_isu,
-                    r"ramp_1us\.txt: no column isu \(has time v\(vcc\) icore\)"),
+    "no column":   (drop_sense,
+                    r"ramp_1us\.txt: no column vn1 \(has time v\(vcc\) icore vsu\)"),
     "short row":   (lambda folder: rewrite(folder / "ramp_10ms.txt", shorten),
-                    r"ramp_10ms\.txt:8: 3 fields under a header of 4"),
+                    r"ramp_10ms\.txt:8: 4 fields under a header of 5"),
     "not finite":  (lambda folder: rewrite(folder / "ramp_1us.txt", not_finite),
                     r"ramp_1us\.txt:10: a field is not finite"),
     "header only": (lambda folder: rewrite(folder / "forced_3.txt", lambda lines: lines.pop()),
