@@ -112,7 +112,7 @@ Every tail and mirror device is made of equal fingers, each 2.5 % or more of its
 2 Operating point
 =================
 
-The DC levels at the three corners are listed in the following table. They come from ``signoff sim signoff/mixer.toml operating_point --schematic``.
+The DC levels at the three corners are listed in the following table. They come from ``signoff sim signoff/mixer.toml operating_point --schematic``, run after MNB moved beside the tails and RSU was added. The bench reads nets only, so the branch currents are the drops it prints over drawn resistors divided by the kit's resistance at the corner (RS for the reference, RL and RF for the quad outputs, RC and RF for the shunt-feedback collectors).
 
 .. list-table::
    :header-rows: 1
@@ -126,13 +126,13 @@ The DC levels at the three corners are listed in the following table. They come 
      - 6.80
      - 7.66
      - 6.79
-   * - Transconductor tail, each side (mA)
-     - 1.448
-     - 1.626
+   * - Quad collectors into one output (mA)
      - 1.447
-   * - Load tail (mA)
-     - 2.963
-     - 3.350
+     - 1.620
+     - 1.447
+   * - Shunt-feedback collectors, both sides (mA)
+     - 2.958
+     - 3.335
      - 2.958
    * - Reference (uA)
      - 24.0
@@ -163,7 +163,7 @@ The DC levels at the three corners are listed in the following table. They come 
      - 2.469
      - 3.271
 
-The load tail runs 2 % to 4 % above twice a transconductor tail, because its drain sits at about 2 V and theirs below 1.3 V. The difference flows in RF and shows as the 5 mV to 9 mV between the quad outputs and the IF outputs.
+The shunt-feedback collectors carry 2 % to 3 % more than twice the current into one quad output, because the load tail's drain sits at about 2 V and the transconductor tails' below 1.3 V. The difference flows in RF and shows as the 5 mV to 9 mV between the quad outputs and the IF outputs. The earlier run of this bench read the tail currents as device vectors on the schematic (1.448 mA, 1.626 mA and 1.447 mA a transconductor tail, 2.963 mA, 3.350 mA and 2.958 mA the load tail), which the collector currents above follow within 0.5 %, the base currents apart.
 
 3 Figures on the schematic
 ==========================
