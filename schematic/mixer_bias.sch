@@ -94,7 +94,7 @@ C {lab_pin.sym} 360 -200 0 0 {name=l20 lab=p1}
 C {lab_pin.sym} 480 -200 2 0 {name=l21 lab=vcc}
 C {sg13g2_pr/rppd.sym} 640 -200 0 0 {name=RLO w=6u l=22u b=0 m=1 body=gnd model=rppd spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 620 -80 0 0 {name=QD Nx=4 model=npn13G2 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 100 0 0 {name=MNR w=400u l=2u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 100 0 0 {name=MNR w=200u l=2u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -80 2 0 {name=l23 lab=gnd}
 C {lab_wire.sym} 490 -20 0 0 {name=l24 lab=vbn}
 C {lab_pin.sym} 700 100 2 0 {name=l25 lab=gnd}

@@ -121,8 +121,8 @@ C {lab_wire.sym} -250 -40 0 0 {name=l18 lab=locm}
 C {lab_wire.sym} -250 200 0 0 {name=l19 lab=rfcm}
 C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q1 Nx=4 model=npn13G2 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 700 200 0 1 {name=Q2 Nx=4 model=npn13G2 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 420 0 0 {name=MT1 w=800u l=2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 420 0 1 {name=MT2 w=800u l=2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 420 0 0 {name=MT1 w=400u l=2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 420 0 1 {name=MT2 w=400u l=2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 280 290 0 0 {name=RE1 w=4u l=16u b=0 m=1 body=gnd model=rsil spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 620 290 0 0 {name=RE2 w=4u l=16u b=0 m=1 body=gnd model=rsil spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 340 290 0 0 {name=CE1 w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
@@ -159,7 +159,7 @@ C {lab_wire.sym} 370 -120 0 0 {name=l41 lab=outp}
 C {lab_wire.sym} 700 -80 0 0 {name=l42 lab=outn}
 C {sg13g2_pr/npn13G2.sym} 1000 -40 0 0 {name=Q7 Nx=2 model=npn13G2 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1240 -40 0 1 {name=Q8 Nx=2 model=npn13G2 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 120 0 0 {name=MT3 w=1600u l=2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 120 0 0 {name=MT3 w=800u l=2u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1020 -200 0 0 {name=RC1 w=6u l=6.0u b=0 m=1 body=gnd model=rppd spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1220 -200 0 0 {name=RC2 w=6u l=6.0u b=0 m=1 body=gnd model=rppd spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 940 -110 0 0 {name=RF1 w=6u l=22.8u b=0 m=1 body=gnd model=rppd spiceprefix=X}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 900 -40 0 0 {name=l49 lab=outp}
 C {lab_pin.sym} 1340 -40 2 0 {name=l50 lab=outn}
 C {lab_pin.sym} 100 -300 0 0 {name=l51 lab=vcc}
 C {lab_pin.sym} 220 520 0 0 {name=l52 lab=gnd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 460 0 0 {name=MNB w=80u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 460 0 0 {name=MNB w=40u l=2u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 430 2 0 {name=l53 lab=vbn}
 C {lab_pin.sym} 430 460 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 470 460 2 0 {name=l55 lab=gnd}
