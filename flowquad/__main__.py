@@ -44,7 +44,7 @@ def main(argv=None):
     nx.add_argument("--table", required=True)
     strips = commands.add_parser("strips", help="print the resistor strips (kind:w:l) that the table uses")
     strips.add_argument("--table", required=True)
-    mos = commands.add_parser("mos", help="print the MOS fingers (kind:w:l) that the table uses")
+    mos = commands.add_parser("mos", help="print the MOS fingers (kind:w:l) and units (kind:w:l:ng) that the table uses")
     mos.add_argument("--table", required=True)
     build = commands.add_parser("build", help="build the cells of a table")
     build.add_argument("--table", required=True)
@@ -63,8 +63,10 @@ def main(argv=None):
             print(",".join("%s:%g:%g" % strip for strip in sorted(strips)))
             return 0
         if arguments.command == "mos":
+            # kind:w:l for a single finger, kind:w:l:ng for a PCell of ng fingers
             fingers = {item.finger() for *_, item in entries if hasattr(item, "finger")}
-            print(",".join("%s:%g:%g" % finger for finger in sorted(fingers)))
+            fingers |= {unit for *_, item in entries if hasattr(item, "mos_units") for unit in item.mos_units()}
+            print(",".join(("%s:%g:%g" if len(finger) == 3 else "%s:%g:%g:%d") % finger for finger in sorted(fingers)))
             return 0
         wanted = set(arguments.cell or [entry[0] for entry in entries])
         unknown = wanted - {entry[0] for entry in entries}

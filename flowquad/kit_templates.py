@@ -2,10 +2,11 @@
 # kit_templates.py  Kit PCells to laygo2 template cells, run in KLayout
 # ==============================================================================
 # Run as: klayout -zz -rd out=DIR -rd nx=2,4 -rd resistors=rppd:6:3,rsil:4:8
-# -rd mos=nmos:10:2,pmos:1:0.4 -r kit_templates.py with KLAYOUT_PATH pointing
-# at the kit's klayout folder. A resistor strip is KIND:WIDTH:LENGTH in um, one
-# straight segment with no bend. A MOS device is KIND:WIDTH:LENGTH in um, one
-# sg13_hv finger (ng = 1).
+# -rd mos=nmos:10:2,pmos:1:0.4,nmos:10:2:4 -r kit_templates.py with KLAYOUT_PATH
+# pointing at the kit's klayout folder. A resistor strip is KIND:WIDTH:LENGTH in
+# um, one straight segment with no bend. A MOS device is KIND:WIDTH:LENGTH in um,
+# one sg13_hv finger (ng = 1), or KIND:WIDTH:LENGTH:NG, one PCell of NG gate
+# fingers each WIDTH wide.
 
 import json
 import os
@@ -105,24 +106,31 @@ if not nx_values or any(value < 1 or value > 10 for value in nx_values):
     fail("every Nx must be an integer from 1 to 10, got %r" % nx_text)
 
 
-def parse_devices(text, kinds, what, form):
-    """Read kind:W:L items, W and L in um, from a comma-separated list."""
+def parse_devices(text, kinds, what, form, gates=False):
+    """Read kind:W:L items, W and L in um, from a comma-separated list; with
+    gates, a fourth field NG may give the gate fingers (1 when left out)."""
     devices = []
     for item in text.split(","):
         if not item.strip():
             continue
         fields = item.strip().split(":")
-        if len(fields) != 3 or fields[0] not in kinds:
+        if len(fields) not in ((3, 4) if gates else (3,)) or fields[0] not in kinds:
             fail("a %s must be %s in um, got %r" % (what, form, item))
         try:
-            devices.append((fields[0], float(fields[1]), float(fields[2])))
+            device = (fields[0], float(fields[1]), float(fields[2]))
         except ValueError:
             fail("%s %r has a width or length that is not a number" % (what, item))
+        if gates:
+            count = fields[3] if len(fields) == 4 else "1"
+            if not count.isdigit() or not 1 <= int(count) <= 64:
+                fail("%s %r must have from 1 to 64 gate fingers" % (what, item))
+            device += (int(count),)
+        devices.append(device)
     return devices
 
 
 strips = parse_devices(resistor_text, RESISTOR_KINDS, "resistor strip", "rppd:W:L or rsil:W:L")
-devices = parse_devices(mos_text, MOS_PCELLS, "MOS device", "nmos:W:L or pmos:W:L")
+devices = parse_devices(mos_text, MOS_PCELLS, "MOS device", "nmos:W:L[:NG] or pmos:W:L[:NG]", gates=True)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -200,19 +208,23 @@ for kind, width, length in strips:
 # the GatPoly pin. Neither PCell draws a bulk contact. pmosHV marks a pin B on
 # the Substrate layer (40/0) over its drain diffusion, inside the NWell, which
 # ties nothing, so the bulk is left to the well or substrate tap of the cell.
+# A PCell of several gate fingers still marks only the first source, drain and
+# gate as pins, and leaves its gates unjoined, so its record also lists every
+# Metal1 column (source, drain, source, ...) and every gate.
 
-def mos_name(kind, width, length):
-    return "hv_%s_w%d_l%d" % (kind, nm(width), nm(length))
+def mos_name(kind, width, length, gates=1):
+    name = "hv_%s_w%d_l%d" % (kind, nm(width), nm(length))
+    return name if gates == 1 else name + "_ng%d" % gates
 
 
 def boxes(cell, layer, datatype):
     return [shape.dbbox() for shape in cell.shapes(layout.layer(layer, datatype)).each() if not shape.is_text()]
 
 
-for kind, width, length in devices:
-    name = mos_name(kind, width, length)
+for kind, width, length, gates in devices:
+    name = mos_name(kind, width, length, gates)
     pcell = MOS_PCELLS[kind]
-    params = {"w": "%gu" % width, "l": "%gu" % length, "ng": 1}
+    params = {"w": "%gu" % (width * gates), "l": "%gu" % length, "ng": gates}
     kit_cell = static_copy(layout, name, pcell, params)
     box = kit_cell.dbbox()
     dx, dy = -nm(box.left), -nm(box.bottom)
@@ -248,6 +260,17 @@ for kind, width, length in devices:
             "G": {"layer": "GatPoly", "box": box_nm(gate[0], dx, dy)},
         },
     }
+
+    if gates > 1:
+        columns = sorted(boxes(kit_cell, 8, 0), key=lambda item: item.left)
+        polys = sorted(boxes(kit_cell, 5, 0), key=lambda item: item.left)
+        if len(columns) != gates + 1 or len(polys) != gates:
+            fail("%s: expected %d Metal1 columns and %d gates, found %d and %d"
+                 % (name, gates + 1, gates, len(columns), len(polys)))
+        if any(abs(item.height() - activ.height()) > 1e-6 for item in columns):
+            fail("%s: a Metal1 column does not run the full Activ height" % name)
+        record["cells"][name]["columns"] = [box_nm(item, dx, dy) for item in columns]
+        record["cells"][name]["gates"] = [box_nm(item, dx, dy) for item in polys]
 
 # ------------------------------------------------------------------------------
 # Via stacks, centred on the origin as laygo2 places vias
