@@ -17,6 +17,7 @@ from .guard_ring import Enclosed, GuardRing
 from .hbt_pair import HbtPair
 from .hv_mirror import HvMirror
 from .joined_route import Joined, JoinedRoute
+from .mos_array import MosArray
 from .quad import Quad
 from .resistor_array import RppdArray, RsilArray
 
@@ -29,6 +30,7 @@ PRIMITIVES = {
     "diff_route": DiffRoute,
     "hv_mirror": HvMirror,
     "joined_route": JoinedRoute,
+    "mos_array": MosArray,
 }
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]{0,47}$")
 OUTPUTS = {"gds": ".gds", "spice": ".spice", "pins": ".pins", "json": ".json"}
