@@ -63,6 +63,19 @@ class MirrorError(RuntimeError):
     pass
 
 
+def interleave(counts):
+    """Group index of each place, every group placed where it lags its share most."""
+    total = sum(counts)
+    placed = [0] * len(counts)
+    order = []
+    for step in range(total):
+        lag = [counts[index] * (step + 1) / total - placed[index] for index in range(len(counts))]
+        chosen = max(range(len(counts)), key=lambda index: (lag[index], -index))
+        placed[chosen] += 1
+        order.append(chosen)
+    return order
+
+
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
@@ -141,15 +154,7 @@ class HvMirror:
         The left half takes half of every branch, each placed where it has
         fallen furthest behind its share, so the branches interleave.
         """
-        halves = [count // 2 for count in self.branches]
-        total = sum(halves)
-        placed = [0] * len(halves)
-        half = []
-        for step in range(total):
-            lag = [halves[index] * (step + 1) / total - placed[index] for index in range(len(halves))]
-            chosen = max(range(len(halves)), key=lambda index: (lag[index], -index))
-            placed[chosen] += 1
-            half.append(chosen + 1)
+        half = [index + 1 for index in interleave([count // 2 for count in self.branches])]
         return half + half[::-1]
 
     def row(self):

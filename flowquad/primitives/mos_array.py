@@ -32,6 +32,7 @@ from .hv_mirror import (
     TRACK_CLEAR,
     TRACK_SPACE,
     WIDTH_UM,
+    interleave,
 )
 
 # ------------------------------------------------------------------------------
@@ -94,19 +95,6 @@ def via_array(layer, x0, y0, x1, y1):
     if columns < 1 or rows < 1:
         raise MosArrayError("no %s fits in the box %d x %d nm" % (layer, x1 - x0, y1 - y0))
     return tech.square_array(layer, x0, y0, x1, y1, size, space, space, columns, rows)
-
-
-def interleave(counts):
-    """Group index of each place, every group placed where it lags its share most."""
-    total = sum(counts)
-    placed = [0] * len(counts)
-    order = []
-    for step in range(total):
-        lag = [counts[index] * (step + 1) / total - placed[index] for index in range(len(counts))]
-        chosen = max(range(len(counts)), key=lambda index: (lag[index], -index))
-        placed[chosen] += 1
-        order.append(chosen)
-    return order
 
 
 def width_for(current_ma):
