@@ -75,6 +75,7 @@ class HvMirror:
     length_um: float
     dummies: int = 1
     ring_width_um: float = 1.0
+    own_sources: tuple = ()
 
     kind = "hv_mirror"
 
@@ -85,6 +86,19 @@ class HvMirror:
         check.length_um(self.kind, "length_um", self.length_um, *LENGTH_UM[self.device])
         check.integer(self.kind, "dummies", self.dummies, 1, 2)
         check.length_um(self.kind, "ring_width_um", self.ring_width_um, 0.3, 10.0)
+        object.__setattr__(self, "own_sources", self._checked_sources())
+
+    def _checked_sources(self):
+        if not isinstance(self.own_sources, (list, tuple)) or not all(isinstance(net, str) for net in self.own_sources):
+            raise check.ParameterError(
+                "%s: own_sources must be a list of branch names, got %r" % (self.kind, self.own_sources))
+        unknown = [net for net in self.own_sources if net not in self.branch_nets()]
+        if unknown:
+            raise check.ParameterError("%s: own_sources names %s, which is not a branch (%s)"
+                                       % (self.kind, ", ".join(unknown), ", ".join(self.branch_nets())))
+        if len(set(self.own_sources)) != len(self.own_sources):
+            raise check.ParameterError("%s: own_sources names a branch twice" % self.kind)
+        return tuple(net for net in self.branch_nets() if net in self.own_sources)
 
     def _checked_branches(self):
         if not isinstance(self.branches, (list, tuple)):
@@ -124,9 +138,14 @@ class HvMirror:
     def branch_nets(self):
         return ["REF"] + ["OUT%d" % index for index in range(1, len(self.branches))]
 
+    def source_nets(self):
+        """Ports of the branches whose sources leave on their own track."""
+        return ["S" + net for net in self.own_sources]
+
     def ports(self):
         # the PMOS cell also brings out the substrate ring around its well
-        return self.branch_nets() + ([self.rail] if self.device == "nmos" else ["VDD", "VSS"])
+        rails = [self.rail] if self.device == "nmos" else ["VDD", "VSS"]
+        return self.branch_nets() + self.source_nets() + rails
 
     def leg_groups(self):
         return []
@@ -169,7 +188,9 @@ class HvMirror:
         rail = self.rail
         if owner == 0:
             return rail, rail, rail, rail
-        return self.branch_nets()[owner - 1], "REF", rail, rail
+        net = self.branch_nets()[owner - 1]
+        source = "S" + net if net in self.own_sources else rail
+        return net, "REF", source, rail
 
     def netlist(self):
         size = "w=%gu l=%gu ng=1" % (self.width_um, self.length_um)
@@ -201,6 +222,7 @@ class HvMirror:
             "dummies": "gate, drain and source tied to %s, so every dummy is off" % self.rail,
             "least_finger_fraction": round(self.least_finger_fraction(), 4),
             "gate": "one line for all branches, strapped to the REF drain",
+            "own_sources": {net: "S" + net for net in self.own_sources},
         }
 
     # --------------------------------------------------------------------------
@@ -240,8 +262,9 @@ class HvMirror:
             return slot * pitch + int(gate[0][0]), slot * pitch + int(gate[1][0])
 
         # tracks below the row: the source rail nearest, so that the source
-        # wiring of every finger is short and alike, then one per branch
-        track_nets = [rail] + nets
+        # wiring of every finger is short and alike, then any own source
+        # track, then one per branch
+        track_nets = [rail] + self.source_nets() + nets
         track_y = {}
         for level, net in enumerate(track_nets):
             upper = activ_bottom - TRACK_CLEAR - level * (TRACK_WIDTH + TRACK_SPACE)
@@ -308,7 +331,7 @@ class HvMirror:
         high_y = max(gate_high, region[3]) + RING_CLEAR
         width = int(round(self.ring_width_um * 1000))
 
-        for net in nets:
+        for net in nets + self.source_nets():
             low, high = track_y[net]
             design.append(tech.rect("Metal2", port_left, low, row_right, high))
             design.append(Pin(xy=np.array([[port_left, low], [port_left + PORT_LENGTH, high]]),
