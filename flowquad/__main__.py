@@ -56,14 +56,18 @@ def main(argv=None):
     try:
         entries = read_table(arguments.table)
         if arguments.command == "nx":
-            print(",".join(str(value) for value in sorted({item.nx for *_, item in entries if hasattr(item, "nx")})))
+            values = {item.nx for *_, item in entries if hasattr(item, "nx")}
+            values |= {value for *_, item in entries if hasattr(item, "nx_values") for value in item.nx_values()}
+            print(",".join(str(value) for value in sorted(values)))
             return 0
         if arguments.command == "strips":
             strips = {item.strip() for *_, item in entries if hasattr(item, "strip")}
+            strips |= {strip for *_, item in entries if hasattr(item, "strips") for strip in item.strips()}
             print(",".join("%s:%g:%g" % strip for strip in sorted(strips)))
             return 0
         if arguments.command == "mos":
             fingers = {item.finger() for *_, item in entries if hasattr(item, "finger")}
+            fingers |= {finger for *_, item in entries if hasattr(item, "fingers") for finger in item.fingers()}
             print(",".join("%s:%g:%g" % finger for finger in sorted(fingers)))
             return 0
         wanted = set(arguments.cell or [entry[0] for entry in entries])

@@ -17,6 +17,7 @@ from .guard_ring import Enclosed, GuardRing
 from .hbt_pair import HbtPair
 from .hv_mirror import HvMirror
 from .joined_route import Joined, JoinedRoute
+from .mixer_bias import Bias, MixerBias
 from .quad import Quad
 from .resistor_array import RppdArray, RsilArray
 
@@ -29,6 +30,7 @@ PRIMITIVES = {
     "diff_route": DiffRoute,
     "hv_mirror": HvMirror,
     "joined_route": JoinedRoute,
+    "mixer_bias": MixerBias,
 }
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]{0,47}$")
 OUTPUTS = {"gds": ".gds", "spice": ".spice", "pins": ".pins", "json": ".json"}
@@ -84,6 +86,8 @@ def resolve(name, item, table):
                 raise ParameterError("%s: %s %s is a %s; join the cells themselves" % (name, role, cell, primitive))
             cells[role] = make_params(cell, primitive, values)
         return Joined(item, cells["route"], cells["left"], cells["right"])
+    if isinstance(item, MixerBias):
+        return resolve_bias(name, item, table)
     if not isinstance(item, GuardRing) or not item.encloses:
         return item
     if item.encloses == name:
@@ -95,6 +99,17 @@ def resolve(name, item, table):
     if isinstance(inner, GuardRing):
         raise ParameterError("%s: encloses %s, which is a guard ring; enclose the cell inside it" % (name, item.encloses))
     return Enclosed(item, inner, item.encloses)
+
+
+def resolve_bias(name, item, table):
+    """The bias block with its mirrors and replica drawn from the table."""
+    cells = {}
+    for role, cell in item.cells().items():
+        if cell not in (table or {}):
+            raise ParameterError("%s: %s %s is not a cell of the table" % (name, role, cell))
+        primitive, values = table[cell]
+        cells[role] = make_params(cell, primitive, values)
+    return Bias(item, cells["pmos_mirror"], cells["nmos_mirror"], cells.get("replica"))
 
 
 def build_cell(name, primitive, values, templates_dir, out_dir, table=None):
@@ -127,6 +142,7 @@ def build_cell(name, primitive, values, templates_dir, out_dir, table=None):
             "guarantees": item.guarantees(),
             "legs": item.leg_groups(),
             "rings": [ring.record() for ring in rings],
+            "net_labels": getattr(item, "labels", []),
             "written_by": "flowquad from layout/cells.toml",
         }
         with open(paths["json"], "w") as handle:
