@@ -18,6 +18,7 @@ from .hbt_pair import HbtPair
 from .hv_mirror import HvMirror
 from .joined_route import Joined, JoinedRoute
 from .mixer_bias import Bias, MixerBias
+from .mos_array import MosArray
 from .quad import Quad
 from .resistor_array import RppdArray, RsilArray
 
@@ -31,6 +32,7 @@ PRIMITIVES = {
     "hv_mirror": HvMirror,
     "joined_route": JoinedRoute,
     "mixer_bias": MixerBias,
+    "mos_array": MosArray,
 }
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]{0,47}$")
 OUTPUTS = {"gds": ".gds", "spice": ".spice", "pins": ".pins", "json": ".json"}
