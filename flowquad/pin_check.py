@@ -5,6 +5,7 @@
 import argparse
 import collections
 import dataclasses
+import json
 import os
 import re
 import sys
@@ -97,6 +98,38 @@ def read_pin_list(path):
 
 
 # ------------------------------------------------------------------------------
+# Inner-net labels that a cell's record declares
+# ------------------------------------------------------------------------------
+
+def read_net_labels(path):
+    """(net, layer, x, y) of every declared label; none without a record."""
+    if not os.path.exists(path):
+        return []
+    try:
+        with open(path, encoding="utf-8") as handle:
+            record = json.load(handle)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise PinError("cannot read the record %s: %s" % (path, error)) from None
+    entries = record.get("net_labels", []) if isinstance(record, dict) else None
+    if not isinstance(entries, list):
+        raise PinError("%s: net_labels is not a list" % path)
+    labels = []
+    for index, entry in enumerate(entries, 1):
+        what = "%s net label %d" % (path, index)
+        if not isinstance(entry, dict) or sorted(entry) != ["layer", "net", "xy_um"]:
+            raise PinError("%s is not an object of net, layer and xy_um" % what)
+        net, layer, xy = entry["net"], entry["layer"], entry["xy_um"]
+        if not isinstance(net, str) or not net:
+            raise PinError("%s: net %r is not a name" % (what, net))
+        if layer not in METALS:
+            raise PinError("%s: layer %r is not a metal (%s)" % (what, layer, ", ".join(METALS)))
+        if not isinstance(xy, list) or len(xy) != 2 or not all(isinstance(value, (int, float)) for value in xy):
+            raise PinError("%s: xy_um %r is not [x, y]" % (what, xy))
+        labels.append((net, layer) + tuple(nanometres(str(value), what) for value in xy))
+    return labels
+
+
+# ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
 
@@ -165,8 +198,9 @@ def labels(top, layout, layer):
     return [(shape.text_string, shape.text_pos) for shape in top.shapes(index).each() if shape.is_text()]
 
 
-def read_ports(path, cell):
-    """Every labelled pin shape in the top cell, and what is wrong with the rest."""
+def read_ports(path, cell, declared=()):
+    """Every labelled pin shape in the top cell, and what is wrong with the rest.
+    declared: (net, layer, x, y) of labels on inner nets, allowed off the pins."""
     try:
         layout = read_layout(path)
         top = top_cell(layout, cell, str(path))
@@ -175,6 +209,7 @@ def read_ports(path, cell):
 
     ports = []
     problems = []
+    found = set()
     for layer in METALS:
         boxes = pin_shapes(top, layout, layer)
         texts = labels(top, layout, layer)
@@ -201,9 +236,21 @@ def read_ports(path, cell):
             else:
                 ports.append(Port(inside[0], layer, box_tuple(box)))
         for text, point in texts:
-            if not any(box.contains(point) for box in boxes):
-                problems.append("label %s on %s at (%.3f, %.3f) lies outside every pin shape"
-                                % (text, layer, point.x / 1000, point.y / 1000))
+            if any(box.contains(point) for box in boxes):
+                continue
+            if (text, layer, point.x, point.y) in declared:
+                found.add((text, layer, point.x, point.y))
+                under = metal(top, layout, layer) & kdb.Region(kdb.Box(point, point).enlarged(1))
+                if under.is_empty():
+                    problems.append("label %s on %s at (%.3f, %.3f) lies on no %s drawing"
+                                    % (text, layer, point.x / 1000, point.y / 1000, layer))
+                continue
+            problems.append("label %s on %s at (%.3f, %.3f) lies outside every pin shape"
+                            % (text, layer, point.x / 1000, point.y / 1000))
+    for text, layer, x, y in declared:
+        if (text, layer, x, y) not in found:
+            problems.append("declared label %s on %s at (%.3f, %.3f) is not in the top cell"
+                            % (text, layer, x / 1000, y / 1000))
     return ports, problems
 
 
@@ -247,8 +294,11 @@ def check_cell(cell, build="build"):
     """Port list of a cell whose GDS, pin list and netlist agree."""
     listed = read_pin_list(os.path.join(build, "pins", cell + ".pins"))
     subckt = read_subckt_ports(os.path.join(build, "spice", cell + ".spice"), cell)
-    drawn, problems = read_ports(os.path.join(build, "gds", cell + ".gds"), cell)
+    declared = read_net_labels(os.path.join(build, "json", cell + ".json"))
+    drawn, problems = read_ports(os.path.join(build, "gds", cell + ".gds"), cell, declared)
     problems += compare(listed, drawn, subckt)
+    for net in sorted({label[0] for label in declared} & set(subckt)):
+        problems.append("declared inner label %s names a port of the .subckt" % net)
     if problems:
         raise PinMismatch(cell, problems)
     return drawn

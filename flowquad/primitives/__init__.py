@@ -144,9 +144,10 @@ def build_cell(name, primitive, values, templates_dir, out_dir, table=None):
             "guarantees": item.guarantees(),
             "legs": item.leg_groups(),
             "rings": [ring.record() for ring in rings],
-            "net_labels": getattr(item, "labels", []),
             "written_by": "flowquad from layout/cells.toml",
         }
+        if getattr(item, "labels", None):
+            record["net_labels"] = item.labels
         with open(paths["json"], "w") as handle:
             json.dump(record, handle, indent=1)
             handle.write("\n")

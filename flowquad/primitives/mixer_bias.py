@@ -61,7 +61,6 @@ WELL_CLEAR = 800            # pads and device box to an MPU ring's inner edge
 RING_CLEAR = 1500           # parts and channels to the block ring's inner edge
 TIE = 1000                  # Metal1 from an inner ring to the block ring
 PORT_LENGTH = 2000
-RING_TAP_INSET = 150        # a tap in a ring's band, in from both edges of the band
 
 
 class BiasError(RuntimeError):
@@ -162,6 +161,7 @@ class Part:
     rings: list = field(default_factory=list)
     terminals: list = field(default_factory=list)
     extent: tuple = None                               # box that other parts keep clear of
+    named: dict = field(default_factory=dict)          # Metal3 box of a part's own port trunk: its net
 
     def add(self, layer, box):
         self.rects.append((layer, tuple(int(value) for value in box)))
@@ -186,11 +186,11 @@ class Part:
                     raise BiasError("%s: cannot mirror an instance drawn %s" % (self.name, transform))
                 transform, y = mirrored[transform], -y
             part.instances.append((libname, cellname, x + dx, y + dy, transform))
-        part.rings = [Ring(self.name + "_" + ring.name, ring.tap, moved(ring.inner, dx, dy, flip), ring.width)
-                      for ring in self.rings]
+        part.rings = [Ring(ring.name, ring.tap, moved(ring.inner, dx, dy, flip), ring.width) for ring in self.rings]
         part.terminals = [Terminal(item.net, moved(item.pad, dx, dy, flip), item.width, item.up != flip)
                           for item in self.terminals]
         part.extent = moved(self.extent, dx, dy, flip)
+        part.named = {moved(box, dx, dy, flip): net for box, net in self.named.items()}
         return part
 
 
@@ -226,20 +226,28 @@ def sub_part(name, item, templates, nets, up, skip=0):
         raise BiasError("%s has no port %s" % (name, ", ".join(missing)))
 
     tapped = [port for port in nets if nets[port] != "gnd"]
+    for port in [port for port in tapped if pin_layer(design, port) == "Metal3"]:
+        # a Metal3 port pin is the end of a trunk, and its wire leaves from the pin itself
+        tapped.remove(port)
+        part.terminals.append(Terminal(nets[port], pins[port], pins[port][2] - pins[port][0], up))
+        for layer, box in part.rects:
+            if layer == "Metal3" and overlap(box, pins[port]):
+                part.named[box] = nets[port]
+    if not tapped:
+        return part
     start = max([pins[port][2] for port in tapped] + [box[2] for layer, box in part.rects if layer == "Metal3"]) + TAP_PITCH
     for index, port in enumerate(tapped):
         layer = pin_layer(design, port)
         centre = start + (index + skip) * TAP_PITCH
         if layer == "Metal1":
-            # a well ring's port: the tap stands in the ring's band on the side the wire leaves
+            # a well ring's port is tapped on the rail track that runs across the ring
             ring = next((ring for ring in rings if ring.tap == "ntap"), None)
-            if ring is None or ring.width < 2 * RING_TAP_INSET + tech.VIA_SIZE + 2 * tech.VIA_END:
-                raise BiasError("%s: port %s is on Metal1 and no ntap ring holds its tap" % (name, port))
-            edge = ring.inner[3] + RING_TAP_INSET if up else ring.inner[1] - ring.width + RING_TAP_INSET
-            pad = (centre - WIRE // 2, edge, centre + WIRE // 2, edge + ring.width - 2 * RING_TAP_INSET)
-            part.stack(pad, "Metal1", "Metal3")
-            part.terminals.append(Terminal(nets[port], pad, WIRE, up))
-            continue
+            rails = [box for kind, box in part.rects if kind == "Metal2" and ring is not None
+                     and box[0] < ring.inner[0] and box[2] > ring.inner[2]]
+            if len(rails) != 1:
+                raise BiasError("%s: port %s is on Metal1 and no single rail of its ring holds its tap" % (name, port))
+            pins[port] = rails[0]
+            layer = "Metal2"
         pad = (centre - TRACK_TAP // 2, pins[port][1], centre + TRACK_TAP // 2, pins[port][3])
         if not any(box[0] <= pad[0] and pad[2] <= box[2] and box[1] <= pad[1] and pad[3] <= box[3]
                    for kind, box in part.rects if kind == layer):
@@ -308,20 +316,14 @@ def mpu_part(name, kind, width, length, drain, gate, source, templates, ring_wid
     """The start-up PMOS in its own NWell and ntap ring, its source on the ring."""
     part = mos_part(name, kind, width, length, drain, gate, source, templates)
     source_pad = next(item for item in part.terminals if item.net == source and not item.up)
-    part.terminals.remove(source_pad)
     inner = grown(part.extent, WELL_CLEAR)
-    inner = (inner[0], inner[1], inner[2], max(inner[3], source_pad.pad[3]))
     for shape in ring_shapes(*inner, ring_width, "ntap", source, port=False):
         part.add(shape.layer[0], box_of(shape.xy))
     part.add("NWell", inner)
 
-    # source strap on to the ring, and the ring's own stack to the bus
+    # source strap on to the ring
     centre = (source_pad.pad[0] + source_pad.pad[2]) // 2
     part.add("Metal1", (centre - STRAP_WIDTH // 2, inner[1] - ring_width // 2, centre + STRAP_WIDTH // 2, source_pad.pad[3]))
-    band = (centre - PAD_WIDTH // 2, inner[1] - ring_width + RING_TAP_INSET,
-            centre + PAD_WIDTH // 2, inner[1] - RING_TAP_INSET)
-    part.stack(band, "Metal1", "Metal3")
-    part.terminals.append(Terminal(source, band, WIRE, False))
     part.rings.append(Ring("ring", "ntap", inner, ring_width))
     part.extent = implant_box(part.rings)
     return part
@@ -473,9 +475,13 @@ class Bias:
             y = placed.extent[3] + PART_GAP
         middle += mos_row + resistors
 
-        # bottom row: the replica's place, QD and RLO
+        # bottom row: the replica, QD and RLO
         bottom = []
         x = 0
+        if self.replica is not None:
+            replica = sub_part("replica", self.replica, templates, REPLICA_NETS, True)
+            bottom.append(replica.placed(-replica.extent[0], -replica.extent[1]))
+            x = bottom[0].extent[2] + PART_GAP
         for name in ("QD", "RLO"):
             part = loose[name]
             placed = part.placed(x - part.extent[0], -part.extent[1])
@@ -483,7 +489,7 @@ class Bias:
             x = placed.extent[2] + PART_GAP
 
         # rows and channels, bottom up
-        nets_b = ["gnd", "vcc", "x", "vbn", "locm", "rfcm"]
+        nets_b = ["locm", "rfcm", "vbn", "gnd", "vcc", "x"]
         nets_a = ["gnd", "vcc", "vbn", "p1", "n1", "s1", "su"]
         bottom_top = max(part.extent[3] for part in bottom)
         channel_b = bottom_top + CHANNEL_CLEAR + BUS_WIDTH // 2
@@ -579,7 +585,7 @@ class Bias:
                 for net, layer, box, _ in wires:
                     if crosses(box, ring):
                         passages.append(Passage(net, layer, box))
-                rings.append(Ring(ring.name, ring.tap, ring.inner, ring.width, tuple(passages)))
+                rings.append(Ring(part.name + "_" + ring.name, ring.tap, ring.inner, ring.width, tuple(passages)))
 
         # parts
         for part in parts:
@@ -598,6 +604,11 @@ class Bias:
         nmos_ring = next(ring for ring in middle[0].rings if ring.tap == "ptap")
         middle_y = snap((nmos_ring.inner[1] + nmos_ring.inner[3]) // 2)
         design.append(tech.rect("Metal1", inner[0], middle_y - TIE // 2, nmos_ring.inner[0], middle_y + TIE // 2))
+        if self.replica is not None:
+            replica_ring = next(ring for ring in bottom[0].rings if ring.tap == "ptap")
+            middle_x = snap((replica_ring.inner[0] + replica_ring.inner[2]) // 2)
+            design.append(tech.rect("Metal1", middle_x - TIE // 2, inner[1], middle_x + TIE // 2,
+                                    replica_ring.inner[1] - replica_ring.width))
 
         # ports and inner labels on the buses
         for channel, names in ((buses_a, nets_a), (buses_b, nets_b)):
@@ -626,16 +637,9 @@ def label_record(design):
 
 def crosses(box, ring):
     """A wire that runs from inside a ring across its band to outside it."""
-    inner = ring.inner
-    outer = grown(inner, ring.width)
-    inside = overlap(box, inner)
+    outer = grown(ring.inner, ring.width)
     beyond = box[0] < outer[0] or box[1] < outer[1] or box[2] > outer[2] or box[3] > outer[3]
-    band = overlap(box, outer)
-    if inside and beyond:
-        return True
-    if band and inside and not beyond:
-        return False
-    return False
+    return overlap(box, ring.inner) and beyond
 
 
 def check_shorts(wires, parts):
@@ -644,7 +648,8 @@ def check_shorts(wires, parts):
     space = {"Metal3": 300, "Metal4": 300}
     drawn = []
     for part in parts:
-        pads = {item.pad: item.net for item in part.terminals}
+        pads = dict(part.named)
+        pads.update({item.pad: item.net for item in part.terminals})
         drawn += [(pads.get(box, "%s inside %s" % (layer, part.name)), layer, box)
                   for layer, box in part.rects if layer == "Metal3"]
         drawn += [(item.net, "Metal3", item.pad) for item in part.terminals]
