@@ -382,6 +382,9 @@ The parameters are listed in the following table.
    * - ring_width_um
      - 0.3 um to 10 um
      - Width of each tap ring
+   * - own_sources
+     - a list of branch names, possibly empty
+     - Branches whose sources leave on their own track and port (S followed by the branch name, as SOUT1) instead of the rail. Dummies stay on the rail.
 
 The least length of each device and the width and length limits are the kit's PCell limits (nmosHV_minL, pmosHV_minL, minW, maxW and maxL in sg13g2_tech_mod.json). LVS merges the parallel fingers of a branch and compares sizes within 1 %, so a dropped finger is caught only while every finger is over 2 % of its branch. The cap of 16 fingers keeps each finger at 6.25 % of its branch or more.
 
@@ -454,7 +457,9 @@ The exit status is listed in the following table.
 6.2 Pin check
 -------------
 
-flowquad/pin_check.py reads each cell's GDS, its pin list (build/pins/CELL.pins) and its netlist, and holds them to one set of ports. Port shapes and labels are taken from the top cell alone, so the labelled pins of the kit's devices inside it are not ports. A port shape is a box on a metal's pin purpose (datatype 2) with exactly one label on the same metal's text purpose (datatype 25) inside it, the edges included. Every port shape must have a width and height above zero and be covered by the metal's drawing purpose, whose shapes may lie in any cell below the top. The port shapes must equal the pin list entry for entry, in name, layer and box to the nanometre, and their names must equal the ports of the cell's .subckt line in any order. A net can have several port shapes, as the two ends of each leg of a diff_route do, and each of them is listed.
+flowquad/pin_check.py reads each cell's GDS, its pin list (build/pins/CELL.pins) and its netlist, and holds them to one set of ports. Port shapes and labels are taken from the top cell alone, so the labelled pins of the kit's devices inside it are not ports. A port shape is a box on a metal's pin purpose (datatype 2) with exactly one label on the same metal's text purpose (datatype 25) inside it, the edges included. Every port shape must have a width and height above zero and be covered by the metal's drawing purpose, whose shapes may lie in any cell below the top. A label outside every port shape is refused, unless the cell's JSON record declares it under net_labels with its net, metal and place to the nanometre. A declared label must lie on its metal's drawing, must not name a port of the .subckt, and must be in the top cell. A cell without a record may carry no such label. The bias block labels its inner nets this way (bias block datasheet, Section 3).
+
+The port shapes must equal the pin list entry for entry, in name, layer and box to the nanometre, and their names must equal the ports of the cell's .subckt line in any order. A net can have several port shapes, as the two ends of each leg of a diff_route do, and each of them is listed.
 
 The exit status of ``python -m flowquad.pin_check CELL... [--build DIR]`` is listed in the following table.
 

@@ -40,7 +40,7 @@ The sources are arranged as in the following table.
 |---|---|
 | flowquad/kit_templates.py | KLayout script: kit PCells to template cells and their record of box and pins |
 | flowquad/tech.py | Layers, rule values, laygo2 templates and grids |
-| flowquad/primitives/ | hbt_pair and quad on one shared row builder, rppd_array and rsil_array, guard_ring, diff_route, hv_mirror, and joined_route, which joins two of them through a diff_route |
+| flowquad/primitives/ | hbt_pair and quad on one shared row builder, rppd_array and rsil_array, guard_ring, diff_route, hv_mirror, and joined_route, which joins two of them through a diff_route; mixer_bias, the layout of the bias block |
 | flowquad/ring_check.py | Ring check: every ring of a cell's record covered by its tap layers in the GDS and enclosing the rest of the cell but its declared passages (`make rings`) |
 | flowquad/pin_check.py | Pin check: the port shapes of each cell's GDS against its pin list and .subckt ports (`make pins`) |
 | flowquad/leg_check.py | Leg-matching check: differential legs equal in R and C, from Magic's netlist or a trace of the GDS (`make legs`) |
@@ -56,4 +56,4 @@ The sources are arranged as in the following table.
 | layout/cells.toml | The primitive cells that make builds and signoff judges |
 | signoff/ | Sign-off configuration, the locked specification table and the open items |
 | tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
-| doc/ | Design review record, the mixer core sizing record, the start-up crossings record, the hand analysis, the primitives datasheet and the laygo2 report |
+| doc/ | Design review record, the mixer core sizing record, the start-up crossings record, the hand analysis, the primitives datasheet, the bias block datasheet and the laygo2 report |
