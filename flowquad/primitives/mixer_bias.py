@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Instance, Pin, Rect, Text
+from laygo2.object.physical import Instance, Pin, Text
 
 from .. import params as check
 from .. import tech
@@ -18,7 +18,7 @@ from .resistor_array import _via_row
 
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]{0,47}$")
 PORTS = ["vcc", "gnd", "vbn", "locm", "rfcm"]
-LABELS = {"n1": "A", "p1": "A", "su": "A", "x": "B"}
+LABELS = {"n1": "A", "p1": "A", "su": "A", "x": "B"}   # inner net: channel of its label, A upper, B lower
 
 # ------------------------------------------------------------------------------
 # Loose devices: (name, kind, w, l, drain, gate, source, flipped)
@@ -454,7 +454,6 @@ class Bias:
         flips = {name: flipped for name, *_, flipped in STARTUP}
 
         # middle row: NMOS mirror turned over, then the start-up cluster under RS and RSU
-        parts = []
         nmos_box = moved(nmos.extent, 0, 0, True)
         middle = [nmos.placed(-nmos_box[0], -nmos_box[1], True)]
         x = middle[0].extent[2] + PART_GAP + 2 * BUS_PITCH
