@@ -16,7 +16,7 @@ from flowquad.primitives.mos_array import MOST_FINGERS, MosArray, width_for
 
 from conftest import BUILD, ROOT
 
-CORE = {"branches": [4, 40, 40, 40], "unit_fingers": [2, 2, 2, 4], "width_um": 10.0, "length_um": 2.0, "rows": 4}
+CORE = {"branches": [2, 20, 20, 20], "unit_fingers": [2, 2, 2, 4], "width_um": 10.0, "length_um": 2.0, "rows": 2}
 MNR = {"branches": [10], "unit_fingers": [4], "width_um": 10.0, "length_um": 2.0, "diode": False}
 SMALL = {"branches": [2, 4], "unit_fingers": [2, 2], "width_um": 1.0, "length_um": 1.0}
 SIZES = [
@@ -93,7 +93,7 @@ def test_limits_pass(values):
     ({"unit_fingers": [2, "2"]}, r"unit_fingers\[1\] must be an integer"),
     ({"branches": [2, 2]}, "REF and OUT1 have an odd number of units a row"),
     ({"diode": False, "branches": [2, 2, 6], "unit_fingers": [2, 4, 2]}, "OUT1 and OUT2 and OUT3 have an odd number of units a row"),
-    ({"branches": [4, 40, 40, 42], "unit_fingers": [2, 2, 2, 4]}, "336 gate fingers in all"),
+    ({"branches": [2, 20, 20, 22], "unit_fingers": [2, 2, 2, 4]}, "172 gate fingers in all"),
     ({"branches": [48, 48], "unit_fingers": [4, 4]}, "384 gate fingers in all"),
 ])
 def test_bad_value_fails(values, message):
@@ -344,15 +344,17 @@ def test_drawn_fingers_miss_a_unit_when_one_is_left_out(tmp_path, templates_dir)
     path = os.path.join(str(tmp_path), "gds", "mos_array_mnr.gds")
     layout.read(path)
     top = layout.top_cell()
-    units = [item for item in top.each_inst() if "ng4" in item.cell.name]
-    assert len(units) == 10 + 2 * 2
+    unit, = values["unit_fingers"]
+    dummies = 2 * values["dummies"] * values["rows"]
+    units = [item for item in top.each_inst() if "ng%d" % unit in item.cell.name]
+    assert len(units) == values["branches"][0] + dummies
     fingers, _ = drawn_fingers(path)
-    assert fingers == {"OUT1": 40, "VSS": 16}
+    assert fingers == {"OUT1": values["branches"][0] * unit, "VSS": dummies * unit}
     units[5].delete()
     dropped = os.path.join(str(tmp_path), "dropped.gds")
     layout.write(dropped)
     fingers, _ = drawn_fingers(dropped)
-    assert sum(fingers.values()) == 40 + 16 - 4
+    assert sum(fingers.values()) == (values["branches"][0] + dummies - 1) * unit
 
 
 @pytest.mark.parametrize("cell", table_arrays())

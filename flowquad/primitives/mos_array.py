@@ -46,7 +46,7 @@ BRANCH_COUNT = {True: (2, 4), False: (1, 4)}
 UNITS = (2, 49)             # every unit over 2 % of its branch
 UNIT_FINGERS = (2, 8)
 ROWS = (2, 8)
-MOST_FINGERS = 328          # gate fingers of tail_array_core, the largest listed cell
+MOST_FINGERS = 164          # gate fingers of tail_array_core, the largest listed cell
 
 # ------------------------------------------------------------------------------
 # Current ratings (SG13G2 process specification, Section 2.15)
