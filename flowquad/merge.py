@@ -120,8 +120,12 @@ def merge_text(text, path="netlist"):
             out.append(item)
             continue
         group = groups[item]
-        sums = group["sums"]
+        sums = dict(group["sums"])
         drain, gate, source, bulk = group["nets"]
+        # the side on the bulk's net is written as the source
+        if drain == bulk != source:
+            drain, source = source, drain
+            sums["as"], sums["ad"], sums["ps"], sums["pd"] = sums["ad"], sums["as"], sums["pd"], sums["ps"]
         out.append("XM%d %s %s %s %s %s w=%.6gu l=%.6gu ng=%d as=%.6gp ad=%.6gp ps=%.6gu pd=%.6gu m=1 pre_layout=0"
                    % (index, drain, gate, source, bulk, group["model"], sums["w"] * 1e6, group["l"] * 1e6,
                       group["count"], sums["as"] * 1e12, sums["ad"] * 1e12, sums["ps"] * 1e6, sums["pd"] * 1e6))
