@@ -2,7 +2,7 @@
 Layout primitives: a datasheet
 ==============================
 
-Each primitive takes typed parameters from layout/cells.toml, refuses a value outside its range before anything is drawn, and writes a GDS, a SPICE subcircuit, a pin list and a JSON record of what it guarantees under build/. The JSON record also lists every guard ring that the cell draws, which the ring check reads, and the groups of differential legs, which the leg check reads. This datasheet covers the passive primitives, the guard ring, the HBT pair and quad, the shielded differential route and the sg13_hv current mirror.
+Each primitive takes typed parameters from layout/cells.toml, refuses a value outside its range before anything is drawn, and writes a GDS, a SPICE subcircuit, a pin list and a JSON record of what it guarantees under build/. The JSON record also lists every guard ring that the cell draws, which the ring check reads, and the groups of differential legs, which the leg check reads. This datasheet covers the passive primitives, the guard ring, the HBT pair and quad, the shielded differential route, the sg13_hv current mirror and the sg13_hv NMOS array.
 
 1 Resistor arrays
 =================
@@ -415,6 +415,166 @@ The netlist holds one sg13_hv_nmos or sg13_hv_pmos line for each finger, dummies
 
 Both listed cells passed `signoff run signoff/mixer.toml --only drc,lvs,pex`. Eight more cells at the ends of the ranges were built from a separate table and passed drc, lvs and pex once outside CI: both devices at 0.3 um width, least length, one dummy and a 0.3 um ring with two branches of 2 fingers; both at 10 um by 10 um with 2 dummies, a 10 um ring and four branches (16 fingers each for nmos, 16, 2, 16, 2 for pmos); 2, 16 and 4 fingers of 0.3 um by 10 um (nmos); 16 and 2 fingers of 10 um by 0.4 um (pmos); and sizes off the 10 nm grid (0.305 um by 0.455 um, 2.345 um by 0.405 um).
 
+5.1 Transistor array
+--------------------
+
+mos_array draws sg13_hv NMOS devices of many units as one two-dimensional common-centroid array, with dummies, substrate strips, its own ptap ring and one gate line a row. It holds the mixer core's tails on vbn (MT1, MT2 and MT3) with the bias diode MNB, and the replica mirror MNR of the bias block. A unit is one nmosHV PCell of several gate fingers, modelled as sg13_hv_nmos with w the unit's total width and ng its fingers. All units of a branch are equal, and all share one finger width and one gate length.
+
+In the diode mode the first branch is the reference (REF), its drain is strapped to the gate lines, and the other branches are OUT1 to OUT3. Without the diode every branch is an output (OUT1 to OUT4) and the gate lines are brought out as the port G.
+
+The parameters are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Parameter
+     - Range
+     - Notes
+   * - device
+     - nmos
+     - A PMOS array of 10 um / 10 um units did not finish its extraction in an earlier probe, so pmos is refused.
+   * - diode
+     - true or false
+     - The first branch is the diode-connected reference, or every branch is an output and G is a port
+   * - branches
+     - 2 to 4 branches with the diode, 1 to 4 without, each 2 to 49 units and a multiple of rows
+     - Units of each branch, reference first
+   * - unit_fingers
+     - 2 to 8 for each branch, even, each a multiple of the least
+     - Gate fingers of one unit. An even count puts a source at both ends of the unit.
+   * - width_um
+     - 0.3 um to 10 um
+     - Width of one gate finger, on the 5 nm grid
+   * - length_um
+     - 0.45 um to 10 um
+     - Gate length, on the 5 nm grid
+   * - rows
+     - 2 to 8, even
+     - Rows of units
+   * - dummies
+     - 1 or 2
+     - Dummy units at each end of every row
+   * - ring_width_um
+     - 0.3 um to 10 um
+     - Width of the ptap ring
+
+Three rules join the parameters. The gate fingers of all branches add up to at most 328, the count of tail_array_core, which is the largest array proven. Every row holds the same number of units of each branch. Only one branch outside the matched pair may have an odd number of units a row, since that branch takes the row's centre.
+
+LVS merges the units of a branch and compares sizes within 1 %, so a dropped unit is caught only while it is over 2 % of its branch. A branch of 50 units or more is therefore refused. The width and length limits are the kit's PCell limits, as for hv_mirror.
+
+5.1.1 Placement
+~~~~~~~~~~~~~~~
+
+A slot is the width of the unit with the fewest fingers, and a unit of k times as many fingers takes k slots, centred in them. Each row is a left half, one centre unit and the left half mirrored. OUT1 and OUT2 form the matched pair when they have the same units and fingers, and the mirror then exchanges them, so an OUT1 unit in the left half faces an OUT2 unit at the same distance right of the centre. Every second row is the row below with OUT1 and OUT2 exchanged, which makes row R - 1 - r the point image of row r. Every branch therefore has its centroid at the array centre in x and in y, and every row holds the same share of each branch. The left half interleaves the branches in proportion to their units, with the pair's units alternating.
+
+The rows of tail_array_core are listed in the following table, bottom row first (d a dummy, R the reference, 1 to 3 the outputs, each letter one unit). An OUT3 unit takes two slots.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Row
+     - Units, left to right
+   * - 0 and 2
+     - d 1 3 2 1 3 2 1 3 2 1 3 2 1 3 2 R 1 3 2 1 3 2 1 3 2 1 3 2 1 3 2 d
+   * - 1 and 3
+     - d 2 3 1 2 3 1 2 3 1 2 3 1 2 3 1 R 2 3 1 2 3 1 2 3 1 2 3 1 2 3 1 d
+
+Every OUT1 and OUT2 unit has the other one of the pair on one side and an OUT3 unit on the other, except next to the end dummies and the reference. The environment of an OUT2 unit is the mirror image of that of an OUT1 unit, and each unit is itself symmetric (source, drain, source), so both see the same neighbours. Each column alternates OUT1 and OUT2 from row to row. The JSON record gives every row, the slots a row, the centroid of each branch from the array centre in slots and rows, and the least unit fraction.
+
+No dummy row is drawn above or below the array. The Activ of neighbouring rows stands at least 4 um apart (8 um in tail_array_core), and every row holds the same share of every branch, so an effect that reaches only the outer rows changes all branches by the same fraction.
+
+5.1.2 Wiring
+~~~~~~~~~~~~
+
+Every source column carries a 0.3 um Metal1 strap over the Activ with a column of Via1, a Metal2 stub that reaches 0.2 um below the Activ (for the Metal2 area, M2.d) and a column of Via2 up to a Metal3 rail that covers the row. The source wiring of each unit is therefore a few vias in parallel to a rail directly above it, and every unit has the same. The rails join a 6 um VSS ladder on each side of the array, and the ladders join a Metal3 rung over the ring's bottom side, which carries the VSS pin and is tied to the ring through Via1 and Via2. The rails, ladders, rung and stubs are symmetric about the array's vertical centre line, and OUT1 and OUT2 exchange under that mirror, so the source network gives both the same source potential.
+
+Every drain column carries a 0.3 um Metal1 strap down to its branch's Metal2 track below the row, with two or three Via1 at the track. The pair's two tracks lie nearest the Activ and change places in every second row, so each of OUT1 and OUT2 reaches the nearer track in half its rows. Each track runs to its branch's 3 um Metal3 trunk, OUT1 on the left side of the array and OUT2 on the right at the same distance, so the pair's tracks and trunks are mirror images. The other outputs take trunks beyond OUT2. Each trunk ends in its port pin at the top of the cell.
+
+Each gate finger is extended above the Activ to a contact row, a Metal1 pad and a Via1 row under the row's Metal2 gate line, as in hv_mirror. The gate lines of all rows run to one 3 um Metal3 gate strap outside OUT1. In the diode mode the REF tracks run to the same strap, which carries the REF pin. Without the diode the strap carries the G pin.
+
+Between neighbouring rows a ptap strip of 0.5 um joins the ring's left and right sides in Metal1. It keeps every unit within the 20 um of a substrate tie that LU.b allows, which the ring alone does not in an array of more than two rows. One ThickGateOx region covers each row with its gate contacts.
+
+The DC current limits of the kit's metals are given in the SG13G2 process specification (Rev. 1.2, Section 2.15, Maximum Current Densities, for 11 years at 105 C). The figures that size the array are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Layer
+     - Limit
+     - Condition
+   * - Metal1
+     - 0.36 mA
+     - line 0.16 um to 0.36 um wide
+   * - Metal2, Metal3
+     - 2 mA/um
+     - line over 0.3 um wide
+   * - Via1, Via2
+     - 0.4 mA a via
+     -
+   * - Cont
+     - 0.3 mA a contact
+     -
+
+Every branch is rated at 5 mA and VSS at 12 mA, which covers the core's tails (OUT1 and OUT2 up to 3 mA each, OUT3 up to 5 mA). The widths that follow are listed in the following table, with the figures of tail_array_core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Wire
+     - Drawn
+     - Limit and load in tail_array_core
+   * - Drain track, one a row and branch
+     - Metal2, the row's share of 5 mA at 2 mA/um, at least 0.8 um
+     - 0.8 um, 1.6 mA, against 1.25 mA
+   * - Track to trunk
+     - Via2 array in the 3 um by track crossing
+     - 14 Via2, 5.6 mA, against 1.25 mA
+   * - Output and gate trunk
+     - Metal3, 3 um
+     - 6 mA, against 5 mA
+   * - VSS rail, one a row
+     - Metal3, the finger width and 0.2 um
+     - 10.2 um, 20 mA, against 3 mA
+   * - VSS ladder, each side
+     - Metal3, 6 um
+     - 12 mA, against 6 mA
+   * - VSS rung
+     - Metal3, 5 um inside the ring and the ring width over it
+     - 12 mA, against 6 mA each way from the centre
+   * - Source or drain strap of a column
+     - Metal1, 0.3 um
+     - 0.36 mA, against 75 uA (one drain column of an OUT1 unit)
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Layer
+     - Function
+   * - REF
+     - Metal3
+     - Reference drain and every gate line, diode mode, top of the gate strap
+   * - OUT1 to OUT4
+     - Metal3
+     - Drain of each output branch, top of its trunk
+   * - G
+     - Metal3
+     - Every gate line, without the diode, top of the gate strap
+   * - VSS
+     - Metal3
+     - Rung over the ring's bottom side: sources, dummies, strips and ring
+
+The netlist holds one sg13_hv_nmos line for each unit, dummies included, with w the unit's width, l and ng, and no multiplier. A dummy takes the fewest fingers of any unit and has every terminal on VSS, so LVS drops it as a shorted device. The JSON record also gives the matched pair, the track widths, the trunks on each side and the ratings.
+
+In one operating point outside CI (ngspice, typical corner, 27 C, 0.3 mA into REF, every output held at 1 V), the netlist that `signoff extract` wrote for tail_array_core with parasitics "rc" gave 3.00357 mA in OUT1 and in OUT2, which differ by 0.0001 %, and 6.0034 mA in OUT3. OUT1 and OUT3 stand 0.12 % and 0.06 % above the ratios of 10 and 20 that the sizes give. That offset holds the drop along the VSS rails and the reference's drain at 1.01 V against the outputs' 1 V, and the two parts were not separated. The operating point took 1.9 s.
+
 6 Ring and pin checks
 =====================
 
@@ -434,7 +594,7 @@ A Metal1 shape that touches the ring's Metal1 is taken as a tie, so a short of a
 
 A ring's record may list passages, each a net, a metal from Metal2 to Metal5 and a box. The box must run across one side of the ring, from outside its outer edge to inside its inner edge, and within the length of that side. A passage admits one drawn box on its metal that equals its box to the nanometre, and nothing else, so a box grown around a wire lets the wire through no more than before. The net is written for the reader and is not traced, since LVS judges nets. joined_route writes a passage for each wire that it draws across an inner ring.
 
-The outermost ring of a cell judges every other shape. A ring that lies inside the inner edge of another ring judges only the shapes that reach its outer edge, less the shapes of the rings around it. A shape in the space between two rings is therefore judged by the outer ring alone. Two rings side by side with no ring around them each cross the other. A record with no ring is listed as not judged and leaves the exit status at 0. Each crossing ring names its furthest shape by layer, box in um and distance past the inner edge. The last lines of the report name the widest gap and the furthest crossing over all records. `make rings` runs the check on every cell of the table and is part of `make test`. On the 37 cells of layout/cells.toml it judged 51 rings, and all were closed with nothing crossing (`make rings`, on the commit that lists the range ends).
+The outermost ring of a cell judges every other shape. A ring that lies inside the inner edge of another ring judges only the shapes that reach its outer edge, less the shapes of the rings around it. A shape in the space between two rings is therefore judged by the outer ring alone. Two rings side by side with no ring around them each cross the other. A record with no ring is listed as not judged and leaves the exit status at 0. Each crossing ring names its furthest shape by layer, box in um and distance past the inner edge. The last lines of the report name the widest gap and the furthest crossing over all records. `make rings` runs the check on every cell of the table and is part of `make test`. On the 37 cells of layout/cells.toml it judged 51 rings, and all were closed with nothing crossing (`make rings`, on the commit that lists the range ends). With the four transistor arrays added, it judged 55 rings on 41 cells, all closed with nothing crossing (`make rings`, on the commit that adds mos_array).
 
 The exit status is listed in the following table.
 
@@ -471,7 +631,7 @@ The exit status of ``python -m flowquad.pin_check CELL... [--build DIR]`` is lis
    * - 2
      - A GDS, pin list or netlist is missing or unreadable, a pin list line is garbled, or the netlist has no .subckt line for the cell
 
-`make pins` runs it on every cell of the table. On the 37 cells of the table it read 203 port shapes of 189 ports, all in agreement (`make -o .venv/ready pins`, on the commit that lists the range ends). The pin check is not part of `make test`, since tests/test_pin_check.py calls it directly on the built cells and on altered copies.
+`make pins` runs it on every cell of the table. On the 37 cells of the table it read 203 port shapes of 189 ports, all in agreement (`make -o .venv/ready pins`, on the commit that lists the range ends). With the four transistor arrays added, it read 217 port shapes of 203 ports on 41 cells, all in agreement (`make pins`, on the commit that adds mos_array). The pin check is not part of `make test`, since tests/test_pin_check.py calls it directly on the built cells and on altered copies.
 
 7 Leg check
 ===========
@@ -890,7 +1050,48 @@ The cells that signoff judges are listed in the following table, with their figu
    * - hv_mirror_pmos_16x4_max
      - pmos, four branches of 16 fingers of 10 um by 10 um, 1 dummy a side, 0.3 um ring, parasitics "c"
      - 19161 um2
+   * - tail_array_core
+     - MNB, MT1, MT2 and MT3: 4, 40, 40 and 40 units of 2, 2, 2 and 4 fingers of 10 um by 2 um, diode, 4 rows, 1 dummy, 1 um ring
+     - 23011 um2
+   * - mos_array_mnr
+     - MNR: 10 units of 4 fingers of 10 um by 2 um, no diode, 2 rows, 1 dummy, 1 um ring
+     - 3983.6 um2
+   * - mos_array_min_r10
+     - 2 and 4 units of 2 fingers of 0.3 um by 0.45 um, diode, 2 rows, 2 dummies, 10 um ring
+     - 2640.1 um2
+   * - mos_array_max_r0p3
+     - 8 units of 8 fingers and 48 units of 2 fingers of 1 um by 10 um, diode, 8 rows, 1 dummy, 0.3 um ring
+     - 17205 um2
 
-The last sixteen cells of the table stand at the ends of every range that a primitive accepts, besides the sizes that the core uses: Nx 2 and 10, two and eight instances a side, rings of 0.3 um and 10 um, inner boxes of 2 um and 400 um, strips of 0.5 um to 10 um by 0.5 um to 50 um, two to eight strips, routes of 2 um to 1000 um and 0.2 um to 10 um on Metal2 and Metal4, and mirrors of 2 to 16 fingers a branch, two to four branches, 0.3 um to 10 um wide and from the least length of each device to 10 um. Each range end is met by one cell, not every combination of ends, and the widest rings stand on small cells, because Magic's resistance extraction time grows with the contact area of a ring. In one run outside CI the same joined cell took 8.6 s to extract with a 1 um ring and 9.6 min with a 10 um ring, while a 10 um ring on a small cell took 6 s to 21 s. The two largest mirrors took 291 s (nmos) and 208 s (pmos) to extract with parasitics "rc" in that run, and are listed with "c", since no check reads a mirror's wiring R. Every range end passes drc, lvs where the cell holds a device, and pex, and every leg group of the new cells is within 2 %, so no accepted value had to be refused.
+The sixteen cells from hbt_pair_shared_nx2_r10 to hv_mirror_pmos_16x4_max stand at the ends of every range that a primitive accepts, besides the sizes that the core uses: Nx 2 and 10, two and eight instances a side, rings of 0.3 um and 10 um, inner boxes of 2 um and 400 um, strips of 0.5 um to 10 um by 0.5 um to 50 um, two to eight strips, routes of 2 um to 1000 um and 0.2 um to 10 um on Metal2 and Metal4, and mirrors of 2 to 16 fingers a branch, two to four branches, 0.3 um to 10 um wide and from the least length of each device to 10 um. Each range end is met by one cell, not every combination of ends, and the widest rings stand on small cells, because Magic's resistance extraction time grows with the contact area of a ring. In one run outside CI the same joined cell took 8.6 s to extract with a 1 um ring and 9.6 min with a 10 um ring, while a 10 um ring on a small cell took 6 s to 21 s. The two largest mirrors took 291 s (nmos) and 208 s (pmos) to extract with parasitics "rc" in that run, and are listed with "c", since no check reads a mirror's wiring R. Every range end passes drc, lvs where the cell holds a device, and pex, and every leg group of the new cells is within 2 %, so no accepted value had to be refused.
 
-Six planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %). joined_route_via_dropped leaves out the via stack where the P leg of joined_rsil_route_pair meets the pair's C1 track, so the route and the collectors of side 1 are drawn apart while the netlist joins them. `signoff extract` of a patched copy outside CI failed the match ("in the layout, port P lacks 1 npn13g2 collector"), and the entry names lvs of that cell.
+The last four cells are the transistor arrays (Section 5.1). tail_array_core holds the core's tails and MNB at their sizes, and mos_array_mnr holds MNR (400 um / 2 um) for the bias block. MNR is drawn as 10 units of four fingers, the unit of MT3, and not as 20 units of two, because both give the same 40 gate fingers and the same extracted devices, while each of the ten units stays at 10 % of the device. mos_array_min_r10 and mos_array_max_r0p3 carry the other range ends together: 2 and 48 units, 2 and 8 fingers a unit, fingers of 0.3 um and 1 um wide, lengths of 0.45 um and 10 um, 2 and 8 rows, 1 and 2 dummies, and rings of 0.3 um and 10 um. tail_array_core stands at the 10 um finger, at four branches and at the cap of 328 gate fingers, and mos_array_mnr at one branch without the diode. Each passed drc, lvs and pex in `signoff run signoff/mixer.toml --only drc,lvs,pex` on the commit that adds mos_array, and pex gave tail_array_core 1860 fF and 2820 resistors of wiring. The extraction times of `signoff extract` with parasitics "rc" are listed in the following table (one run, two cells at a time on a shared machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cell
+     - Box
+     - Gate fingers
+     - rc extraction
+   * - tail_array_core
+     - 278.4 um by 82.7 um
+     - 344
+     - 17.1 s
+   * - mos_array_mnr
+     - 99.9 um by 39.9 um
+     - 56
+     - 3.3 s
+   * - mos_array_min_r10
+     - 62.9 um by 42.0 um
+     - 28
+     - 18.5 s
+   * - mos_array_max_r0p3
+     - 285.5 um by 60.3 um
+     - 192
+     - 9.6 s
+
+The gate fingers include the dummies, and Magic writes one device for each. Every cell is therefore listed with parasitics "rc". Run alone, tail_array_core took 17.8 s with parasitics "rc" and 3.5 s with "c". The array is 23011 um2 against the 15000 um2 to 20000 um2 that the area budget holds for the tail array, mostly because each row carries four drain tracks, its gate line and a substrate strip (7.95 um of wiring beside 10 um of Activ).
+
+Seven planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %). joined_route_via_dropped leaves out the via stack where the P leg of joined_rsil_route_pair meets the pair's C1 track, so the route and the collectors of side 1 are drawn apart while the netlist joins them. `signoff extract` of a patched copy outside CI failed the match ("in the layout, port P lacks 1 npn13g2 collector"), and the entry names lvs of that cell. tail_finger_dropped leaves the first OUT3 unit of tail_array_core (one PCell of four 10 um fingers, 40 um of the 1600 um of MT3) out of the layout and keeps its straps and its netlist line. `signoff run signoff/mixer.toml --only faults` caught it by lvs ("XM3_1 is sg13_hv_nmos W=1600 L=2 in the schematic and W=1560 L=2 in the layout"), and all ten faults of the configuration passed in that run (1467 s).

@@ -168,8 +168,8 @@ def test_ports_labelled_on_metal_in_top_cell(cell):
 @pytest.mark.parametrize("cell", table_cells())
 def test_one_instance_per_device_and_no_multiplier(cell):
     """Every netlist device is one drawn template instance; an array adds
-    its dummies, which the netlist leaves out, and a mirror lists its
-    dummies in the netlist."""
+    its dummies, which the netlist leaves out, and a mirror or a MOS array
+    lists its dummies in the netlist."""
     record = json.load(open(os.path.join(BUILD, "json", cell + ".json")))
     spice = open(os.path.join(BUILD, "spice", cell + ".spice")).read()
     devices = [line for line in spice.splitlines() if line.startswith("X")]
@@ -184,7 +184,8 @@ def test_one_instance_per_device_and_no_multiplier(cell):
     if record["primitive"] == "joined_route":
         parts = [json.load(open(os.path.join(BUILD, "json", record["parameters"][side] + ".json")))
                  for side in ("left", "right")]
-    dummies = sum(2 * part["parameters"].get("dummies", 0) for part in parts if part["primitive"] != "hv_mirror")
+    dummies = sum(2 * part["parameters"].get("dummies", 0) for part in parts
+                  if part["primitive"] not in ("hv_mirror", "mos_array"))
     if record["primitive"] in ("guard_ring", "diff_route"):
         assert not devices and not drawn
     else:

@@ -38,9 +38,9 @@ The sources are arranged as in the following table.
 
 | Path | Contents |
 |---|---|
-| flowquad/kit_templates.py | KLayout script: kit PCells to template cells and their record of box and pins |
+| flowquad/kit_templates.py | KLayout script: kit PCells to template cells and their record of box and pins, MOS units of several gate fingers included |
 | flowquad/tech.py | Layers, rule values, laygo2 templates and grids |
-| flowquad/primitives/ | hbt_pair and quad on one shared row builder, rppd_array and rsil_array, guard_ring, diff_route, hv_mirror, and joined_route, which joins two of them through a diff_route |
+| flowquad/primitives/ | hbt_pair and quad on one shared row builder, rppd_array and rsil_array, guard_ring, diff_route, hv_mirror, mos_array (the two-dimensional common-centroid NMOS array of the tails and MNR), and joined_route, which joins two of them through a diff_route |
 | flowquad/ring_check.py | Ring check: every ring of a cell's record covered by its tap layers in the GDS and enclosing the rest of the cell but its declared passages (`make rings`) |
 | flowquad/pin_check.py | Pin check: the port shapes of each cell's GDS against its pin list and .subckt ports (`make pins`) |
 | flowquad/leg_check.py | Leg-matching check: differential legs equal in R and C, from Magic's netlist or a trace of the GDS (`make legs`) |
