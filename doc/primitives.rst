@@ -488,13 +488,13 @@ No dummy row is drawn above or below the array. The Activ of neighbouring rows s
 5.1.2 Wiring
 ~~~~~~~~~~~~
 
-Every source column carries a 0.3 um Metal1 strap over the Activ with a column of Via1, a Metal2 stub that reaches 0.2 um below the Activ (for the Metal2 area, M2.d) and a column of Via2 up to a Metal3 rail that covers the row. The source wiring of each unit is therefore a few vias in parallel to a rail directly above it, and every unit has the same. The rails join a 6 um VSS ladder on each side of the array, and the ladders join a Metal3 rung over the ring's bottom side, which carries the VSS pin and is tied to the ring through Via1 and Via2. The rails, ladders, rung and stubs are symmetric about the array's vertical centre line, and OUT1 and OUT2 exchange under that mirror, so the source network gives both the same source potential.
+Every source column carries a 0.3 um Metal1 strap over the Activ with a column of Via1, a Metal2 stub that reaches 0.2 um below the Activ (for the Metal2 area, M2.d) and a column of Via2 up to a Metal3 rail that covers the row. The source current of each unit therefore rises through columns of vias in parallel to a rail directly above it, and every unit has the same source wiring. The rails join a 6 um VSS ladder on each side of the array, and the ladders join a Metal3 rung over the ring's bottom side, which carries the VSS pin and is tied to the ring through Via1 and Via2. The rails, ladders, rung and stubs are symmetric about the array's vertical centre line, and OUT1 and OUT2 exchange under that mirror, so the source network gives both the same source potential.
 
-Every drain column carries a 0.3 um Metal1 strap down to its branch's Metal2 track below the row, with two or three Via1 at the track. The pair's two tracks lie nearest the Activ and change places in every second row, so each of OUT1 and OUT2 reaches the nearer track in half its rows. Each track runs to its branch's 3 um Metal3 trunk, OUT1 on the left side of the array and OUT2 on the right at the same distance, so the pair's tracks and trunks are mirror images. The other outputs take trunks beyond OUT2. Each trunk ends in its port pin at the top of the cell.
+Every drain column carries a 0.3 um Metal1 strap down to its branch's Metal2 track below the row, with two or three Via1 at the track. The pair's two tracks lie nearest the Activ and change places in every second row, so each of OUT1 and OUT2 reaches the nearer track in half its rows. Each track runs to its branch's 3 um Metal3 trunk, OUT1 on the left side of the array and OUT2 on the right at the same distance, so the pair's tracks in a row are of equal length and their trunks are mirror images. The other outputs take trunks beyond OUT2, and without a matched pair every output trunk stands on the right. Each trunk ends in its port pin at the top of the cell.
 
 Each gate finger is extended above the Activ to a contact row, a Metal1 pad and a Via1 row under the row's Metal2 gate line, as in hv_mirror. The gate lines of all rows run to one 3 um Metal3 gate strap outside OUT1. In the diode mode the REF tracks run to the same strap, which carries the REF pin. Without the diode the strap carries the G pin.
 
-Between neighbouring rows a ptap strip of 0.5 um joins the ring's left and right sides in Metal1. It keeps every unit within the 20 um of a substrate tie that LU.b allows, which the ring alone does not in an array of more than two rows. One ThickGateOx region covers each row with its gate contacts.
+Between neighbouring rows a ptap strip of 0.5 um joins the ring's left and right sides in Metal1. It keeps every unit within the 20 um of a substrate tie that LU.b allows, which the ring alone does not in the larger arrays. One ThickGateOx region covers each row with its gate contacts.
 
 The DC current limits of the kit's metals are given in the SG13G2 process specification (Rev. 1.2, Section 2.15, Maximum Current Densities, for 11 years at 105 C). The figures that size the array are listed in the following table.
 
