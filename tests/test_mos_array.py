@@ -171,8 +171,8 @@ def test_core_pattern_by_hand():
     array = MosArray(**CORE)
     rows = array.guarantees()["rows"]
     assert rows[0] == "d " + "1 3 2 " * 5 + "R" + " 1 3 2" * 5 + " d"
-    assert rows[1] == rows[3] == rows[0].replace("1", "x").replace("2", "1").replace("x", "2")
-    assert rows[2] == rows[0]
+    assert rows[1] == rows[0].replace("1", "x").replace("2", "1").replace("x", "2")
+    assert len(rows) == 2
     assert array.slots_per_row == 2 + 1 + 10 + 10 + 2 * 10
 
 
@@ -191,8 +191,8 @@ def test_pair_members_see_mirrored_neighbours_in_the_core():
 def test_pair_needs_equal_units_and_fingers():
     assert MosArray(**CORE).pair() == (1, 2)
     assert MosArray(**dict(CORE, branches=[4, 8, 8, 8], unit_fingers=[2, 2, 4, 4])).pair() is None
-    assert MosArray(**dict(CORE, branches=[4, 40, 32, 40])).pair() is None
-    assert MosArray(**dict(CORE, diode=False, branches=[40, 40, 4, 40])).pair() == (0, 1)
+    assert MosArray(**dict(CORE, branches=[2, 20, 16, 20])).pair() is None
+    assert MosArray(**dict(CORE, diode=False, branches=[20, 20, 2, 20])).pair() == (0, 1)
     assert MosArray(**MNR).pair() is None
 
 
@@ -215,7 +215,7 @@ def test_track_width_follows_the_row_share():
     assert width_for(1.25) == 800
     assert width_for(2.5) == 1250
     assert width_for(2.51) == 1260
-    assert MosArray(**CORE).track_width(3) == 800
+    assert MosArray(**CORE).track_width(3) == 1250
     assert MosArray(**dict(SMALL, branches=[2, 4])).track_width(1) == 1250
 
 
