@@ -16,9 +16,9 @@ GDS   := $(CELLS:%=build/gds/%.gds)
 SCHEMATIC_CELLS := mixer_bias mixer_core
 SCHEMATIC_FILES := $(foreach cell,$(SCHEMATIC_CELLS),schematic/$(cell).sch schematic/$(cell).sym)
 
-.PHONY: all cells templates schematic symbols rings pins extracted legs analysis test signoff clean
+.PHONY: all cells templates schematic symbols merged rings pins extracted legs analysis test signoff clean
 
-all: cells schematic
+all: cells schematic merged
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -47,6 +47,20 @@ cells: $(GDS)
 
 build/gds/%.gds: $(TEMPLATES)/templates.json $(TABLE) $(wildcard flowquad/*.py flowquad/primitives/*.py) | $(VENV)/ready
 	$(PYTHON) -m flowquad build --table $(TABLE) --templates $(TEMPLATES) --out build --cell $*
+
+# ------------------------------------------------------------------------------
+# Merged netlists
+# ------------------------------------------------------------------------------
+
+# signoff simulates the tail array from its Magic netlist with every set of
+# parallel fingers merged into one device
+MERGED := tail_array_core
+
+merged: $(MERGED:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds flowquad/merge.py signoff/mixer.toml | $(VENV)/ready
+	signoff extract signoff/mixer.toml -D merged_tail= $*
+	$(PYTHON) -m flowquad.merge build/extracted/$*.spice --out $@
 
 # ------------------------------------------------------------------------------
 # Schematic netlist
