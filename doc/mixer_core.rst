@@ -4,7 +4,7 @@ Mixer core sizing record
 
 The mixer core is a split-tail Gilbert cell on one 3.3 V supply. Q1 and Q2 form an emitter-degenerated transconductor with one sg13_hv tail on each side, and their emitters are joined by 2RE in series with a DC-blocking capacitor, so each side's DC current is set by its own tail. The collector-dotted quad Q3 to Q6 switches the RF current into the shunt-feedback pair Q7 and Q8, whose collectors are the IF outputs. RL equals RC, so the feedback resistors RF carry almost no DC current and Q7 and Q8 sit at about one Vbe. The bias block holds a self-biased beta-multiplier reference with its start-up device, the NMOS diode that sets the three tails, and one replica stack that makes both common-mode levels. The circuit follows the wide-band Gilbert mixer of "Analysis and Design of Wide-Band SiGe HBT Active Mixers" (Section III) without its emitter followers.
 
-The schematics are schematic/mixer_core.sch and schematic/mixer_bias.sch, netlisted by make into build/spice/mixer_core.spice. Every figure below is from the schematic, before extraction, because no layout exists yet.
+The schematics are schematic/mixer_core.sch and schematic/mixer_bias.sch, netlisted by make into build/spice/mixer_core.spice. Every figure below is from the schematic, before extraction, because the core has no layout yet. The tail array and the bias block are laid out (Section 11).
 
 1 Devices
 =========
@@ -25,7 +25,7 @@ The devices of the core are listed in the following table. Resistances and capac
      - transconductor
    * - MT1, MT2
      - sg13_hv_nmos
-     - 800 um / 2 um, 40 fingers
+     - 400 um / 2 um, 20 units of 2 fingers
      - transconductor tails, 1.45 mA each
    * - RE1, RE2
      - rsil
@@ -57,12 +57,16 @@ The devices of the core are listed in the following table. Resistances and capac
      - shunt-feedback pair
    * - MT3
      - sg13_hv_nmos
-     - 1600 um / 2 um, 40 fingers
+     - 800 um / 2 um, 20 units of 4 fingers
      - load tail, 2.97 mA
    * - RB1 to RB4
      - rppd
      - 1 um x 8 um, 2.13 kohm
      - common-mode feeds of the LO and RF pins
+   * - MNB
+     - sg13_hv_nmos
+     - 40 um / 2 um, 2 units of 2 fingers
+     - tail reference diode (vbn), in the tail array
 
 The devices of the bias block are listed in the following table.
 
@@ -86,17 +90,17 @@ The devices of the bias block are listed in the following table.
      - sg13_hv_pmos, sg13_hv_nmos
      - 0.3 um / 10 um, 4 um / 1 um, 1 um / 1 um
      - start-up: MSU injects into M1 until MSN pulls its gate down
+   * - RSU
+     - rppd
+     - 1 um x 20 um, 5.2 kohm
+     - sense resistor of the start-up branch, between MSU's source (su) and n1
    * - M5
      - sg13_hv_pmos
      - 96 um / 4 um, 6 fingers
-     - 144 uA into MNB
-   * - MNB
-     - sg13_hv_nmos
-     - 80 um / 2 um, 4 fingers
-     - tail reference diode (vbn)
+     - 144 uA into MNB (vbn)
    * - MNR
      - sg13_hv_nmos
-     - 400 um / 2 um, 20 fingers
+     - 200 um / 2 um, 10 units of 2 fingers
      - replica stack sink, 0.75 mA
    * - RLO
      - rppd
@@ -107,7 +111,7 @@ The devices of the bias block are listed in the following table.
      - Nx = 4, diode
      - RF common mode one Vbe below the LO common mode
 
-Every tail and mirror device is made of equal fingers, each 2.5 % or more of its device, so a dropped finger is outside LVS's 1 % size tolerance. The replica stack tracks the core because RLO is the same rppd width as RL and carries a current from the same diode, and QD is the same device as Q1, Nx = 4 like Q1 and Q2. The tail drain is then VCC less the LO drop and two Vbe, so the tails absorb the supply change and every HBT keeps its VCE.
+Every tail and mirror device on vbn is made of equal units, each one kit PCell of 10 um fingers and 5 % or more of its device, so a dropped unit is outside LVS's 1 % size tolerance. In the schematic each of these devices has an ng of at least 2 % of its device (MT3 is modelled as 40 fingers of 20 um against the 80 fingers of 10 um drawn), and LVS compares the merged width and length. The replica stack tracks the core because RLO is the same rppd width as RL and carries a current from the same diode, and QD is the same device as Q1, Nx = 4 like Q1 and Q2. The tail drain is then VCC less the LO drop and two Vbe, so the tails absorb the supply change and every HBT keeps its VCE.
 
 2 Operating point
 =================
@@ -168,7 +172,7 @@ The shunt-feedback collectors carry 2 % to 3 % more than twice the current into 
 3 Figures on the schematic
 ==========================
 
-The figures of the benches at the three corners are listed in the following table. They come from the sign-off run of this revision (``signoff run signoff/mixer.toml``, build/signoff/mixer/report.json) and from ``signoff sim`` of each bench with ``--schematic``. The conversion bench drives the RF pins at -30 dBm (13.8 mV peak differential at tt), and the headroom bench at -10 dBm with the full LO.
+The figures of the benches at the three corners are listed in the following table. They come from ``signoff run signoff/mixer.toml --only spec`` at 762ae76, after the tails were halved (build/signoff/mixer/report.json and spec/values.csv), and the peaking frequencies and the LO at the pins from the post logs of the same run. The conversion bench drives the RF pins at -30 dBm (13.8 mV peak differential at tt), and the headroom bench at -10 dBm with the full LO.
 
 .. list-table::
    :header-rows: 1
@@ -181,34 +185,34 @@ The figures of the benches at the three corners are listed in the following tabl
      - fast_cold
    * - conversion.gain_db (dB)
      - at least 10
-     - 15.82
-     - 14.41
-     - 17.81
+     - 15.62
+     - 14.16
+     - 17.66
    * - conversion.icore_ma (mA)
      - at most 12
-     - 6.80
-     - 7.66
      - 6.79
+     - 7.65
+     - 6.77
    * - headroom.vce_max_v (V)
      - at most 1.5
-     - 1.343
-     - 1.365
-     - 1.367
+     - 1.342
+     - 1.362
+     - 1.366
    * - headroom.quad_vce_min_v (V)
      - at least 0.4
-     - 0.639
-     - 0.738
-     - 0.600
+     - 0.644
+     - 0.745
+     - 0.605
    * - headroom.quad_vbc_max_v (V)
      - at most 0.3
-     - 0.162
-     - 0.010
-     - 0.234
+     - 0.157
+     - 0.004
+     - 0.228
    * - headroom.tail_vd_min_v (V)
      - at least 0.35
-     - 0.901
-     - 0.495
-     - 1.215
+     - 0.907
+     - 0.500
+     - 1.223
    * - conversion.lo_pin_v (V)
      - 0.57 to 0.63
      - 0.600
@@ -221,14 +225,14 @@ The figures of the benches at the three corners are listed in the following tabl
      - 0.141
    * - if_sweep.bw_ghz (GHz)
      - at least 4
-     - 22.3
+     - 22.0
      - 19.7
-     - 25.6
+     - 24.8
    * - if_sweep.peaking_db (dB), stretch
      - at most 1
-     - 1.34 at 8.1 GHz
-     - 2.17 at 6.9 GHz
-     - 0.76 at 8.1 GHz
+     - 1.02 at 8.1 GHz
+     - 1.91 at 6.9 GHz
+     - 0.49 at 8.1 GHz
    * - rf_sweep.bw_ghz (GHz), stretch
      - at least 10
      - above 32.4
@@ -237,30 +241,30 @@ The figures of the benches at the three corners are listed in the following tabl
    * - rf_sweep.lo_pin_min_v (V), bench condition
      - at least 0.57
      - 0.585
-     - 0.576
+     - 0.577
      - 0.589
    * - compression.ip1db_dbm (dBm), stretch
      - at least -10
-     - -16.9
-     - -13.6
+     - -16.8
+     - -13.5
      - -19.6
    * - ripple.psrr_db at 1 MHz (dB), worst of 30 samples
      - at least 40
-     - 48.66
-     - 44.04
-     - 50.32
+     - 45.74
+     - 40.83
+     - 47.32
    * - ripple.psrr_db at 100 MHz (dB), worst of 30 samples
      - at least 40
-     - 43.97
-     - 42.89
-     - 45.29
+     - 42.86
+     - 41.33
+     - 44.25
    * - feedthrough.lo_if_db (dB), worst of 30 samples
      - at least 30
-     - 35.0
-     - 34.4
-     - 34.7
+     - 33.99
+     - 33.62
+     - 33.91
 
-The sweep and compression figures are from ``signoff sim signoff/mixer.toml BENCH --schematic`` for if_sweep, rf_sweep and compression, and their methods are given in Section 10. The mismatch figures and their medians are given in Sections 4 and 9. The design target of 12 dB at slow_hot before extraction is met with 2.4 dB to spare. The largest VCE is that of a quad device at fast_cold. The quad base-collector forward bias and the tail drain pull against each other through the LO drop, and both are set against the crossings of Section 7 rather than the three corners, where the margins are wider.
+The methods of the sweeps and the compression bench are given in Section 10. The mismatch figures and their medians are given in Sections 4 and 9. The design target of 12 dB at slow_hot before extraction is met with 2.2 dB to spare. The figures before the tails were halved are given in Section 11. The largest VCE is that of a quad device at fast_cold. The quad base-collector forward bias and the tail drain pull against each other through the LO drop, and both are set against the crossings of Section 7 rather than the three corners, where the margins are wider.
 
 4 LO-to-IF isolation
 ====================
@@ -291,20 +295,32 @@ The LO-to-IF isolation over 30 mismatch samples at each corner is listed in the 
      - fast_cold
      - 36.7
      - 45.8
-   * - Present sizing (Q1 and Q2 at Nx = 4, RL = RC = 271 ohm)
+   * - Tails 800 um / 2 um, Q1 and Q2 at Nx = 4, RL = RC = 271 ohm
      - tt
      - 35.0
      - 42.7
-   * - Present sizing
+   * - Tails 800 um / 2 um, Q1 and Q2 at Nx = 4
      - slow_hot
      - 34.4
      - 42.5
-   * - Present sizing
+   * - Tails 800 um / 2 um, Q1 and Q2 at Nx = 4
      - fast_cold
      - 34.7
      - 42.5
+   * - Present sizing (tails 400 um / 2 um, MNB moved beside them)
+     - tt
+     - 33.99
+     - 43.89
+   * - Present sizing
+     - slow_hot
+     - 33.62
+     - 42.50
+   * - Present sizing
+     - fast_cold
+     - 33.91
+     - 44.26
 
-The first sizing met 30 dB with only 1 dB to spare at fast_cold, and the tail pair set the figure. The tails were made four times larger in area at the same W/L, so their overdrive and the headroom stayed the same, and the worst isolation rose by about 5 dB. The changes of Section 7 then took back about 2.3 dB. The offset trim of the tails is not needed.
+The first sizing met 30 dB with only 1 dB to spare at fast_cold, and the tail pair set the figure. The tails were made four times larger in area at the same W/L, so their overdrive and the headroom stayed the same, and the worst isolation rose by about 5 dB. The changes of Section 7 then took back about 2.3 dB. Halving the tails' width at the same length for the core's area (Section 11) kept the overdrive-scaled mismatch of the pair to first order, and the worst of 30 moved by 0.1 dB against the run at the old sizes with the same draws (33.53 dB at slow_hot, sample 19, once MNB had moved). The offset trim of the tails is not needed.
 
 The part of the mismatch that sets the figure is shown by twelve samples at tt of the present sizing, run by doc/review/isolation_split/run_split.sh with one kind of mismatch at a time. All mismatch together gave a worst of 35.1 dB, the MOS mismatch alone 41.1 dB and the HBT mismatch alone 39.2 dB. The tail pair and the HBTs now count about equally. The same script on the sizing before Section 7 (Q1 and Q2 at Nx = 2) gave 45.1 dB for the HBTs alone, so the last sizing step raised the HBT part. Which device or capacitance carries it was not isolated.
 
@@ -686,3 +702,124 @@ The output stage sets the compression. In one run at tt outside CI, with 0 V sou
 
 The times of one tt run on one core (``taskset -c 7 signoff sim ... --corner tt --schematic``) were 27.5 s for the IF sweep, 27.4 s for the RF sweep and 39.2 s for the compression bench, 94 s together, or about 4.7 min for the three corners on one core.
 
+
+11 Tail array, bias block and floorplan
+=======================================
+
+The tails on vbn and the diode MNB are drawn as one common-centroid array, tail_array_core (the layout primitives datasheet, Section 5.1), and the bias block as the cell mixer_bias (the bias block datasheet). Both are listed in signoff/mixer.toml and pass drc, lvs and pex. This section records the sizing change that their areas forced, the run time of the mismatch runs with the extracted tail array, the start-up sense resistor and the floorplan of the core.
+
+11.1 Tails halved in width
+--------------------------
+
+At the old sizes the tail array built to 278.4 um by 82.7 um (23011 um2) and the bias block to 146.5 um by 105.4 um (15441 um2). With the HBT and resistor cells the core could not fit the 36000 um2 that the floorplan must meet before the core is drawn. Every device on vbn was therefore halved in width at the same length: MT1 and MT2 to 400 um / 2 um, MT3 to 800 um / 2 um, MNB to 40 um / 2 um and MNR to 200 um / 2 um. The ratios to MNB stay, so every DC current stays. At the same current the overdrive rises by the square root of 2 and the threshold mismatch by the same factor, so the current mismatch of the tail pair stays the same to first order. The tail headroom row reads the tail drain voltage, which is set by the RF common mode and Q1's Vbe and did not move.
+
+The rows on the schematic are compared in the following table. The first column is the last CI run before this work, the second has MNB moved into the core's schematic and RSU added at the old sizes, and the third is the present sizing. The second and third come from ``signoff run signoff/mixer.toml --only spec`` on the working tree of each step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Row (limit)
+     - Before
+     - MNB moved, RSU added
+     - Tails halved
+   * - conversion_gain, worst (at least 10 dB)
+     - 14.41 dB
+     - 14.41 dB
+     - 14.16 dB
+   * - if_bandwidth, least (at least 4 GHz)
+     - 19.72 GHz
+     - 19.72 GHz
+     - 19.73 GHz
+   * - supply_rejection, worst of 30 (at least 40 dB)
+     - 42.89 dB (slow_hot, 100 MHz, sample 4)
+     - 38.61 dB (slow_hot, 100 MHz, sample 21)
+     - 40.83 dB (slow_hot, 1 MHz, sample 21)
+   * - lo_if_isolation, worst of 30 (at least 30 dB)
+     - 34.36 dB (slow_hot)
+     - 33.53 dB (slow_hot, sample 19)
+     - 33.62 dB (slow_hot, sample 19)
+   * - tail_headroom, least (at least 0.35 V)
+     - 0.495 V
+     - 0.495 V
+     - 0.500 V
+   * - startup, farthest ratio (0.95 to 1.05)
+     - 0.967
+     - 0.967
+     - 0.970
+   * - if_peaking at tt, stretch (at most 1 dB)
+     - 1.34 dB
+     - not read
+     - 1.02 dB
+
+Moving MNB from the bias block's subcircuit into the core's changed the order in which the kit's mismatch draws are made, so the same seeds gave other samples. With no change of circuit the worst supply rejection fell from 42.9 dB to 38.6 dB. The row therefore carries a spread of at least 4 dB between two sets of 30 draws, and the present worst of 40.8 dB, 0.8 dB over the limit, is not a robust margin. Sample 21 is the worst of every corner and both ripple frequencies. Which device carries it was not isolated.
+
+11.2 Mismatch runs on the extracted tail array
+-----------------------------------------------
+
+Magic writes one MOS for each gate finger, 172 for the halved tail array with its dummies. The extracted tail array was put in place of the schematic's MT1, MT2, MT3 and MNB in the feedthrough bench (doc/review/tail_timing/substitute.py) and one mismatch sample was timed at tt on one core (``taskset``). The times are listed in the following table against the plan's budget of 6 s a run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Netlist of the tails
+     - Time of one sample
+     - lo_if_db of sample 1
+   * - Schematic
+     - 1.83 s
+     - 44.94 dB
+   * - Magic, R and C, one device a finger
+     - 33.75 s
+     - 47.51 dB
+   * - Magic, C only, one device a finger
+     - 12.18 s
+     - 47.44 dB
+   * - Magic, C only, parallel fingers merged (5 devices)
+     - 1.56 s
+     - 45.89 dB
+
+The figures of one sample differ because each netlist has its own devices and therefore its own draws. The kit's MOS mismatch scales as one over the square root of the device's area, so a merged device of N fingers has the spread of the N fingers together, as the schematic's single device has. The merged netlist is exact at DC against the unmerged one, as the operating points at tt without mismatch in the following table show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Netlist of the tails
+     - Supply current
+     - vbn
+     - Tail drain e1
+     - Load tail et
+   * - Schematic
+     - 6.7942 mA
+     - 0.98475 V
+     - 0.93870 V
+     - 2.04518 V
+   * - Magic, C only, merged
+     - 6.7795 mA
+     - 0.98475 V
+     - 0.93870 V
+     - 2.04578 V
+   * - Magic, C only, one device a finger
+     - 6.7794 mA
+     - 0.98475 V
+     - 0.93870 V
+     - 2.04579 V
+   * - Magic, R and C, one device a finger
+     - 6.8173 mA
+     - 0.99385 V
+     - 0.90417 V
+     - 2.04562 V
+
+The tail array is therefore extracted with C only and its parallel fingers merged by flowquad.merge (``make merged``), and signoff simulates the merged netlist through the cell's ``extracted`` setting. signoff's pex accepted it with all 962.5 fF of Magic's capacitance. The merge sums w, ng and the junction areas and perimeters of equal fingers on the same four nets, writes the side on the bulk's net as the source, and refuses a netlist with wiring resistors, a multiplier or fingers already merged.
+
+The R and C netlist shows what the merge leaves out. The tails' 5.8 mA in the array's VSS wiring lifts their sources 6.5 mV to 7.0 mV above the cell's VSS port, and MNB's with them, so vbn rises by 9 mV. The tails follow vbn and their currents hardly change, but MNR in the bias block has its source on the core's ground and carries about 9 % more, so the LO and RF common modes fall by about 33 mV. The core layout must give MNB and MNR the same ground, for example by placing MNR in the tail array or tying its source to the array's VSS, and the mesh of the core's extraction must be reduced before a merge if this drop is to be simulated.
+
+11.3 Start-up sense resistor
+----------------------------
+
+The startup bench read the start-up device's current as an @ vector of MSU. In a transient that vector gave one value, the device's current at the end of the run, at every time point, and on an extracted netlist the device is renumbered. RSU, an rppd resistor of 1 um by 20 um (5.2 kohm at tt), now sits between MSU's source (su) and n1, and the bench writes v(xdut.xb.su) and v(xdut.xb.n1). The post script divides their difference by RSU's resistance from the kit's model at the corner and temperature, and the kit test compares that resistance with an ngspice operating point at the three corners within 1 %. During start-up MSU carries at most 1.9 uA (tt), so RSU drops at most 10 mV.
+
+The start-up figures at the old sizes stayed within 1 % in their ratio (0.98464 against 0.98464 at tt, 0.96660 against 0.96660 at fast_cold, and within 0.00009 at the twelve temperature and supply extremes). The time to 95 % moved by up to 0.02 us (0.22 us to 0.24 us at fast_cold), which is the spacing of the transient's time points near the read, and the core current waveforms agree to within that shift. With the start-up device held on (the fault startup_held_on) the sense now reads 12.4 uA at tt after the read delay.
+
+The startup bench was run once with signoff's rc extraction of mixer_bias in place of the schematic's (doc/review/bias_startup/run.sh). Each corner took 42 s to 45 s against about 4 s for the schematic. The ratios were 0.98403, 1.00000 and 0.96554 and the times to 95 % 0.31 us, 0.41 us and 0.19 us at tt, slow_hot and fast_cold, against 0.98464, 1.00000 and 0.96660, and 0.30 us, 0.39 us and 0.24 us on the schematic. The start-up current read 8.6 nA to 9.4 nA where the schematic reads none. An operating point at tt on the same netlist put 44.9 uV between the label n1 and RSU's own terminal, which is the reference current in n1's wiring, and 2 pV across RSU. The labels n1 and su were then placed on RSU's heads in the bias block's layout, so the sense reads the resistor alone.

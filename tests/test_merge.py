@@ -2,12 +2,13 @@
 # test_merge.py  Parallel MOS fingers merged in an extracted netlist
 # ==============================================================================
 
+import json
 import os
 import re
 
 import pytest
 
-from conftest import CASES
+from conftest import BUILD, CASES
 from flowquad import merge
 from flowquad.merge import MergeError
 
@@ -45,6 +46,18 @@ def test_swapped_finger_joins_its_branch(result):
     assert out1["pd"] == pytest.approx(20.68e-6 + 6e-6 + 4e-6)
     assert out1["ps"] == pytest.approx(20.68e-6 + 2e-6)
     assert out1["l"] == pytest.approx(2e-6)
+
+
+# the first finger of OUT1 written with its drain on VSS, the bulk's net
+@pytest.mark.parametrize("first", ["X0 VSS REF OUT1 VSS sg13_hv_nmos ad=1p pd=2u as=3p ps=6u w=10u l=2u",
+                                   "X0 OUT1 REF VSS VSS sg13_hv_nmos ad=3p pd=6u as=1p ps=2u w=10u l=2u"])
+def test_bulk_side_written_as_source(first):
+    text = "\n".join([".subckt pair REF OUT1 VSS", first,
+                      "X1 OUT1 REF VSS VSS sg13_hv_nmos ad=5p pd=7u as=4p ps=8u w=10u l=2u", ".ends"]) + "\n"
+    merged, _, _ = merge.merge_text(text, "case")
+    device = merged_devices(merged)[("OUT1", "REF", "VSS", "VSS", 2)]
+    assert (device["ad"], device["as"]) == pytest.approx((3e-12 + 5e-12, 1e-12 + 4e-12))
+    assert (device["pd"], device["ps"]) == pytest.approx((6e-6 + 7e-6, 2e-6 + 8e-6))
 
 
 def test_continuation_line_and_diode(result):
@@ -114,3 +127,19 @@ def test_command_line_writes_header(tmp_path, capsys):
     text = out.read_text()
     assert text.startswith("* fingers.spice: 7 MOS fingers merged into 4 devices by flowquad.merge\n")
     assert "merged 7 fingers into 4 devices" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# The merged tail array that signoff simulates
+# ------------------------------------------------------------------------------
+
+def test_built_tail_array_is_one_device_a_branch():
+    path = os.path.join(BUILD, "merged", "tail_array_core.spice")
+    if not os.path.isfile(path):
+        pytest.fail("no %s; run make merged first" % path)
+    record = json.load(open(os.path.join(BUILD, "json", "tail_array_core.json")))
+    devices = merged_devices(open(path).read())
+    widths = {nets[0]: sizes["w"] for nets, sizes in devices.items() if nets[0] != "VSS"}
+    expected = {net: width * 1e-6 for net, width in record["guarantees"]["device_width_um"].items()}
+    assert widths == pytest.approx(expected)
+    assert len(devices) == len(expected) + 1
