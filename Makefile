@@ -97,8 +97,9 @@ pins: cells
 
 # Magic's netlists with wiring R and C, which the leg check reads; a cell
 # whose record names no leg group is left to signoff's own extraction
+# (mixer_bias is extracted too, for the test of its start-up sense labels)
 extracted: cells
-	signoff extract signoff/mixer.toml $$(grep -l '"group"' $(CELLS:%=build/json/%.json) | sed 's#.*/##; s#\.json$$##')
+	signoff extract signoff/mixer.toml $$(grep -l '"group"' $(CELLS:%=build/json/%.json) | sed 's#.*/##; s#\.json$$##') mixer_bias
 
 # Differential legs equal in R and C; pytest runs the same check cell by cell
 legs: extracted

@@ -22,7 +22,8 @@ from flowquad.tech import LAYERS
 
 CELL    = "mixer_bias"
 PORTS   = {"vcc": "Metal4", "vbn": "Metal4", "locm": "Metal4", "rfcm": "Metal4", "gnd": "Metal1"}
-INNER   = {"n1", "p1", "su", "x"}
+INNER   = {"n1": "Metal3", "p1": "Metal4", "su": "Metal3", "x": "Metal4"}
+SENSE   = {"PLUS": "su", "MINUS": "n1"}      # RSU's heads
 KINDS   = {"gds": ".gds", "pins": ".pins", "spice": ".spice", "json": ".json"}
 GOOD    = {"pmos_mirror": "hv_mirror_pmos_2_2_12_w8", "nmos_mirror": "hv_mirror_nmos_2_8_sout1",
            "replica": "mos_array_mnr", "ring_width_um": 1.0}
@@ -154,16 +155,36 @@ def test_ports_and_inner_labels():
         for shape in top.shapes(layout.layer(number, datatype)).each():
             if shape.is_text():
                 texts.setdefault(shape.text_string, []).append((layer, shape.text_pos))
-    assert set(texts) == set(PORTS) | INNER
+    assert set(texts) == set(PORTS) | set(INNER)
     for name, layer in PORTS.items():
         assert [item[0] for item in texts[name]] == [layer], name
-    for name in INNER:
-        assert [item[0] for item in texts[name]] == ["Metal4"], name
+    for name, layer in INNER.items():
+        assert [item[0] for item in texts[name]] == [layer], name
         point = texts[name][0][1]
-        metal = kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[("Metal4", "drawing")])))
+        metal = kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[(layer, "drawing")])))
         assert not (metal & kdb.Region(kdb.Box(point, point).enlarged(1))).is_empty(), name
     ports = check_cell(CELL, BUILD)
     assert sorted(port.name for port in ports) == sorted(PORTS)
+
+
+def test_sense_labels_sit_on_the_heads_of_rsu(templates_dir):
+    """n1 and su are read right over RSU's own heads, not on their wiring."""
+    pins = json.load(open(os.path.join(templates_dir, "templates.json")))["cells"]["rppd_w1000_l20000"]["pins"]
+    layout, top = top_cell()
+    heads = {}
+    iterator = top.begin_instances_rec()
+    while not iterator.at_end():
+        if iterator.inst_cell().name == "fq_rppd_w1000_l20000":
+            trans = iterator.trans() * iterator.inst_trans()
+            for pin, net in SENSE.items():
+                (x0, y0), (x1, y1) = pins[pin]["box"]
+                heads.setdefault(net, []).append(kdb.Box(x0, y0, x1, y1).transformed(trans))
+        iterator.next()
+    assert sorted(heads) == ["n1", "su"] and all(len(boxes) == 1 for boxes in heads.values())
+    for net, (head,) in heads.items():
+        texts = [shape.text_pos for shape in top.shapes(layout.layer(*LAYERS[("Metal3", "text")])).each()
+                 if shape.is_text() and shape.text_string == net]
+        assert len(texts) == 1 and head.contains(texts[0]), (net, head, texts)
 
 
 def test_rings_closed_and_clear():
@@ -208,13 +229,13 @@ def test_label_moved_from_its_declared_place_fails(copy):
     edit_record(copy, lambda record: label_of(record, "n1").update(xy_um=[label_of(record, "n1")["xy_um"][0] + 0.005,
                                                                           label_of(record, "n1")["xy_um"][1]]))
     found = problems(copy)
-    assert any("label n1 on Metal4" in item and "outside every pin shape" in item for item in found)
+    assert any("label n1 on Metal3" in item and "outside every pin shape" in item for item in found)
     assert any("declared label n1" in item and "not in the top cell" in item for item in found)
 
 
 def test_undeclared_label_fails(copy):
     edit_record(copy, lambda record: record["net_labels"].remove(label_of(record, "su")))
-    assert any("label su on Metal4" in item for item in problems(copy))
+    assert any("label su on Metal3" in item for item in problems(copy))
 
 
 def test_no_record_allows_no_inner_label(copy):

@@ -18,7 +18,8 @@ from .resistor_array import _via_row
 
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]{0,47}$")
 PORTS = ["vcc", "gnd", "vbn", "locm", "rfcm"]
-LABELS = {"n1": "A", "p1": "A", "su": "A", "x": "B"}   # inner net: channel of its label, A upper, B lower
+LABELS = {"p1": "A", "x": "B"}     # inner net: channel of its label, A upper, B lower
+SENSE = "RSU"                      # n1 and su are labelled on this resistor's heads
 
 # ------------------------------------------------------------------------------
 # Loose devices: (name, kind, w, l, drain, gate, source, flipped)
@@ -49,16 +50,16 @@ REPLICA_NETS = {"G": "vbn", "OUT1": "rfcm", "VSS": "gnd"}
 WIRE = 400                  # Metal3 from a loose device's pad to its bus
 TRACK_TAP = 800             # Metal3 from a mirror track
 TAP_PITCH = 2000            # between the taps on one mirror's tracks
-BUS_WIDTH = 600             # Metal4
-BUS_PITCH = 1200
+BUS_WIDTH = 400             # Metal4
+BUS_PITCH = 800
 BUS_END = 600               # bus past its outermost wire
-CHANNEL_CLEAR = 1500        # implant or device box to the nearest bus edge
+CHANNEL_CLEAR = 600         # implant or device box to the nearest bus edge
 PART_GAP = 2000             # between parts of a row
 STRAP_WIDTH = 300           # Metal1 over a source or drain column
 PAD = (800, 1400)           # source and drain pad, below the Activ edge
 PAD_WIDTH = 400
 WELL_CLEAR = 800            # pads and device box to an MPU ring's inner edge
-RING_CLEAR = 1500           # parts and channels to the block ring's inner edge
+RING_CLEAR = 1000           # parts and channels to the block ring's inner edge
 TIE = 1000                  # Metal1 from an inner ring to the block ring
 PORT_LENGTH = 2000
 
@@ -431,7 +432,7 @@ class Bias:
             "nmos_mirror": self.spec.nmos_mirror,
             "replica": self.spec.replica or "not drawn",
             "ring": "ptap ring on gnd around the block",
-            "inner_labels": sorted(LABELS),
+            "inner_labels": sorted(list(LABELS) + sense_nets()),
         }
 
     # --------------------------------------------------------------------------
@@ -620,12 +621,23 @@ class Bias:
                     design.append(Text(xy=np.array([box[0] + PORT_LENGTH // 2, (box[1] + box[3]) // 2]),
                                        layer=["Metal4", "text"], text=net))
 
+        # n1 and su on the Metal3 over RSU's heads, so the reading carries no drop of another current
+        sense = next(part for part in parts if part.name == SENSE)
+        for terminal in sense.terminals:
+            x0, y0, x1, y1 = terminal.pad
+            design.append(Text(xy=np.array([snap((x0 + x1) // 2), snap((y0 + y1) // 2)]),
+                               layer=["Metal3", "text"], text=terminal.net))
+
         # block ring with the gnd port
         for shape in ring_shapes(*inner, ring_width, "ptap", net="gnd"):
             design.append(shape)
         rings.append(Ring("ring", "ptap", inner, ring_width))
         self.labels = label_record(design)
         return design, rings
+
+
+def sense_nets():
+    return sorted(net for name, _, _, *heads in RESISTORS if name == SENSE for net in heads)
 
 
 def label_record(design):
