@@ -822,4 +822,39 @@ The startup bench read the start-up device's current as an @ vector of MSU. In a
 
 The start-up figures at the old sizes stayed within 1 % in their ratio (0.98464 against 0.98464 at tt, 0.96660 against 0.96660 at fast_cold, and within 0.00009 at the twelve temperature and supply extremes). The time to 95 % moved by up to 0.02 us (0.22 us to 0.24 us at fast_cold), which is the spacing of the transient's time points near the read, and the core current waveforms agree to within that shift. With the start-up device held on (the fault startup_held_on) the sense now reads 12.4 uA at tt after the read delay.
 
-The startup bench was run once with signoff's rc extraction of mixer_bias in place of the schematic's (doc/review/bias_startup/run.sh). Each corner took 42 s to 45 s against about 4 s for the schematic. The ratios were 0.98403, 1.00000 and 0.96554 and the times to 95 % 0.31 us, 0.41 us and 0.19 us at tt, slow_hot and fast_cold, against 0.98464, 1.00000 and 0.96660, and 0.30 us, 0.39 us and 0.24 us on the schematic. The start-up current read 8.6 nA to 9.4 nA where the schematic reads none. An operating point at tt on the same netlist put 44.9 uV between the label n1 and RSU's own terminal, which is the reference current in n1's wiring, and 2 pV across RSU. The labels n1 and su were then placed on RSU's heads in the bias block's layout, so the sense reads the resistor alone.
+The startup bench was run with signoff's rc extraction of mixer_bias in place of the schematic's (doc/review/bias_startup/run.sh, ngspice on one core). On the first layout, at the old sizes, the start-up current read 8.6 nA to 9.4 nA where the schematic reads none. An operating point at tt on that netlist put 44.9 uV between the label n1 and RSU's own terminal, which is the reference current in n1's wiring, and 2 pV across RSU. The labels n1 and su were then placed on RSU's heads, and tests/test_bias_kelvin.py holds the difference at the operating point below 0.5 uV (2.1 pV on the present layout). The run on the present layout and sizes is compared with the schematic in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - icore_ratio, extracted bias block
+     - 0.98526
+     - 1.00000
+     - 0.96929
+   * - icore_ratio, schematic
+     - 0.98612
+     - 1.00000
+     - 0.97038
+   * - t95_us, extracted bias block
+     - 0.29
+     - 0.40
+     - 0.18
+   * - t95_us, schematic
+     - 0.29
+     - 0.36
+     - 0.21
+   * - startup_na, extracted bias block
+     - 0.0006
+     - 0.0000
+     - 0.0006
+   * - Forced supply current, extracted bias block against schematic
+     - 6.655 mA against 6.692 mA
+     - 7.502 mA against 7.540 mA
+     - 6.612 mA against 6.677 mA
+
+The extracted bias block takes 0.5 % to 1.0 % off the forced current, and every figure stays within its row. One corner took 24 s to 27 s of ngspice with the extracted block against about 4 s with the schematic, so the startup rows on the extracted core will need their share of the CI budget.
