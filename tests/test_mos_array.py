@@ -16,16 +16,22 @@ from flowquad.primitives.mos_array import MOST_FINGERS, MosArray, width_for
 
 from conftest import BUILD, ROOT
 
-CORE = {"branches": [2, 20, 20, 20], "unit_fingers": [2, 2, 2, 4], "width_um": 10.0, "length_um": 2.0, "rows": 2}
+CORE = {"branches": [2, 20, 20, 40], "unit_fingers": [2, 2, 2, 2], "width_um": 10.0, "length_um": 2.0, "rows": 4}
+TWO_ROWS = {"branches": [2, 20, 20, 20], "unit_fingers": [2, 2, 2, 4], "width_um": 10.0, "length_um": 2.0, "rows": 2}
 MNR = {"branches": [10], "unit_fingers": [4], "width_um": 10.0, "length_um": 2.0, "diode": False}
 SMALL = {"branches": [2, 4], "unit_fingers": [2, 2], "width_um": 1.0, "length_um": 1.0}
 SIZES = [
-    CORE, MNR, SMALL,
-    dict(CORE, rows=2), dict(CORE, dummies=2),
+    TWO_ROWS, MNR, SMALL,
+    dict(TWO_ROWS, dummies=2),
     {"branches": [8, 48], "unit_fingers": [8, 2], "width_um": 1.0, "length_um": 10.0, "rows": 8},
     {"branches": [4, 12, 12, 8], "unit_fingers": [2, 4, 4, 6], "width_um": 2.0, "length_um": 1.0, "rows": 4},
     {"branches": [6, 6, 2, 4], "unit_fingers": [2, 2, 4, 8], "width_um": 1.0, "length_um": 1.0, "diode": False},
     {"branches": [16, 16], "unit_fingers": [2, 2], "width_um": 1.0, "length_um": 1.0, "diode": False, "rows": 8},
+]
+MIDDLE = [
+    CORE, dict(CORE, dummies=2),
+    {"branches": [4, 16, 16, 16], "unit_fingers": [4, 2, 2, 4], "width_um": 1.0, "length_um": 1.0, "rows": 8},
+    {"branches": [6, 48], "unit_fingers": [8, 2], "width_um": 1.0, "length_um": 10.0, "rows": 8},
 ]
 TABLE = os.path.join(ROOT, "layout", "cells.toml")
 
@@ -42,6 +48,7 @@ def table_arrays():
 @pytest.mark.parametrize("values", [
     {"width_um": 0.3}, {"width_um": 10.0}, {"length_um": 0.45}, {"length_um": 10.0},
     {"rows": 2}, {"rows": 8, "branches": [8, 16]},
+    {"rows": 4, "branches": [2, 8]}, {"rows": 8, "branches": [6, 16]},
     {"dummies": 1}, {"dummies": 2}, {"ring_width_um": 0.3}, {"ring_width_um": 10.0},
     {"branches": [2, 4]}, {"branches": [48, 2]}, {"branches": [2, 4, 4, 4], "unit_fingers": [2, 2, 2, 2]},
     {"unit_fingers": [2, 8]}, {"unit_fingers": [8, 8]},
@@ -80,6 +87,10 @@ def test_limits_pass(values):
     ({"branches": [0, 4]}, r"branches\[0\] must be from 2 to 49"),
     ({"branches": [2, 3]}, r"branches\[1\] = 3 units must be a multiple of rows"),
     ({"rows": 4, "branches": [4, 6]}, r"branches\[1\] = 6 units must be a multiple of rows"),
+    ({"rows": 4, "branches": [3, 8]}, r"branches\[0\] = 3 units must be a multiple of rows = 4, or an even number below"),
+    ({"rows": 4, "branches": [6, 8]}, r"branches\[0\] = 6 units must be a multiple of rows = 4, or an even number below"),
+    ({"rows": 8, "branches": [10, 16]}, r"branches\[0\] = 10 units must be a multiple of rows = 8, or an even number below"),
+    ({"rows": 4, "diode": False, "branches": [2, 8]}, r"branches\[0\] = 2 units must be a multiple of rows = 4, so"),
     ({"branches": [2, 4.0]}, r"branches\[1\] must be an integer"),
     ({"branches": [True, 4]}, r"branches\[0\] must be an integer"),
     ({"branches": "2,4"}, "branches must be a list"),
@@ -129,7 +140,7 @@ def test_missing_parameter_fails(templates_dir, tmp_path):
 # Placement
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("values", SIZES)
+@pytest.mark.parametrize("values", SIZES + MIDDLE)
 def test_every_branch_has_its_centroid_at_the_array_centre(values):
     array = MosArray(**values)
     centroids = array.centroids()
@@ -140,7 +151,7 @@ def test_every_branch_has_its_centroid_at_the_array_centre(values):
     assert array.guarantees()["centroid_slots"] == {net: [0.0, 0.0] for net in array.nets()}
 
 
-@pytest.mark.parametrize("values", SIZES)
+@pytest.mark.parametrize("values", SIZES + MIDDLE)
 def test_rows_are_point_images_and_mirror_with_the_pair_exchanged(values):
     array = MosArray(**values)
     rows = array.rows_of_units()
@@ -167,8 +178,8 @@ def test_dummies_at_every_row_end_only(values):
         assert 0 not in row[ends:-ends]
 
 
-def test_core_pattern_by_hand():
-    array = MosArray(**CORE)
+def test_two_row_pattern_by_hand():
+    array = MosArray(**TWO_ROWS)
     rows = array.guarantees()["rows"]
     assert rows[0] == "d " + "1 3 2 " * 5 + "R" + " 1 3 2" * 5 + " d"
     assert rows[1] == rows[0].replace("1", "x").replace("2", "1").replace("x", "2")
@@ -176,10 +187,23 @@ def test_core_pattern_by_hand():
     assert array.slots_per_row == 2 + 1 + 10 + 10 + 2 * 10
 
 
-def test_pair_members_see_mirrored_neighbours_in_the_core():
+def test_core_pattern_by_hand():
+    array = MosArray(**CORE)
+    rows = array.guarantees()["rows"]
+    half = "1 3 2 3 1 3 2 3 1 3"
+    right = "3 2 3 1 3 2 3 1 3 2"
+    assert rows[0] == "d %s d %s d" % (half, right)
+    assert rows[1] == "d %s R %s d" % (right[::-1], half[::-1])
+    assert rows[2] == rows[1].replace("1", "x").replace("2", "1").replace("x", "2")
+    assert rows[3] == rows[0][::-1]
+    assert array.guarantees()["reference_rows"] == [1, 2]
+    assert array.slots_per_row == 2 + 1 + 10 + 10
+
+
+def test_pair_members_see_mirrored_neighbours_in_the_two_row_form():
     """Inside a row, every OUT1 unit has OUT2 on one side and OUT3 on the other,
     and so does every OUT2 unit, apart from the row ends and the centre."""
-    array = MosArray(**CORE)
+    array = MosArray(**TWO_ROWS)
     for row in array.rows_of_units():
         for place, branch in enumerate(row):
             if branch in (2, 3):
@@ -188,11 +212,48 @@ def test_pair_members_see_mirrored_neighbours_in_the_core():
                 assert sides - {4} <= {5 - branch, 0, 1}
 
 
+def test_pair_members_stand_between_out3_units_in_the_core():
+    """Every OUT1 and OUT2 unit of the core has OUT3 on both sides, or a dummy at the row end."""
+    array = MosArray(**CORE)
+    for row in array.rows_of_units():
+        for place, branch in enumerate(row):
+            if branch in (2, 3):
+                sides = [row[place - 1], row[place + 1]]
+                assert set(sides) <= {4, 0} and sides.count(0) <= 1
+                assert 0 not in sides or place in (array.dummies, len(row) - 1 - array.dummies)
+
+
+@pytest.mark.parametrize("values", MIDDLE)
+def test_middle_reference_stands_in_the_middle_rows_only(values):
+    array = MosArray(**values)
+    assert array.middle_reference
+    count = array.branches[0]
+    middle = list(range((array.rows - count) // 2, (array.rows + count) // 2))
+    slots = array.slots(1)
+    for number, row in enumerate(array.rows_of_units()):
+        centre = len(row) // 2
+        if number in middle:
+            assert row.count(1) == 1 and row[centre] == 1
+        else:
+            assert row.count(1) == 0
+            assert row[centre - slots // 2:centre + (slots + 1) // 2] == [0] * slots
+        for branch, units in enumerate(array.branches[1:], 2):
+            assert row.count(branch) == units // array.rows
+    assert array.guarantees()["reference_rows"] == middle
+
+
+def test_middle_reference_is_refused_beside_another_odd_branch():
+    with pytest.raises(ParameterError, match="REF and OUT1 have an odd number of units a row"):
+        MosArray(**dict(SMALL, rows=4, branches=[2, 4]))
+    with pytest.raises(ParameterError, match="REF and OUT3 have an odd number of units a row"):
+        MosArray(**dict(CORE, branches=[2, 20, 20, 20]))
+
+
 def test_pair_needs_equal_units_and_fingers():
     assert MosArray(**CORE).pair() == (1, 2)
-    assert MosArray(**dict(CORE, branches=[4, 8, 8, 8], unit_fingers=[2, 2, 4, 4])).pair() is None
-    assert MosArray(**dict(CORE, branches=[2, 20, 16, 20])).pair() is None
-    assert MosArray(**dict(CORE, diode=False, branches=[20, 20, 2, 20])).pair() == (0, 1)
+    assert MosArray(**dict(TWO_ROWS, branches=[4, 8, 8, 8], unit_fingers=[2, 2, 4, 4])).pair() is None
+    assert MosArray(**dict(TWO_ROWS, branches=[2, 20, 16, 20])).pair() is None
+    assert MosArray(**dict(TWO_ROWS, diode=False, branches=[20, 20, 2, 20])).pair() == (0, 1)
     assert MosArray(**MNR).pair() is None
 
 
@@ -204,7 +265,7 @@ def test_pair_tracks_change_places_every_second_row():
     assert MosArray(**MNR).trunks() == (["G"], ["OUT1"])
 
 
-@pytest.mark.parametrize("values", SIZES)
+@pytest.mark.parametrize("values", SIZES + MIDDLE)
 def test_every_unit_is_over_two_percent_of_its_branch(values):
     array = MosArray(**values)
     assert array.least_unit_fraction() == 1 / max(array.branches)
@@ -215,7 +276,8 @@ def test_track_width_follows_the_row_share():
     assert width_for(1.25) == 800
     assert width_for(2.5) == 1250
     assert width_for(2.51) == 1260
-    assert MosArray(**CORE).track_width(3) == 1250
+    assert MosArray(**TWO_ROWS).track_width(3) == 1250
+    assert [MosArray(**CORE).track_width(index) for index in range(4)] == [1250, 800, 800, 800]
     assert MosArray(**dict(SMALL, branches=[2, 4])).track_width(1) == 1250
 
 
@@ -223,11 +285,17 @@ def test_track_width_follows_the_row_share():
 # Netlist
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("values", [CORE, MNR, SIZES[6], SIZES[7]])
+def dummy_count(array):
+    """Dummies at the row ends, and in the reference's slots of the rows without it."""
+    outer = array.rows - array.branches[0] if array.middle_reference else 0
+    return 2 * array.dummies * array.rows + outer * array.slots(1)
+
+
+@pytest.mark.parametrize("values", [CORE, TWO_ROWS, MNR, SIZES[5], SIZES[6], MIDDLE[2]])
 def test_one_netlist_line_per_unit(values):
     array = MosArray(**values)
     lines = array.netlist()
-    dummies = 2 * array.dummies * array.rows
+    dummies = dummy_count(array)
     assert len(lines) == sum(array.branches) + dummies
     assert len({line.split()[0] for line in lines}) == len(lines)
     drains = {}
@@ -256,7 +324,8 @@ def test_ports_of_both_modes():
 
 
 def test_units_are_listed_for_the_templates():
-    assert MosArray(**CORE).mos_units() == [("nmos", 10.0, 2.0, 2), ("nmos", 10.0, 2.0, 4)]
+    assert MosArray(**CORE).mos_units() == [("nmos", 10.0, 2.0, 2)]
+    assert MosArray(**TWO_ROWS).mos_units() == [("nmos", 10.0, 2.0, 2), ("nmos", 10.0, 2.0, 4)]
 
 
 # ------------------------------------------------------------------------------
@@ -266,7 +335,7 @@ def test_units_are_listed_for_the_templates():
 def test_mos_command_lists_units_with_their_fingers(capsys):
     assert main(["mos", "--table", TABLE]) == 0
     printed = capsys.readouterr().out.strip().split(",")
-    assert "nmos:10:2:4" in printed and "nmos:10:2:2" in printed and "nmos:10:2" in printed
+    assert "nmos:1:10:8" in printed and "nmos:10:2:2" in printed and "nmos:10:2" in printed
 
 
 def test_unit_templates_step_every_column_and_gate_by_one_pitch(templates_dir):
@@ -329,7 +398,7 @@ def test_drawn_fingers_of_each_branch_read_back_from_the_gds(cell):
     array = MosArray(**record["parameters"])
     fingers, widths = drawn_fingers(os.path.join(BUILD, "gds", cell + ".gds"))
     expected = {net: count * unit for net, count, unit in zip(array.nets(), array.branches, array.unit_fingers)}
-    expected["VSS"] = 2 * array.dummies * array.rows * array.least
+    expected["VSS"] = dummy_count(array) * array.least
     assert fingers == expected
     assert all(width == {array.width_um} for width in widths.values())
 
@@ -382,3 +451,13 @@ def test_every_range_end_is_a_listed_cell():
         assert ends <= {entry[field] for entry in cells}, field
     assert MOST_FINGERS in {sum(count * unit for count, unit in zip(entry["branches"], entry["unit_fingers"]))
                             for entry in cells}
+
+
+def test_middle_reference_ends_are_listed_cells():
+    """The least middle reference (2 units) and the largest (2 fewer than rows)."""
+    with open(TABLE, "rb") as handle:
+        cells = [entry for entry in tomllib.load(handle)["cell"] if entry["primitive"] == "mos_array"]
+    middle = {(entry["branches"][0], entry["rows"]) for entry in cells
+              if entry["diode"] and entry["branches"][0] % entry["rows"]}
+    assert (2, 4) in middle or (2, 8) in middle
+    assert (6, 8) in middle

@@ -1,10 +1,12 @@
 # ==============================================================================
 # mos_array.py  Two-dimensional common-centroid sg13_hv NMOS array
 # ==============================================================================
-# Every unit is one nmosHV PCell of several gate fingers. Units stand in rows
-# of equal slots, a slot being the width of the smallest unit, and a larger
-# unit takes several slots. Each row is built from a left half, its mirror
-# image and one centre unit; every second row exchanges OUT1 and OUT2.
+# Every unit is one nmosHV PCell of several gate fingers, abutted to its
+# neighbours on a shared source. Units stand in rows of equal slots, a slot
+# being the width of the smallest unit, and a larger unit takes several slots.
+# Each row is built from a left half, its mirror image and one centre unit;
+# every second row exchanges OUT1 and OUT2. Rows stand back to back in pairs
+# around one gate line, with a substrate strip between pairs.
 
 import math
 from dataclasses import dataclass
@@ -18,8 +20,6 @@ from .. import tech
 from .guard_ring import Ring, _contacts, ring_shapes
 from .hv_mirror import (
     CONTACT_LOW,
-    DEVICE_SPACE,
-    GATE_LINE,
     GATE_VIA,
     LENGTH_UM,
     MODEL,
@@ -29,7 +29,6 @@ from .hv_mirror import (
     PORT_LENGTH,
     RING_CLEAR,
     STRAP_WIDTH,
-    TRACK_CLEAR,
     TRACK_SPACE,
     WIDTH_UM,
     interleave,
@@ -62,10 +61,12 @@ VSS_MA = 12.0               # the ladder and the rung
 # ------------------------------------------------------------------------------
 
 TRACK_LEAST = 800
-STUB_BELOW = 200            # source stub below Activ, for the Metal2 area (M2.d)
+SOURCE_LEAST = 500          # source stub, for the Metal2 area (M2.d)
 VIA_SPACE_ARRAY = 290       # V1.b1, Vn.b1, arrays over 3 x 3
-STRIP_HEIGHT = 500          # substrate strip between rows (LU.b)
-STRIP_GAP = 600
+GATE_GAP = 2000             # Activ to Activ across a shared gate line
+GATE_LINE_IN = 450          # Activ edge to the gate line
+STRIP_HEIGHT = 500          # substrate strip between pairs of rows (LU.b)
+STRIP_GAP = 500             # thick oxide or track to the strip Activ (TGO.b)
 STRIP_END = 1000            # strip Activ to the ring's inner edge
 LADDER_GAP = 1000           # unit box to the VSS ladder
 LADDER_WIDTH = 6000
@@ -163,10 +164,18 @@ class MosArray:
             # LVS merges the units of a branch and compares sizes within 1 %,
             # so a dropped unit is caught only while it is over 2 % of its branch.
             counts.append(check.integer(self.kind, name, count, *UNITS))
-            if count % self.rows:
-                raise check.ParameterError(
-                    "%s: %s = %d units must be a multiple of rows = %d, so that every row holds the same share"
-                    % (self.kind, name, count, self.rows))
+            if not count % self.rows:
+                continue
+            if index == 0 and self.diode:
+                # a small reference may stand in the middle rows only, one unit a row
+                if count > self.rows or count % 2:
+                    raise check.ParameterError(
+                        "%s: %s = %d units must be a multiple of rows = %d, or an even number below it, "
+                        "one unit in each middle row" % (self.kind, name, count, self.rows))
+                continue
+            raise check.ParameterError(
+                "%s: %s = %d units must be a multiple of rows = %d, so that every row holds the same share"
+                % (self.kind, name, count, self.rows))
         return tuple(counts)
 
     def _checked_fingers(self):
@@ -238,7 +247,21 @@ class MosArray:
     def unpaired(self):
         return [index for index in range(len(self.branches)) if index not in (self.pair() or ())]
 
+    @property
+    def middle_reference(self):
+        """True when the reference stands in the middle rows only."""
+        return self.diode and self.branches[0] % self.rows != 0
+
+    def holds(self, number, index):
+        """True when row number holds units of the branch index."""
+        if index == 0 and self.middle_reference:
+            return abs(2 * number + 1 - self.rows) < self.branches[0]
+        return True
+
     def per_row(self, index):
+        """Units of a branch in each row that holds it."""
+        if index == 0 and self.middle_reference:
+            return 1
         return self.branches[index] // self.rows
 
     def slots(self, branch):
@@ -272,9 +295,14 @@ class MosArray:
                 half.append(members[group])
         return half
 
-    def centre(self):
-        odd = [index + 1 for index in self.unpaired() if self.per_row(index) % 2]
-        return odd
+    def centre(self, number):
+        """Centre of a row: the branch with an odd count a row, or dummies
+        in its slots where a middle-row reference is absent."""
+        odd = [index for index in self.unpaired() if self.per_row(index) % 2]
+        if not odd:
+            return []
+        index = odd[0]
+        return [index + 1] if self.holds(number, index) else [0] * self.slots(index + 1)
 
     def row(self, number):
         """Units of a row (0 up, bottom first), left to right, 0 for a dummy.
@@ -288,7 +316,7 @@ class MosArray:
             half = [self.swap(branch) for branch in half]
         right = [self.swap(branch) for branch in reversed(half)]
         ends = [0] * self.dummies
-        return ends + half + self.centre() + right + ends
+        return ends + half + self.centre(number) + right + ends
 
     def rows_of_units(self):
         return [self.row(number) for number in range(self.rows)]
@@ -352,8 +380,8 @@ class MosArray:
         return width_for(BRANCH_MA * self.per_row(index) / self.branches[index])
 
     def levels(self, number):
-        """Track nets of a row from the nearest to the Activ; the pair's
-        tracks change places in every second row."""
+        """Track nets of a row from its outer Activ edge; the pair's tracks
+        change places in every second row."""
         order = list(range(len(self.branches)))
         pair = self.pair()
         if pair:
@@ -378,7 +406,9 @@ class MosArray:
         left, right = self.trunks()
         return {
             "placement": "two-dimensional common centroid: each row is a left half, one centre unit and the left "
-                         "half mirrored, and row R - 1 - r is the point image of row r",
+                         "half mirrored, and row R - 1 - r is the point image of row r; units abut on shared "
+                         "sources, and rows stand back to back in pairs, the upper row mirrored",
+            "reference_rows": [number for number in range(self.rows) if self.holds(number, 0)] if self.diode else [],
             "rows": [" ".join(tags[branch] for branch in units) for units in self.rows_of_units()],
             "slots_per_row": self.slots_per_row,
             "slot_fingers": self.least,
@@ -392,8 +422,10 @@ class MosArray:
             "pair": "OUT1 and OUT2 exchange under the mirror about the vertical axis, in every row, and the "
                     "VSS ladder, rails and stubs are symmetric about it" if pair else "none",
             "dummies_per_end": self.dummies,
-            "dummies": "one slot at each row end, gate, drain and source on VSS",
-            "gate": "one line a row, all joined by the %s strap%s" % (
+            "dummies": "%d slot%s at each row end%s, gate, drain and source on VSS" % (
+                self.dummies, "s" if self.dummies > 1 else "",
+                ", and the reference's slots at the centre of every row without it" if self.middle_reference else ""),
+            "gate": "one line between the rows of each pair, all joined by the %s strap%s" % (
                 self.gate, ", which also joins every REF drain track" if self.diode else ""),
             "tracks_um": {net: self.track_width(index) / 1000 for index, net in enumerate(nets)},
             "trunks": {"left": left, "right": right, "width_um": TRUNK_WIDTH / 1000},
@@ -412,13 +444,15 @@ class MosArray:
             if name not in templates:
                 raise MosArrayError("%s: template %s is missing; rebuild the templates" % (cell_name, name))
             units[fingers] = Unit(templates[name], fingers)
-        slot_pitch = units[self.least].activ_width + DEVICE_SPACE
+        slot = units[self.least]
+        slot_pitch = self.least * slot.step
         nets = self.nets()
         width = int(round(self.ring_width_um * 1000))
         design = Design(name=cell_name, libname="flowquad")
         fine = tech.fine_grid()
         step = tech.MANUFACTURING_GRID
         rows = self.rows_of_units()
+        pairs = self.rows // 2
 
         def shape(layer, *box):
             design.append(tech.rect(layer, *box))
@@ -427,31 +461,60 @@ class MosArray:
             for item in via_array(layer, *box):
                 design.append(item)
 
-        # rows, bottom up: tracks, Activ, gate line, then a substrate strip
+        # section of a row, from its outer Activ edge: tracks, then source stubs
         track_widths = {net: self.track_width(index) for index, net in enumerate(nets)}
         stack = sum(track_widths.values()) + TRACK_SPACE * (len(nets) - 1)
-        finger_height = units[self.least].activ_height
-        pitch = stack + TRACK_CLEAR + finger_height + GATE_LINE[1] + 2 * STRIP_GAP + STRIP_HEIGHT
-        first = RUNG_INSIDE + RUNG_CLEAR
-        activ_low = [first + number * pitch + stack + TRACK_CLEAR for number in range(self.rows)]
+        finger_height = slot.activ_height
+        stub_low = stack + TRACK_SPACE
+        if finger_height - stub_low < SOURCE_LEAST:
+            stub_low = finger_height - SOURCE_LEAST
+        tracks_low = stub_low - TRACK_SPACE - stack
+        outer = max(slot.oxide, -tracks_low)
 
-        # units, each centred in its slots
+        # pairs of rows back to back around their gate line, strips between pairs
+        activ_low, strips = [], []
+        y = RUNG_INSIDE + RUNG_CLEAR
+        for pair in range(pairs):
+            if pair:
+                strips.append((y + STRIP_GAP, y + STRIP_GAP + STRIP_HEIGHT))
+                y += 2 * STRIP_GAP + STRIP_HEIGHT
+            low = y + outer
+            activ_low += [low, low + finger_height + GATE_GAP]
+            y = low + 2 * finger_height + GATE_GAP + outer
+        array_top = y
+
+        def inside(number, near, far):
+            """y span of a band measured from the outer Activ edge of a row."""
+            low = activ_low[number]
+            if number % 2 == 0:
+                return low + near, low + far
+            return low + finger_height - far, low + finger_height - near
+
+        def beyond(number, near, far):
+            """y span of a band measured out from the Activ edge that faces the gate line."""
+            low = activ_low[number]
+            if number % 2 == 0:
+                return low + finger_height + near, low + finger_height + far
+            return low - far, low - near
+
+        # units abutted on their sources, the upper row of a pair mirrored
         placed = []
         for number, row in enumerate(rows):
             for branch, start in zip(row, self.starts(row)):
                 unit = units[self.least if branch == 0 else self.unit_fingers[branch - 1]]
-                span = (self.slots(branch) - 1) * slot_pitch + units[self.least].activ_width - unit.activ_width
-                if span % (2 * step):
-                    raise MosArrayError("%s: a %d-finger unit cannot be centred on the grid" % (cell_name, unit.fingers))
-                left = start * slot_pitch + span // 2
-                placed.append((number, branch, unit, left))
+                placed.append((number, branch, unit, start * slot_pitch))
         for index, (number, branch, unit, left) in enumerate(placed):
-            x, y = left - unit.activ[0], activ_low[number] - unit.activ[1]
+            x = left - unit.activ[0]
+            if number % 2:
+                y, transform = activ_low[number] + unit.activ[1] + unit.activ_height, "MX"
+            else:
+                y, transform = activ_low[number] - unit.activ[1], "R0"
             name = "D%d" % index if branch == 0 else "M%d" % index
-            design.place(inst=unit.template.generate(name=name), grid=fine, mn=[x // step, y // step])
+            design.place(inst=unit.template.generate(name=name, transform=transform), grid=fine,
+                         mn=[x // step, y // step])
 
-        array_left = -units[self.least].activ[0]
-        array_right = (self.slots_per_row - 1) * slot_pitch + units[self.least].activ_width + units[self.least].margin
+        array_left = -slot.activ[0]
+        array_right = self.slots_per_row * slot_pitch + slot.activ_width - self.least * slot.step + slot.margin
         ladder = (array_left - LADDER_GAP - LADDER_WIDTH, array_right + LADDER_GAP + LADDER_WIDTH)
         left_trunks, right_trunks = self.trunks()
         trunk_x = {}
@@ -463,74 +526,79 @@ class MosArray:
                 else:
                     trunk_x[net] = (ladder[1] + near, ladder[1] + near + TRUNK_WIDTH)
         sides = max(len(left_trunks), len(right_trunks))
+        trunk_top = array_top + TRUNK_OVER + PORT_LENGTH
         ring = (ladder[0] - sides * (TRUNK_WIDTH + TRUNK_SPACE) - RING_CLEAR, 0,
-                ladder[1] + sides * (TRUNK_WIDTH + TRUNK_SPACE) + RING_CLEAR, None)
+                ladder[1] + sides * (TRUNK_WIDTH + TRUNK_SPACE) + RING_CLEAR, trunk_top + RING_CLEAR)
 
         # wiring of each unit
         reach = {}                  # (row, net) -> [least x, largest x] of its straps
-        gate_reach = {}
+        gate_reach = {}             # pair -> right end of its gate pads
         track_y = {}
         for number in range(self.rows):
-            upper = activ_low[number] - TRACK_CLEAR
+            near = tracks_low
             for net in self.levels(number):
-                track_y[number, net] = (upper - track_widths[net], upper)
-                upper -= track_widths[net] + TRACK_SPACE
+                track_y[number, net] = inside(number, near, near + track_widths[net])
+                near += track_widths[net] + TRACK_SPACE
 
         for number, branch, unit, left in placed:
-            low = activ_low[number]
-            high = low + unit.activ_height
+            low, high = activ_low[number], activ_low[number] + finger_height
             drain_net = self.terminals(branch)[0]
-            for column, centre in enumerate(unit.column_centres(left)):
+            stub = inside(number, stub_low, finger_height)
+            source_vias = inside(number, max(stub_low, 0), finger_height)
+            centres = unit.column_centres(left)
+            for column, centre in enumerate(centres):
                 strap = (centre - STRAP_WIDTH // 2, centre + STRAP_WIDTH // 2)
                 if branch and column % 2:
                     track = track_y[number, drain_net]
-                    shape("Metal1", strap[0], track[0], strap[1], high)
+                    shape("Metal1", strap[0], min(low, track[0]), strap[1], max(high, track[1]))
                     vias("Via1", strap[0], track[0], strap[1], track[1])
                     span = reach.setdefault((number, drain_net), [strap[0], strap[1]])
                     span[0], span[1] = min(span[0], strap[0]), max(span[1], strap[1])
                     continue
                 # sources, and every column of a dummy, rise to the VSS rail
-                top = high + PAD_HIGH if branch == 0 and column % 2 == 0 else high
-                shape("Metal1", strap[0], low, strap[1], top)
-                vias("Via1", strap[0], low, strap[1], high)
-                shape("Metal2", strap[0], low - STUB_BELOW, strap[1], high)
-                vias("Via2", strap[0], low - STUB_BELOW, strap[1], high)
+                shape("Metal1", strap[0], low, strap[1], high)
+                vias("Via1", strap[0], source_vias[0], strap[1], source_vias[1])
+                shape("Metal2", strap[0], stub[0], strap[1], stub[1])
+                vias("Via2", strap[0], stub[0], strap[1], stub[1])
+                if branch == 0 and column % 2:
+                    riser = beyond(number, 0, PAD_HIGH)
+                    shape("Metal1", strap[0], riser[0], strap[1], riser[1])
 
-            centres = unit.column_centres(left)
+            pair = number // 2
             for finger, (gate_left, gate_right) in enumerate(unit.gate_spans(left)):
-                shape("GatPoly", gate_left, high, gate_right, high + POLY_TOP)
+                poly = beyond(number, 0, POLY_TOP)
+                shape("GatPoly", gate_left, poly[0], gate_right, poly[1])
                 contacts = (gate_right - gate_left - 2 * tech.CONTACT_IN_ACTIV + tech.CONTACT_SPACE) // (
                     tech.CONTACT_SIZE + tech.CONTACT_SPACE)
-                for item in tech.square_array("Cont", gate_left, high + CONTACT_LOW, gate_right,
-                                              high + CONTACT_LOW + tech.CONTACT_SIZE, tech.CONTACT_SIZE,
-                                              tech.CONTACT_SPACE, tech.CONTACT_SPACE, contacts, 1):
+                row_of_contacts = beyond(number, CONTACT_LOW, CONTACT_LOW + tech.CONTACT_SIZE)
+                for item in tech.square_array("Cont", gate_left, row_of_contacts[0], gate_right, row_of_contacts[1],
+                                              tech.CONTACT_SIZE, tech.CONTACT_SPACE, tech.CONTACT_SPACE, contacts, 1):
                     design.append(item)
+                pad = beyond(number, PAD_LOW, PAD_HIGH)
                 if branch == 0:
-                    # a dummy's gate pad runs to its neighbouring source strap
-                    source = centres[finger if finger % 2 == 0 else finger + 1]
-                    shape("Metal1", min(gate_left, source - STRAP_WIDTH // 2), high + PAD_LOW,
-                          max(gate_right, source + STRAP_WIDTH // 2), high + PAD_HIGH)
+                    # a dummy's gate pad runs to its own drain column, which is on VSS,
+                    # since its outer sources are shared with the neighbouring units
+                    tie = centres[finger + 1 if finger % 2 == 0 else finger]
+                    shape("Metal1", min(gate_left, tie - STRAP_WIDTH // 2), pad[0],
+                          max(gate_right, tie + STRAP_WIDTH // 2), pad[1])
                 else:
-                    shape("Metal1", gate_left, high + PAD_LOW, gate_right, high + PAD_HIGH)
-                    vias("Via1", gate_left, high + GATE_VIA[0], gate_right, high + GATE_VIA[1])
-                    gate_reach[number] = max(gate_reach.get(number, gate_right), gate_right)
+                    shape("Metal1", gate_left, pad[0], gate_right, pad[1])
+                    via = beyond(number, *GATE_VIA)
+                    vias("Via1", gate_left, via[0], gate_right, via[1])
+                    gate_reach[pair] = max(gate_reach.get(pair, gate_right), gate_right)
 
-        # thick oxide over each row and its gate contacts
-        for number in range(self.rows):
-            row_units = [item for item in placed if item[0] == number]
-            bottom = activ_low[number] - units[self.least].activ[1]
-            top = bottom + max(unit.height for _, _, unit, _ in row_units)
-            if top < activ_low[number] + units[self.least].activ_height + POLY_TOP:
-                raise MosArrayError("%s: the gate contacts stand above the PCell's thick oxide" % cell_name)
-            first_unit, last_unit = row_units[0], row_units[-1]
-            shape("ThickGateOx", first_unit[3] - first_unit[2].activ[0], bottom,
-                  last_unit[3] - last_unit[2].activ[0] + last_unit[2].width, top)
+        # thick oxide over each pair of rows and its gate contacts
+        for pair in range(pairs):
+            shape("ThickGateOx", array_left, activ_low[2 * pair] - slot.oxide, array_right,
+                  activ_low[2 * pair + 1] + finger_height + slot.oxide)
 
         # drain tracks, gate lines and their trunks
         gate_x = trunk_x[self.gate]
         spans = {}
         for number in range(self.rows):
-            for net in nets:
+            for index, net in enumerate(nets):
+                if not self.holds(number, index):
+                    continue
                 low, high = track_y[number, net]
                 trunk = trunk_x[self.gate if net == "REF" else net]
                 least, largest = reach[number, net]
@@ -538,35 +606,35 @@ class MosArray:
                 shape("Metal2", x0, low, x1, high)
                 vias("Via2", trunk[0], low, trunk[1], high)
                 spans.setdefault(trunk, []).append(low)
-            line_low = activ_low[number] + finger_height + GATE_LINE[0]
-            line_high = activ_low[number] + finger_height + GATE_LINE[1]
-            shape("Metal2", gate_x[0], line_low, gate_reach[number], line_high)
+        for pair in range(pairs):
+            line_low = activ_low[2 * pair] + finger_height + GATE_LINE_IN
+            line_high = activ_low[2 * pair + 1] - GATE_LINE_IN
+            shape("Metal2", gate_x[0], line_low, gate_reach[pair], line_high)
             vias("Via2", gate_x[0], line_low, gate_x[1], line_high)
             spans.setdefault(gate_x, []).append(line_low)
 
-        trunk_top = activ_low[-1] + finger_height + GATE_LINE[1] + TRUNK_OVER + PORT_LENGTH
         for net, (x0, x1) in trunk_x.items():
             shape("Metal3", x0, min(spans[x0, x1]), x1, trunk_top)
             design.append(Pin(xy=np.array([[x0, trunk_top - PORT_LENGTH], [x1, trunk_top]]),
                               layer=["Metal3", "pin"], netname=net))
 
-        # VSS: a rail over each row, a ladder on both sides, and a rung over the
-        # ring's bottom side, all mirror-symmetric about the array's centre
-        for number in range(self.rows):
-            shape("Metal3", ladder[0], activ_low[number] - STUB_BELOW, ladder[1], activ_low[number] + finger_height)
+        # VSS: a rail over each pair's source stubs and gate line, a ladder on
+        # both sides, and a rung over the ring's bottom side, all
+        # mirror-symmetric about the array's centre
+        rail_top = 0
+        for pair in range(pairs):
+            rail_top = activ_low[2 * pair + 1] + finger_height - stub_low
+            shape("Metal3", ladder[0], activ_low[2 * pair] + stub_low, ladder[1], rail_top)
         for x0, x1 in ((ladder[0], ladder[0] + LADDER_WIDTH), (ladder[1] - LADDER_WIDTH, ladder[1])):
-            shape("Metal3", x0, 0, x1, activ_low[-1] + finger_height)
+            shape("Metal3", x0, 0, x1, rail_top)
         shape("Metal3", ladder[0], -width, ladder[1], RUNG_INSIDE)
         vias("Via1", ladder[0], -width, ladder[1], 0)
         shape("Metal2", ladder[0], -width, ladder[1], 0)
         vias("Via2", ladder[0], -width, ladder[1], 0)
         design.append(Pin(xy=np.array([[ladder[0], 0], [ladder[1], RUNG_INSIDE]]), layer=["Metal3", "pin"], netname="VSS"))
 
-        # ring, and a substrate strip between rows, tied to the ring in Metal1
-        ring = ring[:3] + (trunk_top + RING_CLEAR,)
-        for number in range(self.rows - 1):
-            low = activ_low[number] + finger_height + GATE_LINE[1] + STRIP_GAP
-            high = low + STRIP_HEIGHT
+        # ring, and a substrate strip between pairs, tied to the ring in Metal1
+        for low, high in strips:
             x0, x1 = ring[0] + STRIP_END, ring[2] - STRIP_END
             shape("Activ", x0, low, x1, high)
             shape("pSD", x0 - tech.PSD_OVER_ACTIV, low - tech.PSD_OVER_ACTIV, x1 + tech.PSD_OVER_ACTIV,
@@ -597,6 +665,7 @@ class Unit:
         self.activ_width = fingers * self.step + int(self.source[1][0] - self.source[0][0]) + 2 * tech.CONTACT_IN_ACTIV
         self.activ_height = int(self.source[1][1] - self.source[0][1])
         self.margin = self.width - self.activ[0] - self.activ_width
+        self.oxide = self.activ[1] - int(box[0][1])
 
     def column_centres(self, left):
         """x of every Metal1 column, source first, for a unit whose Activ starts at left."""
