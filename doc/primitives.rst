@@ -421,7 +421,7 @@ Both listed cells passed `signoff run signoff/mixer.toml --only drc,lvs,pex`. Ei
 5.1 Transistor array
 --------------------
 
-mos_array draws sg13_hv NMOS devices of many units as one two-dimensional common-centroid array, with dummies, substrate strips, its own ptap ring and one gate line a row. It holds the mixer core's tails on vbn (MT1, MT2 and MT3) with the bias diode MNB, and the replica mirror MNR of the bias block. A unit is one nmosHV PCell of several gate fingers, modelled as sg13_hv_nmos with w the unit's total width and ng its fingers. All units of a branch are equal, and all share one finger width and one gate length.
+mos_array draws sg13_hv NMOS devices of many units as one two-dimensional common-centroid array, with dummies, substrate strips and its own ptap ring. It holds the mixer core's tails on vbn (MT1, MT2 and MT3) with the bias diode MNB, and the replica mirror MNR of the bias block. A unit is one nmosHV PCell of several gate fingers, modelled as sg13_hv_nmos with w the unit's total width and ng its fingers. All units of a branch are equal, and all share one finger width and one gate length.
 
 In the diode mode the first branch is the reference (REF), its drain is strapped to the gate lines, and the other branches are OUT1 to OUT3. Without the diode every branch is an output (OUT1 to OUT4) and the gate lines are brought out as the port G.
 
@@ -441,7 +441,7 @@ The parameters are listed in the following table.
      - true or false
      - The first branch is the diode-connected reference, or every branch is an output and G is a port
    * - branches
-     - 2 to 4 branches with the diode, 1 to 4 without, each 2 to 49 units and a multiple of rows
+     - 2 to 4 branches with the diode, 1 to 4 without, each 2 to 49 units and a multiple of rows. REF may instead be an even number of units below rows.
      - Units of each branch, reference first
    * - unit_fingers
      - 2 to 8 for each branch, even, each a multiple of the least
@@ -454,7 +454,7 @@ The parameters are listed in the following table.
      - Gate length, on the 5 nm grid
    * - rows
      - 2 to 8, even
-     - Rows of units
+     - Rows of units, drawn in pairs
    * - dummies
      - 1 or 2
      - Dummy units at each end of every row
@@ -462,16 +462,20 @@ The parameters are listed in the following table.
      - 0.3 um to 10 um
      - Width of the ptap ring
 
-Three rules join the parameters. The gate fingers of all branches add up to at most 328, the count of tail_array_core, which is the largest array proven. Every row holds the same number of units of each branch. Only one branch outside the matched pair may have an odd number of units a row, since that branch takes the row's centre.
+Four rules join the parameters. The gate fingers of all branches add up to at most 164, the count of tail_array_core, which is the largest array proven. Every row holds the same number of units of each branch, except a reference of fewer units than rows, which stands as one unit in each of its middle rows. Only one branch outside the matched pair may have an odd number of units a row, since that branch takes the row's centre, and such a reference counts as odd.
 
 LVS merges the units of a branch and compares sizes within 1 %, so a dropped unit is caught only while it is over 2 % of its branch. A branch of 50 units or more is therefore refused. The width and length limits are the kit's PCell limits, as for hv_mirror.
 
 5.1.1 Placement
 ~~~~~~~~~~~~~~~
 
-A slot is the width of the unit with the fewest fingers, and a unit of k times as many fingers takes k slots, centred in them. Each row is a left half, one centre unit and the left half mirrored. OUT1 and OUT2 form the matched pair when they have the same units and fingers, and the mirror then exchanges them, so an OUT1 unit in the left half faces an OUT2 unit at the same distance right of the centre. Every second row is the row below with OUT1 and OUT2 exchanged, which makes row R - 1 - r the point image of row r. Every branch therefore has its centroid at the array centre in x and in y, and every row holds the same share of each branch. The left half interleaves the branches in proportion to their units, with the pair's units alternating.
+A slot is the width of the unit with the fewest fingers, and a unit of k times as many fingers takes k slots. The units of a row abut on their outer source columns, so a row is one continuous Activ strip with a uniform gate pitch (2.38 um at a 2 um gate length), and the slot pitch is the least unit's fingers times that pitch. Each row is a left half, one centre unit and the left half mirrored. OUT1 and OUT2 form the matched pair when they have the same units and fingers, and the mirror then exchanges them, so an OUT1 unit in the left half faces an OUT2 unit at the same distance right of the centre. Every second row is the row below with OUT1 and OUT2 exchanged, which makes row R - 1 - r the point image of row r. Every branch therefore has its centroid at the array centre in x and in y. The left half interleaves the branches in proportion to their units, with the pair's units alternating.
 
-The rows of tail_array_core are listed in the following table, bottom row first (d a dummy, R the reference, 1 to 3 the outputs, each letter one unit). An OUT3 unit takes two slots.
+The rows stand in pairs, back to back. The upper row of each pair is placed mirrored about x, so both rows turn their gate contacts towards one shared gate line between them, and a substrate strip separates one pair from the next. Row R - 1 - r is therefore also the mirror image of row r in its drawing.
+
+A reference with fewer units than rows stands at the centre of the middle rows, one unit a row. In every other row its slots are filled with dummies, so every row keeps the same width and every unit the same neighbours. The reference then has its centroid at the array centre as well.
+
+The rows of tail_array_core are listed in the following table, bottom row first (d a dummy, R the reference, 1 to 3 the outputs, each letter one unit of two fingers).
 
 .. list-table::
    :header-rows: 1
@@ -479,25 +483,31 @@ The rows of tail_array_core are listed in the following table, bottom row first 
 
    * - Row
      - Units, left to right
-   * - 0 and 2
-     - d 1 3 2 1 3 2 1 3 2 1 3 2 1 3 2 R 1 3 2 1 3 2 1 3 2 1 3 2 1 3 2 d
-   * - 1 and 3
-     - d 2 3 1 2 3 1 2 3 1 2 3 1 2 3 1 R 2 3 1 2 3 1 2 3 1 2 3 1 2 3 1 d
+   * - 0
+     - d 1 3 2 3 1 3 2 3 1 3 d 3 2 3 1 3 2 3 1 3 2 d
+   * - 1
+     - d 2 3 1 3 2 3 1 3 2 3 R 3 1 3 2 3 1 3 2 3 1 d
+   * - 2
+     - d 1 3 2 3 1 3 2 3 1 3 R 3 2 3 1 3 2 3 1 3 2 d
+   * - 3
+     - d 2 3 1 3 2 3 1 3 2 3 d 3 1 3 2 3 1 3 2 3 1 d
 
-Every OUT1 and OUT2 unit has the other one of the pair on one side and an OUT3 unit on the other, except next to the end dummies and the reference. The environment of an OUT2 unit is the mirror image of that of an OUT1 unit, and each unit is itself symmetric (source, drain, source), so both see the same neighbours. Each column alternates OUT1 and OUT2 from row to row. The JSON record gives every row, the slots a row, the centroid of each branch from the array centre in slots and rows, and the least unit fraction.
+MT3 is drawn as 40 units of two fingers, so that each of the four rows holds an even number of its units (ten) and the reference can take the centre. Every OUT1 and OUT2 unit stands between two OUT3 units, or between an OUT3 unit and the end dummy. The environment of an OUT2 unit is the mirror image of that of an OUT1 unit, and each unit is itself symmetric (source, drain, source), so both see the same neighbours. Each column alternates OUT1 and OUT2 from row to row. The JSON record gives every row, the rows that hold the reference, the slots a row, the centroid of each branch from the array centre in slots and rows, and the least unit fraction.
 
-No dummy row is drawn above or below the array. The Activ of neighbouring rows stands at least 4 um apart (8 um in tail_array_core), and every row holds the same share of every branch, so an effect that reaches only the outer rows changes all branches by the same fraction.
+No dummy row is drawn above or below the array. Every row holds the same share of every output branch, so an effect that reaches only the outer rows changes all outputs by the same fraction. The reference, held in the middle rows, is spared that effect. The end dummies share their outer source with the first unit, so every active finger lies at least one dummy unit inside the end of its Activ strip.
 
 5.1.2 Wiring
 ~~~~~~~~~~~~
 
-Every source column carries a 0.3 um Metal1 strap over the Activ with a column of Via1, a Metal2 stub that reaches 0.2 um below the Activ (for the Metal2 area, M2.d) and a column of Via2 up to a Metal3 rail that covers the row. The source current of each unit therefore rises through columns of vias in parallel to a rail directly above it, and every unit has the same source wiring. The rails join a 6 um VSS ladder on each side of the array, and the ladders join a Metal3 rung over the ring's bottom side, which carries the VSS pin and is tied to the ring through Via1 and Via2. The rails, ladders, rung and stubs are symmetric about the array's vertical centre line, and OUT1 and OUT2 exchange under that mirror, so the source network gives both the same source potential.
+Each row is divided along its height. The drain tracks run in Metal2 over the Activ, beginning at the row's outer edge, and the source stubs take the rest of the height up to the edge that faces the gate line. Where the tracks do not fit over the Activ (narrow fingers), they continue beyond its outer edge, and the drain straps in Metal1 reach down to them. A source stub keeps at least 0.5 um of Metal2 (M2.d).
 
-Every drain column carries a 0.3 um Metal1 strap down to its branch's Metal2 track below the row, with two or three Via1 at the track. The pair's two tracks lie nearest the Activ and change places in every second row, so each of OUT1 and OUT2 reaches the nearer track in half its rows. Each track runs to its branch's 3 um Metal3 trunk, OUT1 on the left side of the array and OUT2 on the right at the same distance, so the pair's tracks in a row are of equal length and their trunks are mirror images. The other outputs take trunks beyond OUT2, and without a matched pair every output trunk stands on the right. Each trunk ends in its port pin at the top of the cell.
+Every source column carries a 0.3 um Metal1 strap over the Activ with a column of Via1, a Metal2 stub and a column of Via2 up to a Metal3 rail. One rail covers the source stubs and the gate line of each pair of rows. The source current of each unit therefore rises through columns of vias in parallel to a rail directly above it, and every unit has the same source wiring. The rails join a 6 um VSS ladder on each side of the array, and the ladders join a Metal3 rung over the ring's bottom side, which carries the VSS pin and is tied to the ring through Via1 and Via2. The rails, ladders, rung and stubs are symmetric about the array's vertical centre line, and OUT1 and OUT2 exchange under that mirror, so the source network gives both the same source potential. No Metal3 is drawn over the drain tracks, which keeps the tail nodes free of capacitance to the rail.
 
-Each gate finger is extended above the Activ to a contact row, a Metal1 pad and a Via1 row under the row's Metal2 gate line, as in hv_mirror. The gate lines of all rows run to one 3 um Metal3 gate strap outside OUT1. In the diode mode the REF tracks run to the same strap, which carries the REF pin. Without the diode the strap carries the G pin.
+Every drain column carries a 0.3 um Metal1 strap with two Via1 where it crosses its branch's track. The pair's two tracks lie nearest the outer edge and change places in every second row, so each of OUT1 and OUT2 has the outer track in half its rows. Each track runs to its branch's 3 um Metal3 trunk, OUT1 on the left side of the array and OUT2 on the right at the same distance, so the pair's tracks in a row are of equal length and their trunks are mirror images. The other outputs take trunks beyond OUT2, and without a matched pair every output trunk stands on the right. Each trunk ends in its port pin at the top of the cell. A middle-row reference has its track in every row, and the track is drawn only in the rows that hold its units.
 
-Between neighbouring rows a ptap strip of 0.5 um joins the ring's left and right sides in Metal1. It keeps every unit within the 20 um of a substrate tie that LU.b allows, which the ring alone does not in the larger arrays. One ThickGateOx region covers each row with its gate contacts.
+Each gate finger is extended beyond the Activ to a contact row, a Metal1 pad and a Via1 row, as in hv_mirror. The two rows of a pair stand 2 um apart, Activ to Activ, and one Metal2 gate line 1.1 um wide joins the Via1 rows of both. A dummy's gate pad runs to the dummy's own drain column, which rises to the rail, since its outer sources are shared with the next unit. The gate lines of all pairs run to one 3 um Metal3 gate strap outside OUT1. In the diode mode the REF tracks run to the same strap, which carries the REF pin. Without the diode the strap carries the G pin.
+
+Between neighbouring pairs a ptap strip of 0.5 um joins the ring's left and right sides in Metal1, 0.5 um clear of the thick oxide and the tracks (TGO.b). It keeps every unit within the 20 um of a substrate tie that LU.b allows. One ThickGateOx region covers each pair of rows with its gate contacts.
 
 The DC current limits of the kit's metals are given in the SG13G2 process specification (Rev. 1.2, Section 2.15, Maximum Current Densities, for 11 years at 105 C). The figures that size the array are listed in the following table.
 
@@ -532,25 +542,25 @@ Every branch is rated at 5 mA and VSS at 12 mA, which covers the core's tails (O
      - Limit and load in tail_array_core
    * - Drain track, one a row and branch
      - Metal2, the row's share of 5 mA at 2 mA/um, at least 0.8 um
-     - 0.8 um, 1.6 mA, against 1.25 mA
+     - OUT1 to OUT3 0.8 um, 1.6 mA, against 1.25 mA. REF 1.25 um, 2.5 mA, against 2.5 mA (two rows).
    * - Track to trunk
      - Via2 array in the 3 um by track crossing
      - 14 Via2, 5.6 mA, against 1.25 mA
    * - Output and gate trunk
      - Metal3, 3 um
      - 6 mA, against 5 mA
-   * - VSS rail, one a row
-     - Metal3, the finger width and 0.2 um
-     - 10.2 um, 20 mA, against 3 mA
+   * - VSS rail, one a pair of rows
+     - Metal3, over both rows' source stubs and the gate line
+     - 10.7 um, 21.4 mA, against 6 mA
    * - VSS ladder, each side
      - Metal3, 6 um
      - 12 mA, against 6 mA
    * - VSS rung
      - Metal3, 5 um inside the ring and the ring width over it
      - 12 mA, against 6 mA each way from the centre
-   * - Source or drain strap of a column
-     - Metal1, 0.3 um
-     - 0.36 mA, against 75 uA (one drain column of an OUT1 unit)
+   * - Drain strap of a column
+     - Metal1, 0.3 um, two Via1 at the track
+     - 0.36 mA, against 0.25 mA (the one drain column of an OUT1 unit at 5 mA)
 
 The ports are listed in the following table.
 
@@ -576,7 +586,34 @@ The ports are listed in the following table.
 
 The netlist holds one sg13_hv_nmos line for each unit, dummies included, with w the unit's width, l and ng, and no multiplier. A dummy takes the fewest fingers of any unit and has every terminal on VSS, so LVS drops it as a shorted device. The JSON record also gives the matched pair, the track widths, the trunks on each side and the ratings.
 
-In one operating point outside CI (ngspice, typical corner, 27 C, 0.3 mA into REF, every output held at 1 V), the netlist that `signoff extract` wrote for tail_array_core with parasitics "rc" gave 3.00357 mA in OUT1 and in OUT2, which differ by 0.0001 %, and 6.0034 mA in OUT3. OUT1 and OUT3 stand 0.12 % and 0.06 % above the ratios of 10 and 20 that the sizes give. That offset holds the drop along the VSS rails and the reference's drain at 1.01 V against the outputs' 1 V, and the two parts were not separated. The operating point took 1.9 s.
+5.1.3 Listed cells
+~~~~~~~~~~~~~~~~~~
+
+The boxes of the listed arrays are given in the following table, from the GDS that `make` wrote on the commit before the paired rows and on the commit that draws them. The earlier layout drew every row apart with its tracks beside the Activ and its units 0.6 um apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Cell
+     - Box, earlier layout
+     - Box, this layout
+   * - tail_array_core
+     - 278.4 um by 50.4 um, 14019 um2
+     - 145.4 um by 60.1 um, 8743 um2
+   * - mos_array_mnr
+     - 66.6 um by 39.9 um, 2656 um2
+     - 61.2 um by 35.6 um, 2179 um2
+   * - mos_array_min_r10
+     - 62.9 um by 42.0 um, 2640 um2
+     - 57.5 um by 40.6 um, 2333 um2
+   * - mos_array_max_r0p3
+     - 285.5 um by 60.3 um, 17205 um2 (8 reference units)
+     - 275.6 um by 48.5 um, 13357 um2 (6 reference units)
+
+tail_array_core holds 3280 um2 of gate in 8743 um2, and at 145.4 um it is narrower than the rows of HBT and resistor cells above it. mos_array_mnr keeps its ports and stays inside its earlier box, since mixer_bias places it as drawn. In `signoff run signoff/mixer.toml --only drc,lvs,pex` on the commit that draws the paired rows, all four cells passed drc, lvs and pex (drc 51 s, lvs 21 s, pex 35 s for all 47 cells). pex gave tail_array_core 814.7 fF of wiring with parasitics "c".
+
+The operating point of the extracted tail array that was run outside CI on the earlier layout has not been repeated on this one.
 
 6 Ring and pin checks
 =====================
@@ -1056,47 +1093,47 @@ The cells that signoff judges are listed in the following table, with their figu
      - pmos, four branches of 16 fingers of 10 um by 10 um, 1 dummy a side, 0.3 um ring, parasitics "c"
      - 19161 um2
    * - tail_array_core
-     - MNB, MT1, MT2 and MT3: 4, 40, 40 and 40 units of 2, 2, 2 and 4 fingers of 10 um by 2 um, diode, 4 rows, 1 dummy, 1 um ring
-     - 23011 um2
+     - MNB, MT1, MT2 and MT3: 2, 20, 20 and 40 units of 2 fingers of 10 um by 2 um, diode, 4 rows, 1 dummy, 1 um ring
+     - Section 5.1.3
    * - mos_array_mnr
-     - MNR: 10 units of 4 fingers of 10 um by 2 um, no diode, 2 rows, 1 dummy, 1 um ring
-     - 3983.6 um2
+     - MNR: 10 units of 2 fingers of 10 um by 2 um, no diode, 2 rows, 1 dummy, 1 um ring
+     - Section 5.1.3
    * - mos_array_min_r10
      - 2 and 4 units of 2 fingers of 0.3 um by 0.45 um, diode, 2 rows, 2 dummies, 10 um ring
-     - 2640.1 um2
+     - Section 5.1.3
    * - mos_array_max_r0p3
-     - 8 units of 8 fingers and 48 units of 2 fingers of 1 um by 10 um, diode, 8 rows, 1 dummy, 0.3 um ring
-     - 17205 um2
+     - 6 units of 8 fingers and 48 units of 2 fingers of 1 um by 10 um, diode, 8 rows, 1 dummy, 0.3 um ring
+     - Section 5.1.3
 
 The sixteen cells from hbt_pair_shared_nx2_r10 to hv_mirror_pmos_16x4_max stand at the ends of every range that a primitive accepts, besides the sizes that the core uses: Nx 2 and 10, two and eight instances a side, rings of 0.3 um and 10 um, inner boxes of 2 um and 400 um, strips of 0.5 um to 10 um by 0.5 um to 50 um, two to eight strips, routes of 2 um to 1000 um and 0.2 um to 10 um on Metal2 and Metal4, and mirrors of 2 to 16 fingers a branch, two to four branches, 0.3 um to 10 um wide and from the least length of each device to 10 um. Each range end is met by one cell, not every combination of ends, and the widest rings stand on small cells, because Magic's resistance extraction time grows with the contact area of a ring. In one run outside CI the same joined cell took 8.6 s to extract with a 1 um ring and 9.6 min with a 10 um ring, while a 10 um ring on a small cell took 6 s to 21 s. The two largest mirrors took 291 s (nmos) and 208 s (pmos) to extract with parasitics "rc" in that run, and are listed with "c", since no check reads a mirror's wiring R. Every range end passes drc, lvs where the cell holds a device, and pex, and every leg group of the new cells is within 2 %, so no accepted value had to be refused.
 
-The last four cells are the transistor arrays (Section 5.1). tail_array_core holds the core's tails and MNB at their sizes, and mos_array_mnr holds MNR (400 um / 2 um) for the bias block. MNR is drawn as 10 units of four fingers, the unit of MT3, and not as 20 units of two, because both give the same 40 gate fingers and the same extracted devices, while each of the ten units stays at 10 % of the device. mos_array_min_r10 and mos_array_max_r0p3 carry the other range ends together: 2 and 48 units, 2 and 8 fingers a unit, fingers of 0.3 um and 1 um wide, lengths of 0.45 um and 10 um, 2 and 8 rows, 1 and 2 dummies, and rings of 0.3 um and 10 um. tail_array_core stands at the 10 um finger, at four branches and at the cap of 328 gate fingers, and mos_array_mnr at one branch without the diode. Each passed drc, lvs and pex in `signoff run signoff/mixer.toml --only drc,lvs,pex` on the commit that adds mos_array, and pex gave tail_array_core 1860 fF and 2820 resistors of wiring. The extraction times of `signoff extract` with parasitics "rc" are listed in the following table (one run, two cells at a time on a shared machine).
+The last four cells are the transistor arrays (Section 5.1). tail_array_core holds the core's tails and MNB at their sizes, and mos_array_mnr holds MNR (200 um / 2 um) for the bias block. mos_array_min_r10 and mos_array_max_r0p3 carry the other range ends together: 2 and 48 units, 2 and 8 fingers a unit, fingers of 0.3 um and 1 um wide, lengths of 0.45 um and 10 um, 2 and 8 rows, 1 and 2 dummies, and rings of 0.3 um and 10 um. A reference in the middle rows has its least end in tail_array_core (2 units in 4 rows) and its largest in mos_array_max_r0p3 (6 units in 8 rows). tail_array_core stands at the 10 um finger, at four branches and at the cap of 164 gate fingers, and mos_array_mnr at one branch without the diode. The extraction times of `signoff extract`, one cell at a time on a shared machine, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Cell
-     - Box
      - Gate fingers
-     - rc extraction
+     - Parasitics
+     - Extraction
    * - tail_array_core
-     - 278.4 um by 82.7 um
-     - 344
-     - 17.1 s
+     - 184
+     - c
+     - 1.6 s
    * - mos_array_mnr
-     - 99.9 um by 39.9 um
-     - 56
-     - 3.3 s
-   * - mos_array_min_r10
-     - 62.9 um by 42.0 um
      - 28
-     - 18.5 s
+     - rc
+     - 1.7 s
+   * - mos_array_min_r10
+     - 28
+     - rc
+     - 18.0 s
    * - mos_array_max_r0p3
-     - 285.5 um by 60.3 um
      - 192
-     - 9.6 s
+     - rc
+     - 7.8 s
 
-The gate fingers include the dummies, and Magic writes one device for each. Every cell is therefore listed with parasitics "rc". Run alone, tail_array_core took 17.8 s with parasitics "rc" and 3.5 s with "c". The array is 23011 um2 against the 15000 um2 to 20000 um2 that the area budget holds for the tail array, mostly because each row carries four drain tracks, its gate line and a substrate strip (7.95 um of wiring beside 10 um of Activ).
+The gate fingers include the dummies, and Magic writes one device for each. tail_array_core is extracted with C only, since it is simulated from its merged netlist. The tail array now lies below the 15000 um2 to 20000 um2 that the area budget holds for it.
 
-Seven planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %). joined_route_via_dropped leaves out the via stack where the P leg of joined_rsil_route_pair meets the pair's C1 track, so the route and the collectors of side 1 are drawn apart while the netlist joins them. `signoff extract` of a patched copy outside CI failed the match ("in the layout, port P lacks 1 npn13g2 collector"), and the entry names lvs of that cell. tail_finger_dropped leaves the first OUT3 unit of tail_array_core (one PCell of four 10 um fingers, 40 um of the 1600 um of MT3) out of the layout and keeps its straps and its netlist line. `signoff run signoff/mixer.toml --only faults` caught it by lvs ("XM3_1 is sg13_hv_nmos W=1600 L=2 in the schematic and W=1560 L=2 in the layout"), and all ten faults of the configuration passed in that run (1467 s).
+Seven planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %). joined_route_via_dropped leaves out the via stack where the P leg of joined_rsil_route_pair meets the pair's C1 track, so the route and the collectors of side 1 are drawn apart while the netlist joins them. `signoff extract` of a patched copy outside CI failed the match ("in the layout, port P lacks 1 npn13g2 collector"), and the entry names lvs of that cell. tail_finger_dropped leaves the first OUT3 unit of tail_array_core (one PCell of two 10 um fingers, 20 um of the 800 um of MT3) out of the layout and keeps its straps and its netlist line. On a patched copy outside CI, `signoff run signoff/mixer.toml --only lvs` caught it ("XM3_1 is sg13_hv_nmos W=800 L=2 in the schematic and W=780 L=2 in the layout"), while the unpatched cell passed lvs. The faults check as a whole has not been run on the paired rows. Its last run, on the earlier layout, passed all ten faults in 1467 s.
