@@ -660,7 +660,6 @@ class Unit:
         # the PCell steps each further column and gate by the source-to-drain pitch
         self.step = int(pins["D"][0][0] - pins["S"][0][0])
         self.width = int(box[1][0] - box[0][0])
-        self.height = int(box[1][1] - box[0][1])
         self.activ = (int(self.source[0][0]) - tech.CONTACT_IN_ACTIV, int(self.source[0][1]))
         self.activ_width = fingers * self.step + int(self.source[1][0] - self.source[0][0]) + 2 * tech.CONTACT_IN_ACTIV
         self.activ_height = int(self.source[1][1] - self.source[0][1])
