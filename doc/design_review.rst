@@ -62,7 +62,7 @@ The ten findings of the first review are listed in the following table.
      - The CI budget had no line for faults or stretch benches. One dropped 10 um finger of a 1600 um tail is 0.6 %, inside LVS's 1 % tolerance.
      - medium
      - Budget lines replaced by measured times. Every tail finger over 2 % of its device.
-     - .ci/run prints the time of each stage (Section 4). The schematic's tails and mirrors on vbn have at most 40 fingers, each 2.5 % or more of its device, held by ``test_mirror_fingers_over_two_percent``. hv_mirror refuses more than 16 fingers a branch, so each finger is 6.25 % of its branch or more (``test_every_finger_is_over_two_percent_of_its_branch``). Its fault mirror_finger_dropped leaves one OUT1 finger out of the layout of hv_mirror_nmos_2_4 and is caught by LVS (40 um against 30 um). The tail-finger fault of the core waits for the core layout, and hv_mirror's range does not yet reach the schematic's tails (release1:fault:tail_finger_dropped).
+     - .ci/run prints the time of each stage (Section 4). The schematic's tails and mirrors on vbn have at most 40 fingers, each 2.5 % or more of its device, held by ``test_mirror_fingers_over_two_percent``. hv_mirror refuses more than 16 fingers a branch, so each finger is 6.25 % of its branch or more (``test_every_finger_is_over_two_percent_of_its_branch``). Its fault mirror_finger_dropped leaves one OUT1 finger out of the layout of hv_mirror_nmos_2_4 and is caught by LVS (40 um against 30 um). The core's tails are drawn by mos_array in tail_array_core, where every unit is a PCell of several 10 um fingers and at least 5 % of its device at the present sizes (2.5 % at the old ones), and mos_array refuses a branch of 50 units or more. The fault tail_finger_dropped leaves one OUT3 unit out of tail_array_core's layout and is caught by its LVS.
    * - R10
      - A full conversion run showed 4.2 dB of IF peaking near 9 GHz, a half-circuit none.
      - low

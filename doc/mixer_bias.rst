@@ -32,7 +32,7 @@ The block is drawn in three rows with a routing channel between each pair of row
    * - Replica mirror
      - MNR
      - mos_array_mnr: 10 units of 2 fingers of 10 um by 2 um in two rows, gate brought out as G
-     - 66.6 um by 39.9 um
+     - 61.2 um by 35.6 um
    * - Replica diode and resistor
      - QD, RLO
      - kit npn13G2 (Nx = 4) tapped by the HBT row code, and one rppd strip on its side
@@ -40,7 +40,7 @@ The block is drawn in three rows with a routing channel between each pair of row
 
 Every device is one instance of the size in the schematic, or a set of equal fingers or units that LVS merges into it. M4 and M3 are two 8 um fingers each against ng = 1, M5 is 12 fingers against ng = 6, M2 is 8 fingers against ng = 4, and MNR is 10 units of 2 fingers against ng = 20. LVS accepted every one of them, so no line of the schematic was changed.
 
-The block's box is 117.08 um by 96.02 um (11242 um2), from the record that make writes (build/json/mixer_bias.json) on commit 378342e. The same record gave 118.08 um by 105.42 um (12448 um2) on commit e69f55b, before the channels and the ring clearance were narrowed. The core floorplan allows the block at most 8000 um2, which this floorplan cannot reach. Its width is set by the PMOS mirror's single row of 18 fingers (111.0 um), and its height by the three rows and two channels. The boxes of the three mirror cells alone add up to 6528 um2. A smaller box needs the PMOS mirror in two rows, the start-up transistors wired to one side only so that they fit beside a mirror, and rings shared between neighbouring parts, which the ring check does not yet admit.
+The block's box is 117.08 um by 91.76 um (10743 um2), from the record that make writes (build/json/mixer_bias.json), after mos_array_mnr was redrawn in abutted units. It was 117.08 um by 96.02 um (11242 um2) on commit 378342e. The same record gave 118.08 um by 105.42 um (12448 um2) on commit e69f55b, before the channels and the ring clearance were narrowed. The core's floorplan (mixer core sizing record, Section 11.4) needs the block as a strip of at most about 51 um by 142 um beside the signal path or 178 um by 34 um below it, which this floorplan cannot reach. Its width is set by the PMOS mirror's single row of 18 fingers (111.0 um), and its height by the three rows and two channels. The boxes of the three mirror cells alone add up to 6528 um2. A smaller box needs the PMOS mirror in two rows, the start-up transistors wired to one side only so that they fit beside a mirror, and rings shared between neighbouring parts, which the ring check does not yet admit.
 
 2 Wiring
 ========

@@ -858,3 +858,35 @@ The startup bench was run with signoff's rc extraction of mixer_bias in place of
      - 6.612 mA against 6.677 mA
 
 The extracted bias block takes 0.5 % to 1.0 % off the forced current, and every figure stays within its row. One corner took 24 s to 27 s of ngspice with the extracted block against about 4 s with the schematic, so the startup rows on the extracted core will need their share of the CI budget.
+
+11.4 Floorplan
+--------------
+
+The core's box is estimated from the built cells by doc/review/floorplan/floorplan.py, which reads each cell's box from build/json. The signal path is one stack of rows centred on the core's axis: the tail array at the bottom with the MIM capacitors over it, the transconductor row (RB, Q1 and Q2, RE, the quad) and the load row (RL and RC, Q7 and Q8, RF), 6 um apart for a shielded pair of routes, with 3 um to the box. Q7 and Q8 stand in as hbt_pair_split_nx2, since hbt_pair's mirrored mode is not built yet, and the capacitors as squares of 1.5 fF/um2 with 1.6 um of margin. The parts at the present sizes and layouts are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Part
+     - Cells
+     - Box (um)
+   * - Tail array
+     - tail_array_core
+     - 145.4 by 60.1
+   * - Capacitors over the tail array
+     - two CB halves of 2.5 pF and the two CE in three columns
+     - 121.2 by 48.4
+   * - Transconductor row
+     - rppd_array_4x2_w1_l4, hbt_pair_split_nx2, rsil_array_2x2_w4, quad_nx2
+     - 154.0 by 35.3
+   * - Load row
+     - rppd_array_4x2_w6, hbt_pair_split_nx2, rppd_array_2x2_w6_l11p4
+     - 178.5 by 35.3
+   * - Bias block
+     - mixer_bias
+     - 117.1 by 91.8
+
+The stack is 178.5 um by 142.7 um. With the bias block below it the box is 184.5 um by 246.5 um (45482 um2), and beside it 307.6 um by 148.7 um (45743 um2). The parts alone take 28012 um2. The box exceeds both the 36000 um2 that the floorplan must meet before the core is drawn and the 40000 um2 of the row core_area.
+
+The tails were halved (Section 11.1), and the tail array went from 23011 um2 to 8743 um2 with the denser array. The bias block is now the outlier at 10743 um2 against the plan's 4000 um2 to 5000 um2, although its devices hold less than 1100 um2 of gate. Its box is set by the single-row PMOS mirror (111 um), three rows with two routing channels and one ring for each part. The core fits 36000 um2 only if the bias block becomes a strip of at most about 51 um by 142 um beside the stack or 178 um by 34 um below it, about 6000 um2 to 7300 um2. That needs the PMOS mirror and MNR folded into more rows, or MNR moved into the tail array, where it would also share the tails' ground (Section 11.2), and rings shared between neighbouring parts. No further change of sizing was made, because the bias devices were enlarged for the reference's mismatch (design review record, Section 5) and their gate area is not what sets the box.
