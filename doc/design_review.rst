@@ -343,3 +343,53 @@ The plan lets the short form stand in for the 1 us window at 1 MHz only if nothi
      - recorded
 
 The reviewer also ran checks that held. The direct form at 100 MHz moved by less than 0.01 dB for settling times from 20 ns to 200 ns at the three corners and for steps of 1.25 ps to 5 ps. 32 to 256 frozen levels agreed within 0.1 dB, and G0 from 10 ns to 20 ns lay within 0.2 dB of G0 from 190 ns to 200 ns. Subtracting a run without the ripple from the full transient moved it by 0.3 dB. The items were mended after the review and not reviewed a second time.
+
+8 Review of the tail and bias change
+====================================
+
+The tails and every device on vbn were halved in width at the same length for the core's area, MNB moved into the core's schematic beside the tails, the start-up branch gained the sense resistor RSU, the operating-point bench went over to resistor drops, and the extracted tail array is simulated with its parallel fingers merged from a netlist extracted with C only (mixer core sizing record, Section 11). A reviewer who had only the specification table, the plan's Sections 2.3, 2.4, 5.3 and 7, the plan review's R1, R9, L1 and L2, and a description of the change with its figures ran probes in a copy of the project. The halved tails keep the tail-current matching that the isolation needs: from the kit's mismatch model and the tails' gm/Id (5.17 per volt at tt, 3.86 at slow_hot, 6.02 at fast_cold) the spread of the MT1-to-MT2 current rises from about 0.25 % to 0.28 % at tt and from 0.26 % to 0.30 % at fast_cold, inside the 0.5 % of the plan, because the fixed 3 nm length spread of each device dominates. The findings are listed in the following table, each with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Action
+     - Status
+   * - 1
+     - The merged tail array is not what the core's rows will simulate. The core's extraction is flat, so every finger comes back, and the bias block's rc mesh slows each run. One ripple run at slow_hot, sample 21, took 9.7 s at 1 MHz and 5.0 s at 100 MHz on the schematic, 9.5 s and 5.2 s with the merged tail array, and 61.9 s and 21.5 s with the merged tail array and the rc extraction of mixer_bias. At that rate the 180 ripple runs alone need about 63 min on 2 cores.
+     - high
+     - The merge takes any C-only netlist, so it can act on the core's own extracted netlist (signoff's extracted setting of mixer_core), with the bias block's fingers merged as well. The core layout must choose between C only for the whole core, which loses the wiring drops of item 5, and a reduction of the rc mesh before the merge.
+     - open; the time of one ripple and one feedthrough sample on the extracted core is the first measurement of the core layout issue
+   * - 2
+     - The budget was read as the plan review's 6 s a run, while the plan's Section 7 gives 10 min on 2 cores for the 270 runs, 4.4 s of one core a run on average, and only the feedthrough bench was timed. On the schematic the ripple bench at slow_hot took about 6.3 s a run in signoff's own timing, so the 270 runs need about 10.6 min on 2 cores before any extraction.
+     - high
+     - The sizing record gives both budgets and the times of both benches. The ripple bench must be shortened in method before the core's extracted rows run in CI.
+     - recorded; not mended
+   * - 3
+     - The supply-rejection margin rests on one set of draws. With signoff sim's other seeds at slow_hot the worst of 30 was 41.43 dB and 42.80 dB at 1 MHz, against 40.83 dB with the default. With the merged tail netlist in place, sample 21 read 45.99 dB. Over 60 samples at 1 MHz the figure had a mean of 49.2 dB and a spread of 4.8 dB, and a Rayleigh fit of the gain gives about an 18 % chance that a set of 30 draws holds a sample below 40 dB at that corner.
+     - high
+     - The reason of mixer:spec:supply_rejection in signoff/pending names the risk. Margin must come from the design, for example a lower supply sensitivity of the bias block, and not from a choice of draws.
+     - recorded; not mended
+   * - 4
+     - On another draw the ripple bench gives no figure. With seed 3 at slow_hot, 1 MHz, sample 30026, the operating point of 2 of the 64 frozen LO levels failed ("timestep too small", trouble with the replica diode QD), and signoff counted the row as not measured.
+     - medium
+     - The frozen-LO loop should step its hold level from the last converged point or set a nodeset from the live operating point. The default seeds of CI do not reach this draw.
+     - open; listed as a miss
+   * - 5
+     - Merging a C-only netlist hides the wiring drops that the rows after extraction need. In operating points with the rc and the merged tail array the tail drain e1 fell by 37 mV at slow_hot, 25 mV at ss, wcs, 2.97 V, -40 C and 35 mV at tt, through the lift of the array's VSS and MNR's higher current. MT1 and MT2 agreed within 0.0006 % in the rc netlist, but in the merged one they are equal by construction, so no row can see a difference of their source resistances, of which 0.2 ohm is already 0.5 %.
+     - medium
+     - Recorded in the sizing record, Section 11.2, with the fix for the core: MNB and MNR on the same ground, and the rc mesh reduced branch by branch before a merge.
+     - open for the core layout
+   * - 6
+     - The startup bench reads su and n1 and holds n1 and x, which are labelled in mixer_bias and not in the core's top cell. Under a layout fault signoff probes only nets labelled in the top cell, so the layout halves of the start-up faults would void the run and pass as a catch whatever the circuit does.
+     - medium
+     - The core layout must bring su, n1 and x to labels in its top cell, with the hold-down on a separate n1 label so that its 0.19 uA does not flow between the sense labels, and give each layout fault a text that it must print.
+     - open for the core layout; the two start-up faults are planted in the schematic today
+   * - 7
+     - The start-up figure drops its sign, and nothing showed that the sense is live: a reversed or dead sense reads zero. Before the Kelvin labels the reading at tt swung from -18.4 nA to 8.6 nA. With the labels on RSU's heads the sense stayed within 0.23 nV of zero at six operating points, and it read a 1.47 uA peak in the 1 us ramp.
+     - low
+     - The post script now refuses a run whose sense peaks below 0.1 uA in the 1 us ramp or reads more the other way (from n1 to su) than forward, with tests on both sides of the bound and in both orders. On the schematic the peak is 1.1 uA to 2.3 uA at the three corners and their twelve extremes.
+     - mended

@@ -811,6 +811,8 @@ The figures of one sample differ because each netlist has its own devices and th
      - 0.90417 V
      - 2.04562 V
 
+The plan's Section 7 budgets the 270 mismatch runs on the extracted core at 10 min on 2 cores, about 4.4 s of one core a run on average, and the plan review allows 6 s a run. The ripple bench, which makes 180 of the 270 runs, took 9.7 s at 1 MHz and 5.0 s at 100 MHz for one sample at slow_hot on the schematic, and 9.5 s and 5.2 s with the merged tail array (design review record, Section 8), so the mismatch runs are over the budget before extraction, and the ripple bench must be shortened in method.
+
 The tail array is therefore extracted with C only and its parallel fingers merged by flowquad.merge (``make merged``), and signoff simulates the merged netlist through the cell's ``extracted`` setting. signoff's pex accepted it with all 962.5 fF of Magic's capacitance. The merge sums w, ng and the junction areas and perimeters of equal fingers on the same four nets, writes the side on the bulk's net as the source, and refuses a netlist with wiring resistors, a multiplier or fingers already merged.
 
 The R and C netlist shows what the merge leaves out. The tails' 5.8 mA in the array's VSS wiring lifts their sources 6.5 mV to 7.0 mV above the cell's VSS port, and MNB's with them, so vbn rises by 9 mV. The tails follow vbn and their currents hardly change, but MNR in the bias block has its source on the core's ground and carries about 9 % more, so the LO and RF common modes fall by about 33 mV. The core layout must give MNB and MNR the same ground, for example by placing MNR in the tail array or tying its source to the array's VSS, and the mesh of the core's extraction must be reduced before a merge if this drop is to be simulated.

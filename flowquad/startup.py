@@ -29,6 +29,12 @@ HAND_WINDOW = (1.0, 2.2)
 # RSU, the start-up branch's sense resistor between MSU's source (su) and n1
 SENSE = ("rppd", 1e-6, 20e-6)
 
+# The start-up device carries 1.1 uA to 2.3 uA at its peak in the 1 us ramp
+# on the schematic, from su to n1; a sense that reads less, or more the other
+# way, is dead or reversed.
+LIVE_PROFILE = "ramp_1us"
+LEAST_PEAK   = 0.1e-6   # A
+
 # Beta multiplier: M1 8 um / 4 um, M2 four times M1, RS rppd 1 um x 32 um.
 # I_ref = 2 (1 - 1/sqrt(K))^2 / (K' (W/L)_1 R^2), with K' = uo eps_ox / tox
 # from the kit's sg13_hv_nmos card (uo 0.046687 m2/Vs, toxo 7.4256 nm) and
@@ -150,6 +156,14 @@ def sense_resistance(corner_table, temp_c):
     return resistor(kind, width, length, corner_table, temp_c)
 
 
+def sense_alive(startup, where):
+    """The sense shows the start-up current during the fast ramp, in its direction."""
+    peak, trough = float(np.max(startup)), float(np.min(startup))
+    if peak < LEAST_PEAK or -trough > peak:
+        raise StartupError("%s: the start-up sense reads %.3g A to %.3g A during the ramp; a live sense peaks at "
+                           "%.3g A or more from su to n1" % (where, trough, peak, LEAST_PEAK))
+
+
 def figures(folder, corner_table, temp_c):
     forced = [read_table(os.path.join(folder, name + ".txt"), ["icore"])[0][0] for name in FORCED]
     value = denominator(forced, hand_current(corner_table, temp_c))
@@ -159,6 +173,8 @@ def figures(folder, corner_table, temp_c):
         path = os.path.join(folder, name + ".txt")
         time, supply, current, source, n1 = read_table(path, ["time", "v(vcc)", "icore", "vsu", "vn1"])
         startup = (source - n1) / sense
+        if name == LIVE_PROFILE:
+            sense_alive(startup, path)
         steps = np.nonzero(np.diff(time) <= 0)[0]
         if len(steps):
             raise StartupError("%s:%d: time does not increase" % (path, steps[0] + 3))

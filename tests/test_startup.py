@@ -30,6 +30,7 @@ STEP     = 0.2e-6           # s
 SAMPLES  = 1100             # grid points after the crossing, to 220 us
 COLUMNS  = ("time", "v(vcc)", "icore", "vsu", "vn1")
 N1       = 0.9              # V, reference node under the sense resistor
+PULSE    = 1.5e-6           # A, start-up current at the end of the ramp
 TT       = dict(kit.corner(os.path.join(ROOT, "signoff", "mixer.limits.toml"), "tt"))
 
 
@@ -42,15 +43,18 @@ def supply(time, corners=((0.0, 0.0), (RAMP, VDD))):
     return np.interp(time, times, levels)
 
 
-def profile(rise=41e-6, level=1.0, startup_a=40e-9, forced=FORCED):
+def profile(rise=41e-6, level=1.0, startup_a=40e-9, forced=FORCED, pulse=PULSE):
     """Current rising linearly from the crossing to the forced value in rise,
-    then held at level times it from 50 us on. The start-up current grows
-    linearly from the crossing and reaches startup_a at the read."""
+    then held at level times it from 50 us on. The start-up current is pulse
+    at the end of the ramp, then grows linearly from the crossing and reaches
+    startup_a at the read."""
     time = grid()
     since = np.clip(time - CROSSING, 0.0, None)
     current = forced * np.minimum(1.0, since / rise)
     current[since >= 50e-6] = level * forced
-    return time, supply(time), current, startup_a * since / startup.READ_DELAY
+    injected = startup_a * since / startup.READ_DELAY
+    injected[1] = pulse
+    return time, supply(time), current, injected
 
 
 def sensed(time, volts, current, isu, table=None):
@@ -190,6 +194,30 @@ def test_startup_current_from_sense_resistor(tmp_path, kit_ready):
     _, results = startup.figures(str(folder), TT, 27)
     assert results["dip_0v"]["startup"] == pytest.approx(1e-3 / resistance, rel=1e-9)
     assert results["ramp_1us"]["startup"] == pytest.approx(40e-9, rel=1e-9)
+
+
+# The 1 us ramp must show the start-up current, from su to n1
+@pytest.mark.parametrize("pulse, trough, live", [
+    (0.1e-6 * (1 + 1e-6), 0.0, True),
+    (0.1e-6 * (1 - 1e-6), 0.0, False),
+    (1.5e-6, -1.4e-6, True),
+    (1.4e-6, -1.5e-6, False),
+    (0.0, 0.0, False),
+])
+def test_sense_must_be_live(tmp_path, kit_ready, pulse, trough, live):
+    time, volts, current, injected = profile(pulse=pulse)
+    injected[2] = trough
+    folder = write_run(tmp_path / "run", {"ramp_1us": (time, volts, current, injected)})
+    if live:
+        startup.figures(str(folder), TT, 27)
+    else:
+        with pytest.raises(StartupError, match=r"ramp_1us\.txt: the start-up sense reads .* a live sense peaks at 1e-07 A"):
+            startup.figures(str(folder), TT, 27)
+
+
+def test_dead_sense_only_judged_on_the_fast_ramp(tmp_path, kit_ready):
+    folder = write_run(tmp_path / "run", {"ramp_10ms": profile(pulse=0.0)})
+    startup.figures(str(folder), TT, 27)
 
 
 # The sense resistor follows the passive corner and the temperature
