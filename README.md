@@ -1,6 +1,6 @@
 # flow-quad
 
-flow-quad is a library of layout primitives for IHP SG13G2, built on laygo2 templates and grids, and the wideband Gilbert-cell mixer core that is drawn with it. The mixer core and its bias block exist as xschem schematics, sized at the three corners of the specification (the mixer core sizing record), and their layout is not drawn yet. Every layout and netlist is built from source by make, and the command `signoff` judges the result.
+flow-quad is a library of layout primitives for IHP SG13G2, built on laygo2 templates and grids, and the wideband Gilbert-cell mixer core that is drawn with it. The mixer core and its bias block exist as xschem schematics, sized at the three corners of the specification (the mixer core sizing record). The bias block and the core's tail array are laid out, and the core itself is not drawn yet. Every layout and netlist is built from source by make, and the command `signoff` judges the result.
 
 ## 1 Fresh machine
 
@@ -8,7 +8,7 @@ The machine must hold the IHP SG13G2 kit under `$PDK_ROOT` and the tools of Sect
 
 | Purpose | Command |
 |---|---|
-| Main job: kit templates, every primitive's GDS, SPICE, pin list and JSON, and the mixer netlist from the schematics, under build/ | `make` |
+| Main job: kit templates, every cell's GDS, SPICE, pin list and JSON, the mixer netlist from the schematics, and the tail array's merged netlist, under build/ | `make` |
 | Tests: builds first, checks that every guard ring is closed, has signoff extract every cell with matched legs, then runs pytest (the leg-matching check among it) | `make test` |
 
 The first `make` creates a Python 3.11 environment in .venv and installs the package into it. On a fresh clone with an empty HOME, held to two cores, `make` took 26 s to 28 s, most of it in pip, and the whole of .ci/run 2 min 20 s.
@@ -47,7 +47,8 @@ The sources are arranged as in the following table.
 | flowquad/export.py | laygo2 design to GDS through klayout.db |
 | flowquad/fft.py | Post script of the benches: tone amplitudes from a coherent window |
 | flowquad/hbt_probes.py | The headroom bench's list of every npn13G2, from the netlist, and its check |
-| flowquad/startup.py | Post script of the startup bench: ratio to the forced start-up-free current, time to 95 % and start-up current |
+| flowquad/startup.py | Post script of the startup bench: ratio to the forced start-up-free current, time to 95 % and start-up current across the sense resistor RSU |
+| flowquad/merge.py | Parallel MOS fingers of a C-only extracted netlist merged into one device each, for the tail array that signoff simulates (`make merged`) |
 | flowquad/sweep.py | Post script of the IF sweep, RF sweep and compression benches: 3-dB bandwidth, IF peaking and input 1-dB compression from runs appended to one file |
 | flowquad/ripple.py | Post script of the ripple bench: supply rejection from the direct form at 100 MHz and from the short form with the frozen-LO change at 1 MHz |
 | flowquad/analysis/ | Hand analysis of the core: kit values and operating points, the three-frequency conversion matrix, sympy closed forms, stage simulations, the report (`make analysis`) and the comparison with the simulated sweeps at tt (crosscheck.py) |
