@@ -123,10 +123,10 @@ legs: extracted
 analysis: schematic
 	for corner in tt slow_hot fast_cold; do $(PYTHON) -m flowquad.analysis.report --corner $$corner || exit 1; echo; done
 
-test: cells schematic rings extracted
+test: cells schematic merged rings extracted
 	$(PYTHON) -m pytest -q
 
-signoff: cells schematic
+signoff: cells schematic merged
 	signoff run signoff/mixer.toml
 
 clean:

@@ -391,5 +391,5 @@ The tails and every device on vbn were halved in width at the same length for th
    * - 7
      - The start-up figure drops its sign, and nothing showed that the sense is live: a reversed or dead sense reads zero. Before the Kelvin labels the reading at tt swung from -18.4 nA to 8.6 nA. With the labels on RSU's heads the sense stayed within 0.23 nV of zero at six operating points, and it read a 1.47 uA peak in the 1 us ramp.
      - low
-     - The post script now refuses a run whose sense peaks below 0.1 uA in the 1 us ramp or reads more the other way (from n1 to su) than forward, with tests on both sides of the bound and in both orders. On the schematic the peak is 1.1 uA to 2.3 uA at the three corners and their twelve extremes.
-     - mended
+     - The post script prints the range of the sense in every profile. A refusal in the post would void the run, and signoff does not count a void run as a fault's catch: with the post refusing a dead sense, the fault startup_disconnected went uncaught in one sign-off run. So a test runs the 1 us ramp of the startup bench on the schematic at tt and holds the sense's peak at 0.1 uA or more from su to n1 (1.1 uA to 2.3 uA at the three corners and their twelve extremes), with the bound tested on both sides and in both orders.
+     - partly mended; on the extracted core and at the other corners the range is printed and not judged

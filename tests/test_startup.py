@@ -196,28 +196,27 @@ def test_startup_current_from_sense_resistor(tmp_path, kit_ready):
     assert results["ramp_1us"]["startup"] == pytest.approx(40e-9, rel=1e-9)
 
 
-# The 1 us ramp must show the start-up current, from su to n1
-@pytest.mark.parametrize("pulse, trough, live", [
+# A live sense peaks at 0.1 uA or more from su to n1
+@pytest.mark.parametrize("peak, trough, live", [
     (0.1e-6 * (1 + 1e-6), 0.0, True),
     (0.1e-6 * (1 - 1e-6), 0.0, False),
     (1.5e-6, -1.4e-6, True),
     (1.4e-6, -1.5e-6, False),
     (0.0, 0.0, False),
 ])
-def test_sense_must_be_live(tmp_path, kit_ready, pulse, trough, live):
-    time, volts, current, injected = profile(pulse=pulse)
-    injected[2] = trough
-    folder = write_run(tmp_path / "run", {"ramp_1us": (time, volts, current, injected)})
+def test_sense_alive_at_its_bounds(peak, trough, live):
+    startup_current = np.array([0.0, trough, peak, 1e-9])
     if live:
-        startup.figures(str(folder), TT, 27)
+        startup.sense_alive(startup_current, "case")
     else:
-        with pytest.raises(StartupError, match=r"ramp_1us\.txt: the start-up sense reads .* a live sense peaks at 1e-07 A"):
-            startup.figures(str(folder), TT, 27)
+        with pytest.raises(StartupError, match=r"case: the start-up sense reads .* a live sense peaks at 1e-07 A"):
+            startup.sense_alive(startup_current, "case")
 
 
-def test_dead_sense_only_judged_on_the_fast_ramp(tmp_path, kit_ready):
-    folder = write_run(tmp_path / "run", {"ramp_10ms": profile(pulse=0.0)})
-    startup.figures(str(folder), TT, 27)
+def test_sense_range_printed(tmp_path, capsys, kit_ready):
+    code, out, err = run_main(capsys, write_run(tmp_path / "run"))
+    assert code == 0, err
+    assert re.search(r"^profile ramp_1us .* sense 0 nA to 1500 nA$", out, re.MULTILINE)
 
 
 # The sense resistor follows the passive corner and the temperature
@@ -423,14 +422,13 @@ def test_hand_current_at_tt(kit_ready, tt):
     assert startup.hand_current(tt, 27) == pytest.approx(expected, rel=1e-6)
 
 
-# The forced part of the startup bench at tt, cut before the supply profiles
-def test_forced_point_of_bench_in_hand_window(tmp_path, kit_ready, tt):
+def run_bench_until(folder, cut):
+    """The startup bench at tt on the schematic, its control block cut at a line."""
     need_ngspice_kit()
     need_core_netlist()
     title, body = open(os.path.join(ROOT, "benches", "startup.sp")).read().split("\n", 1)
-    if "* supply profiles" not in body:
-        pytest.fail("benches/startup.sp has no '* supply profiles' line to cut at")
-    forced_part = body.split("* supply profiles")[0]
+    if cut not in body:
+        pytest.fail("benches/startup.sp has no %r line to cut at" % cut)
 
     header = "\n".join([".lib cornerMOShv.lib mos_tt",
                         ".lib cornerRES.lib res_typ",
@@ -439,14 +437,18 @@ def test_forced_point_of_bench_in_hand_window(tmp_path, kit_ready, tt):
                         ".temp 27",
                         ".param vdd=3.3",
                         ".include %s" % os.path.join(BUILD, "spice", "mixer_core.spice")])
-    (tmp_path / "run.sp").write_text(title + "\n" + header + "\n" + forced_part + ".endc\n.end\n")
+    (folder / "run.sp").write_text(title + "\n" + header + "\n" + body.split(cut)[0] + ".endc\n.end\n")
     models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-    shutil.copy(os.path.join(models, ".spiceinit"), tmp_path)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, text=True,
+    shutil.copy(os.path.join(models, ".spiceinit"), folder)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             env=dict(os.environ, PDK="ihp-sg13g2"))
     assert result.returncode == 0, result.stdout[-2000:]
 
+
+# The forced part of the startup bench, cut before the supply profiles
+def test_forced_point_of_bench_in_hand_window(tmp_path, kit_ready, tt):
+    run_bench_until(tmp_path, "* supply profiles")
     forced = [startup.read_table(str(tmp_path / (name + ".txt")), ["icore"])[0][0] for name in startup.FORCED]
     hand = startup.hand_current(tt, 27)
     value = startup.denominator(forced, hand)
@@ -454,6 +456,16 @@ def test_forced_point_of_bench_in_hand_window(tmp_path, kit_ready, tt):
     # the bench's 4.7 Mohm hold-down on n1 takes 0.2 uA from the reference,
     # which lowers the forced point by 1.4 % against the operating-point bench
     assert value == pytest.approx(FORCED * (1 - 0.014), rel=2e-3)
+
+
+# The bench cut after its 1 us ramp
+def test_sense_of_bench_alive_on_schematic(tmp_path, kit_ready, tt):
+    run_bench_until(tmp_path, "alterparam tramp = 1m")
+    path = str(tmp_path / "ramp_1us.txt")
+    source, n1 = startup.read_table(path, ["vsu", "vn1"])
+    current = (source - n1) / startup.sense_resistance(tt, 27)
+    startup.sense_alive(current, path)
+    assert 1.0e-6 < current.max() < 2.5e-6
 
 
 # ------------------------------------------------------------------------------
