@@ -376,7 +376,7 @@ The tails and every device on vbn were halved in width at the same length for th
    * - 4
      - On another draw the ripple bench gives no figure. With seed 3 at slow_hot, 1 MHz, sample 30026, the operating point of 2 of the 64 frozen LO levels failed ("timestep too small", trouble with the replica diode QD), and signoff counted the row as not measured.
      - medium
-     - The frozen-LO loop should step its hold level from the last converged point or set a nodeset from the live operating point. The default seeds of CI do not reach this draw.
+     - The default seeds of CI do not reach this draw. signoff voids a run on any ngspice error, so a retry inside the bench cannot mend it, and every operating point of the loop must converge at the first try. The level 0.4638 V of sample 30026 failed from every start tried: a fresh start, converged points 0.01 % below it and 0.1 % on either side, and ngspice's gmin stepping, source stepping and iteration settings. Levels 4.6 uV away converged, and so did the level itself with the hold resistance at 10 mohm in place of 1 mohm or with QD's self-heating switched off. A nodeset of vbn, locm and rfcm mended this draw and voided two others (seed 1, slow_hot, sample 10018, and seed 2, tt, sample 20016), so such changes move the failure between draws. With signoff sim's seeds 1 to 6 at the three corners at 1 MHz, 540 runs, the bench voided two, both at slow_hot (seed 3, sample 30026, and seed 4, sample 40024, where the level 0.4243 V failed). tests/test_ripple_bench.py runs the bench on sample 30026 (tests/fixtures/ripple_draw_30026) as an expected failure.
      - open; listed as a miss
    * - 5
      - Merging a C-only netlist hides the wiring drops that the rows after extraction need. In operating points with the rc and the merged tail array the tail drain e1 fell by 37 mV at slow_hot, 25 mV at ss, wcs, 2.97 V, -40 C and 35 mV at tt, through the lift of the array's VSS and MNR's higher current. MT1 and MT2 agreed within 0.0006 % in the rc netlist, but in the merged one they are equal by construction, so no row can see a difference of their source resistances, of which 0.2 ohm is already 0.5 %.

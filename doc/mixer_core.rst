@@ -756,6 +756,43 @@ The crossing scripts of Section 7 were run again on the present sizing (doc/revi
 
 Moving MNB from the bias block's subcircuit into the core's changed the order in which the kit's mismatch draws are made, so the same seeds gave other samples. With no change of circuit the worst supply rejection fell from 42.9 dB to 38.6 dB. The row therefore carries a spread of at least 4 dB between two sets of 30 draws, and the present worst of 40.8 dB, 0.8 dB over the limit, is not a robust margin. Sample 21 is the worst of every corner and both ripple frequencies. Which device carries it was not isolated.
 
+Other draws were run with ``signoff sim signoff/mixer.toml ripple --schematic --samples 30 --seed N --at ripple_hz=1e6`` for seeds 1 to 6 at each corner on commit 8335c8f. The worst of each set of 30 is listed in the following table. Seeds 3 and 4 each voided one run at slow_hot, where the operating point of one frozen LO level failed (design review record, Section 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Seed 1
+     - Seed 2
+     - Seed 3
+     - Seed 4
+     - Seed 5
+     - Seed 6
+   * - tt
+     - 50.89 dB
+     - 49.24 dB
+     - 52.26 dB
+     - 50.49 dB
+     - 48.18 dB
+     - 47.71 dB
+   * - slow_hot
+     - 42.57 dB
+     - 41.43 dB
+     - void
+     - void
+     - 41.66 dB
+     - 40.27 dB
+   * - fast_cold
+     - 52.36 dB
+     - 50.33 dB
+     - 53.53 dB
+     - 51.53 dB
+     - 49.49 dB
+     - 48.91 dB
+
+Every set met the limit of 40 dB where it gave a figure, and seed 6 came within 0.27 dB of it at slow_hot.
+
 11.2 Mismatch runs on the extracted tail array
 -----------------------------------------------
 

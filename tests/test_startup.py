@@ -4,13 +4,11 @@
 
 import os
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
-from conftest import BUILD, ROOT, need_core_netlist, need_ngspice_kit
+from conftest import BUILD, ROOT, need_core_netlist, need_ngspice_kit, run_ngspice
 from flowquad import startup
 from flowquad.analysis import kit
 from flowquad.startup import StartupError
@@ -438,12 +436,7 @@ def run_bench_until(folder, cut):
                         ".param vdd=3.3",
                         ".include %s" % os.path.join(BUILD, "spice", "mixer_core.spice")])
     (folder / "run.sp").write_text(title + "\n" + header + "\n" + body.split(cut)[0] + ".endc\n.end\n")
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-    shutil.copy(os.path.join(models, ".spiceinit"), folder)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert result.returncode == 0, result.stdout[-2000:]
+    run_ngspice(folder)
 
 
 # The forced part of the startup bench, cut before the supply profiles
