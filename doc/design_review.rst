@@ -157,29 +157,34 @@ The findings are listed in the following table. Each fix is adopted as a rule fo
 4 Measured CI budget
 ====================
 
-The lines of the plan's CI budget that have a part to run are replaced by measured times in the following table. The times come from one run of .ci/run on a clean clone with an empty HOME, held to two cores with taskset, on the commit that added the ripple bench's figures to the sizing record (959b11c). It took 35 min 25 s in all. signoff reports each check's time, and the checks overlap, so the lines do not add up to the whole. The binding benches, the stretch benches and the mismatch runs share the spec check's time. The margin has nothing to measure.
+The lines of the plan's CI budget that have a part to run are replaced by measured times in the following table. The times come from runs of .ci/run on a clean clone with an empty HOME, held to two cores with taskset, on the commit that added the ripple bench's figures to the sizing record (959b11c), which took 35 min 25 s in all, and on the commit that added the ripple bench's expected failure after the tail array and the bias block were laid out (b5374fc), which took 24 min 17 s. signoff reports each check's time, and the checks overlap, so the lines do not add up to the whole. The binding benches, the stretch benches and the mismatch runs share the spec check's time. The margin has nothing to measure.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 46 18 18 18
 
    * - Item
      - Budget on 2 cores
-     - Measured on 2 cores
+     - 959b11c
+     - b5374fc
    * - Build and pytest (make, with the Python environment and the schematic netlist, then make test with the extraction of the cells that have leg groups)
      - 5 min
      - 6 min 3 s (166 s and 197 s)
-   * - DRC, LVS and extraction of every cell (37 primitive cells; the mixer core has no layout yet)
+     - 4 min 53 s (131 s and 162 s)
+   * - DRC, LVS and extraction of every cell (37 cells at 959b11c and 47 at b5374fc, with the tail array and the bias block; the mixer core has no layout yet)
      - 8 min
      - 120 s, 179 s and 217 s
+     - 58 s, 130 s and 164 s
    * - Binding benches at 3 corners (conversion, headroom, startup and its extremes, IF sweep), the stretch benches (RF sweep and compression; no noise bench yet) and the mismatch runs (90 of feedthrough and 180 of ripple), on the schematic
      - 5 min, 8 min and 14 min
      - 1286 s
-   * - Planted faults on copies (nine)
+     - 838 s
+   * - Planted faults on copies (nine at 959b11c, ten at b5374fc)
      - 10 min
      - 475 s
+     - 325 s
 
-Build and pytest are over their line by 63 s. Most of it is the extraction of the cells with leg groups that make test runs for the leg check, the Python environment, and the range-end cells with wide rings, whose contacts take the longest to draw. The ripple bench added 858 s to the spec check against the run before it (428 s at the commit that added the sweep benches). The mismatch runs alone, ``signoff sim`` of the feedthrough and ripple benches at the three corners held to two cores with taskset, took 1030 s (124 s of feedthrough and 906 s of ripple, slow_hot the longest at 360 s), while another CI run held the other six cores. That is 3 min over the plan's line of 14 min on the schematic, and the margin takes it for now. One run on one core took 3.0 s for the feedthrough bench, 9.6 s for the ripple bench at 1 MHz and 4.8 s at 100 MHz (mixer core sizing record, Section 9.3), all on the schematic. The line is meant for the extracted core, whose runs will be slower. The tail-array issue times them, and the ripple bench's 64 frozen levels may be cut to 32, which agreed within 0.1 dB in the review (Section 7).
+At b5374fc every line is inside its budget on the schematic. The spec check took 448 s less than at 959b11c with the same rows and sample counts; the cause was not isolated. At 959b11c build and pytest were over their line by 63 s. Most of it is the extraction of the cells with leg groups that make test runs for the leg check, the Python environment, and the range-end cells with wide rings, whose contacts take the longest to draw. The ripple bench added 858 s to the spec check against the run before it (428 s at the commit that added the sweep benches). The mismatch runs alone, ``signoff sim`` of the feedthrough and ripple benches at the three corners held to two cores with taskset, took 1030 s (124 s of feedthrough and 906 s of ripple, slow_hot the longest at 360 s), while another CI run held the other six cores. That is 3 min over the plan's line of 14 min on the schematic, and the margin takes it for now. One run on one core took 3.0 s for the feedthrough bench, 9.6 s for the ripple bench at 1 MHz and 4.8 s at 100 MHz (mixer core sizing record, Section 9.3), all on the schematic. The line is meant for the extracted core, whose runs will be slower. The tail-array issue times them, and the ripple bench's 64 frozen levels may be cut to 32, which agreed within 0.1 dB in the review (Section 7).
 
 5 Review of the schematic sizing
 ================================
