@@ -81,9 +81,12 @@ def merge_text(text, path="netlist"):
     order = []
     kept = []
     fingers = 0
+    subckt = None
     for number_, line in lines:
         fields = line.split()
         where = "%s:%d" % (path, number_)
+        if fields and fields[0].lower() == ".subckt" and len(fields) > 1:
+            subckt = fields[1]
         if not fields or line.startswith("*") or fields[0][0].upper() != "X" or len(fields) < 6 \
                 or fields[5].lower() not in MOS_MODELS:
             if fields and fields[0][0].upper() == "R" and any("__" in net for net in fields[1:3]):
@@ -94,8 +97,9 @@ def merge_text(text, path="netlist"):
 
         name, (drain, gate, source, bulk), model, values = device(fields, where)
         sizes = {key: number(values.get(key, "0"), where) for key in SUMMED + ("l",)}
-        # fingers that share a diffusion come out with drain and source swapped
-        key = (model.lower(), tuple(sorted((drain, source))), gate, bulk, sizes["w"], sizes["l"])
+        # fingers that share a diffusion come out with drain and source swapped;
+        # nets are local to their subcircuit
+        key = (subckt, model.lower(), tuple(sorted((drain, source))), gate, bulk, sizes["w"], sizes["l"])
         if key not in groups:
             groups[key] = {"nets": (drain, gate, source, bulk), "model": model, "count": 0,
                            "sums": dict.fromkeys(SUMMED, 0.0), "l": sizes["l"], "names": []}

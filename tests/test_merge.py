@@ -143,3 +143,16 @@ def test_built_tail_array_is_one_device_a_branch():
     expected = {net: width * 1e-6 for net, width in record["guarantees"]["device_width_um"].items()}
     assert widths == pytest.approx(expected)
     assert len(devices) == len(expected) + 1
+
+
+# two subcircuits with the same local net names keep their own devices
+def test_fingers_stay_in_their_subcircuit():
+    finger = "X%d OUT1 REF VSS VSS sg13_hv_nmos ad=1p pd=2u as=1p ps=2u w=10u l=2u"
+    text = "\n".join([".subckt first REF OUT1 VSS", finger % 0, finger % 1, ".ends first",
+                      ".subckt second REF OUT1 VSS", finger % 2, ".ends second"]) + "\n"
+    merged, fingers, devices = merge.merge_text(text, "case")
+    assert (fingers, devices) == (3, 2)
+    lines = merged.splitlines()
+    first, second = lines.index(".ends first"), lines.index(".ends second")
+    assert [line.split()[6] for line in lines[:first] if line.startswith("XM")] == ["w=20u"]
+    assert [line.split()[6] for line in lines[first:second] if line.startswith("XM")] == ["w=10u"]
