@@ -796,7 +796,7 @@ Every set met the limit of 40 dB where it gave a figure, and seed 6 came within 
 11.2 Mismatch runs on the extracted tail array
 -----------------------------------------------
 
-Magic writes one MOS for each gate finger, 172 for the halved tail array with its dummies. The extracted tail array was put in place of the schematic's MT1, MT2, MT3 and MNB in the feedthrough bench (doc/review/tail_timing/substitute.py) and one mismatch sample was timed at tt on one core (``taskset``). The times are listed in the following table against the plan's budget of 6 s a run on the extracted core.
+Magic writes one MOS for each gate finger, 172 for the first layout of the halved tail array with its dummies (commit c4bde35). The extracted tail array was put in place of the schematic's MT1, MT2, MT3 and MNB in the feedthrough bench (doc/review/tail_timing/substitute.py) and one mismatch sample was timed at tt on one core (``taskset``). The times on that layout are listed in the following table against the plan's budget of 6 s a run on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -817,6 +817,8 @@ Magic writes one MOS for each gate finger, 172 for the halved tail array with it
    * - Magic, C only, parallel fingers merged (5 devices)
      - 1.56 s
      - 45.89 dB
+
+The present layout, in four rows of abutted units, has 184 fingers with its dummies. On commit 4ce3bdd the same sample took 1.35 s to 2.20 s with the merged netlist (five devices), 1.46 s to 2.38 s on the schematic and 9.1 s to 13.3 s with the C-only netlist unmerged, over three runs of each on one core (``taskset``).
 
 The figures of one sample differ because each netlist has its own devices and therefore its own draws. The kit's MOS mismatch scales as one over the square root of the device's area, so a merged device of N fingers has the spread of the N fingers together, as the schematic's single device has. The merged netlist is exact at DC against the unmerged one, as the operating points at tt without mismatch in the following table show.
 
