@@ -4,7 +4,6 @@
 
 import os
 import shutil
-import subprocess
 
 import pytest
 
@@ -33,18 +32,6 @@ def need_ngspice_kit():
         pytest.fail("ngspice is not on PATH")
     if not os.path.isdir(os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")):
         pytest.fail("PDK_ROOT must hold ihp-sg13g2")
-
-
-def run_ngspice(folder):
-    """ngspice in batch on run.sp in folder, with the kit's .spiceinit; its output."""
-    need_ngspice_kit()
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
-    shutil.copy(os.path.join(models, ".spiceinit"), folder)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    assert result.returncode == 0, result.stdout[-2000:]
-    return result.stdout
 
 
 def need_core_netlist():

@@ -7,8 +7,9 @@ import shutil
 
 import pytest
 
-from conftest import ROOT, run_ngspice
+from conftest import ROOT, need_ngspice_kit
 from flowquad import fft, ripple
+from flowquad.analysis.hbt_op import run_ngspice
 
 DRAW  = os.path.join(ROOT, "tests", "fixtures", "ripple_draw_30026")
 BENCH = os.path.join(ROOT, "benches", "ripple.sp")
@@ -28,10 +29,10 @@ def draw_header():
 @pytest.mark.xfail(strict=True, reason="the frozen-LO operating point at the hold level 0.4638 V fails on "
                    "this draw from every start tried (design review record, Section 8, item 4)")
 def test_bench_runs_clean_on_draw(tmp_path):
+    need_ngspice_kit()
     title, body = open(BENCH).read().split("\n", 1)
-    (tmp_path / "run.sp").write_text(title + "\n" + draw_header() + body)
     shutil.copy(os.path.join(DRAW, "cells.spice"), tmp_path)
-    log = run_ngspice(tmp_path)
+    log = open(run_ngspice(title + "\n" + draw_header() + body, str(tmp_path))).read()
 
     errors = [line for line in log.splitlines() if line.startswith("Error")]
     assert not errors, "\n".join(errors[:4])

@@ -8,9 +8,10 @@ import re
 import numpy as np
 import pytest
 
-from conftest import BUILD, ROOT, need_core_netlist, need_ngspice_kit, run_ngspice
+from conftest import BUILD, ROOT, need_core_netlist, need_ngspice_kit
 from flowquad import startup
 from flowquad.analysis import kit
+from flowquad.analysis.hbt_op import run_ngspice
 from flowquad.startup import StartupError
 
 # ------------------------------------------------------------------------------
@@ -435,8 +436,7 @@ def run_bench_until(folder, cut):
                         ".temp 27",
                         ".param vdd=3.3",
                         ".include %s" % os.path.join(BUILD, "spice", "mixer_core.spice")])
-    (folder / "run.sp").write_text(title + "\n" + header + "\n" + body.split(cut)[0] + ".endc\n.end\n")
-    run_ngspice(folder)
+    run_ngspice(title + "\n" + header + "\n" + body.split(cut)[0] + ".endc\n.end\n", str(folder))
 
 
 # The forced part of the startup bench, cut before the supply profiles
