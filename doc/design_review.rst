@@ -398,3 +398,8 @@ The tails and every device on vbn were halved in width at the same length for th
      - low
      - The post script prints the range of the sense in every profile. A refusal in the post would void the run, and signoff does not count a void run as a fault's catch: with the post refusing a dead sense, the fault startup_disconnected went uncaught in one sign-off run. So a test runs the 1 us ramp of the startup bench on the schematic at tt and holds the sense's peak at 0.1 uA or more from su to n1 (1.1 uA to 2.3 uA at the three corners and their twelve extremes), with the bound tested on both sides and in both orders.
      - partly mended; on the extracted core and at the other corners the range is printed and not judged
+   * - 8, later
+     - Laid-out bias block: RLO wiring lowers both common modes; at 125 C with bcs passives, vce_max fails at most corners and, at 2.97 V, the tail drain mostly falls below 0.35 V.
+     - high
+     - Listed in signoff/pending.
+     - open

@@ -159,4 +159,4 @@ tests/test_bias_kelvin.py runs an operating point in ngspice on the extracted bl
      - 0.983959 V
      - 2.1 pV (passes)
 
-The startup bench and the other rows of the specification were not run on the extracted block, and the block is not yet placed in a core layout.
+The startup bench was run on the extracted block at the three corners (the mixer core sizing record, Section 11.3), and the block is not yet placed in a core layout. The extracted block's LO and RF common modes lie below the schematic's, from the wiring in RLO's branch between the vcc port and RLO and between RLO and the locm port. With it the headroom bench meets vce_max and tail_headroom at the three corners, and vce_max fails at 125 C with bcs resistors and capacitors (the mixer core sizing record, Section 7). The other rows were not judged on the extracted block.

@@ -356,7 +356,7 @@ The simulated gain, IF and RF responses are compared with the conversion-matrix 
 7 Crossings run once
 ====================
 
-The headroom and conversion benches were run once outside CI at the crossings of the plan, by doc/review/crossings/run_crossings.sh, which builds each deck as signoff does and takes the HBT corner with the passives. The figures are listed in the following table.
+The headroom and conversion benches were run once outside CI at the crossings of the plan, by doc/review/crossings/run_crossings.sh, which builds each deck as signoff does, with the schematic bias block, and takes the HBT corner with the passives, so no crossing puts wcs HBT against bcs passives. The figures are listed in the following table. With the laid-out bias block in place of the schematic's, the headroom bench fails vce_max at 125 C with bcs resistors and capacitors, at ss, bcs, 125 C at both supplies of the table and with wcs HBT against those passives at 2.97 V, and the tail drain falls below 0.35 V at 125 C and 2.97 V with bcs resistors and capacitors against ss MOS and either HBT corner and against tt or ff MOS and wcs HBT (the bias block datasheet, Section 5). With wcs HBT against bcs passives at ss, 125 C, 2.97 V the tail drain falls below 0.35 V with the schematic bias block as well.
 
 .. list-table::
    :header-rows: 1
@@ -752,7 +752,7 @@ The rows on the schematic are compared in the following table. The first column 
      - not read
      - 1.02 dB
 
-The crossing scripts of Section 7 were run again on the present sizing (doc/review/crossings/run_crossings.sh and run_startup_crossings.sh design headroom). The conversion bench gave at least 13.78 dB (ff, wcs, 125 C, 2.97 V) and at most 11.2 mA (ss, bcs, 125 C, 3.63 V) at its ten crossings. The headroom bench gave a least tail drain of 0.396 V at ss, bcs, 125 C, 2.97 V, and over 30 mismatch samples there 0.374 V at worst, where the old sizes gave 0.348 V, and 0.479 V at worst over 30 samples at slow_hot. The largest VCE of all these runs was 1.417 V. The startup bench met its rows at all seventeen crossings, with the farthest ratio 0.96697 at ss, bcs, 125 C, 3.63 V, the longest time to 95 % 0.39 us and no start-up current at the read.
+The crossing scripts of Section 7 were run again on the present sizing (doc/review/crossings/run_crossings.sh and run_startup_crossings.sh design headroom). The conversion bench gave at least 13.78 dB (ff, wcs, 125 C, 2.97 V) and at most 11.2 mA (ss, bcs, 125 C, 3.63 V) at its ten crossings. The headroom bench gave a least tail drain of 0.396 V at ss, bcs, 125 C, 2.97 V, and over 30 mismatch samples there 0.374 V at worst, where the old sizes gave 0.348 V, and 0.479 V at worst over 30 samples at slow_hot. The largest VCE of all these runs was 1.417 V, with the schematic bias block and the HBT corner taken with the passives; with the laid-out bias block the headroom bench fails vce_max at 125 C with bcs resistors and capacitors (Section 7). The startup bench met its rows at all seventeen crossings, with the farthest ratio 0.96697 at ss, bcs, 125 C, 3.63 V, the longest time to 95 % 0.39 us and no start-up current at the read.
 
 Moving MNB from the bias block's subcircuit into the core's changed the order in which the kit's mismatch draws are made, so the same seeds gave other samples. With no change of circuit the worst supply rejection fell from 42.9 dB to 38.6 dB. The row therefore carries a spread of at least 4 dB between two sets of 30 draws, and the present worst of 40.8 dB, 0.8 dB over the limit, is not a robust margin. Sample 21 is the worst of every corner and both ripple frequencies. Which device carries it was not isolated.
 
