@@ -204,7 +204,7 @@ The resistors and capacitors are computed from their drawn sizes with the kit's 
 
 Each closed form is derived by sympy in flowquad/analysis/closed.py from equations written apart from the numeric network of flowquad/analysis/matrix.py. The symbols are those of Section 1, with g the on transconductance of a quad device.
 
-The switching pair follows the reference's matrix form. For device a, (U + rb S C + re (G + S C)) v_a = -v_E, where S = diag(j w_n), and device b is the same with G and C taken half a period later. The emitter currents sum to the RF current. The IF current difference per RF current, K, is expanded to first order in the three mixing frequencies, and with w_-1 = 2 w_IF - w_RF this gives an IF and an RF time constant. The forms are listed in the following block.
+The switching pair follows the reference's matrix form. For device a, (U + rb S C + re (G + S C)) v_a = -v_E, where S = diag(j w_n), and device b is the same with G and C taken half a period later. The emitter currents sum to the RF current. The IF current difference per RF current, K, is expanded to first order in the three mixing frequencies, and with w\_-1 = 2 w_IF - w_RF this gives an IF and an RF time constant. The forms are listed in the following block.
 
 .. code-block:: text
 

@@ -140,7 +140,7 @@ The figures of the runs on commit 378342e are listed in the following table. The
 5 Start-up sense
 ================
 
-tests/test_bias_kelvin.py runs an operating point in ngspice on the extracted block at tt and 3.3 V, with vbn loaded by a diode-connected sg13_hv_nmos of 40 um / 2 um (ng = 4) as MNB loads it in the core. The test passes when |v(su) - v(n1)| is below 0.5 uV, which is 0.1 nA across RSU. The results are listed in the following table.
+tests/test_bias_kelvin.py runs an operating point in ngspice on the extracted block at tt and 3.3 V, with vbn loaded by a diode-connected sg13_hv_nmos of 40 um / 2 um (ng = 4) as MNB loads it in the core. The test passes when \|v(su) - v(n1)\| is below 0.5 uV, which is 0.1 nA across RSU. The results are listed in the following table.
 
 .. list-table::
    :header-rows: 1
