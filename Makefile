@@ -16,7 +16,7 @@ GDS   := $(CELLS:%=build/gds/%.gds)
 SCHEMATIC_CELLS := mixer_bias mixer_core
 SCHEMATIC_FILES := $(foreach cell,$(SCHEMATIC_CELLS),schematic/$(cell).sch schematic/$(cell).sym)
 
-.PHONY: all cells templates schematic symbols merged rings pins extracted legs analysis test signoff clean
+.PHONY: all cells templates schematic symbols merged rings spacing pins extracted legs analysis test signoff clean
 
 all: cells schematic merged
 
@@ -105,6 +105,11 @@ build/benches/headroom_probes.inc: build/spice/mixer_core.spice flowquad/hbt_pro
 rings: cells
 	$(PYTHON) -m flowquad.ring_check $(CELLS:%=build/json/%.json)
 
+# Wide-line metal spacing (M1.e, M1.f, Mn.e, Mn.f), which the kit's deck
+# does not report between two wide lines
+spacing: cells
+	$(PYTHON) -m flowquad.metal_space $(CELLS)
+
 # Every port shape in the GDS against the pin list and the .subckt ports
 pins: cells
 	$(PYTHON) -m flowquad.pin_check $(CELLS)
@@ -123,7 +128,7 @@ legs: extracted
 analysis: schematic
 	for corner in tt slow_hot fast_cold; do $(PYTHON) -m flowquad.analysis.report --corner $$corner || exit 1; echo; done
 
-test: cells schematic merged rings extracted
+test: cells schematic merged rings spacing extracted
 	$(PYTHON) -m pytest -q
 
 signoff: cells schematic merged

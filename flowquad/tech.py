@@ -58,6 +58,7 @@ NWELL_OVER_ACTIV = 240      # NW.e
 VIA_SIZE = 190              # V1.a, Vn.a
 VIA_SPACE = 220             # V1.b, Vn.b
 VIA_END = 50                # V1.c1, Vn.c1 endcap enclosure
+METAL1_WIDE_SPACE = 220     # M1.e, beside a line over 0.3 um wide for a run over 1.0 um
 MANUFACTURING_GRID = 5
 
 # npn13G2 model card is fitted for this emitter only

@@ -23,7 +23,6 @@ from .hv_mirror import (
     GATE_VIA,
     LENGTH_UM,
     MODEL,
-    PAD_HIGH,
     PAD_LOW,
     POLY_TOP,
     PORT_LENGTH,
@@ -75,6 +74,11 @@ TRUNK_SPACE = 1000
 TRUNK_OVER = 1000           # top row's gate line to a trunk's pin
 RUNG_INSIDE = 5000          # VSS rung, inside the ring's bottom side
 RUNG_CLEAR = 1000
+
+# Gate pads end short of hv_mirror's, because the pads of both rows of a pair
+# face each other across the gate line, wider than 0.3 um and often over a
+# run of more than 1 um (M1.e).
+PAD_TOP = (GATE_GAP - tech.METAL1_WIDE_SPACE) // 2
 
 
 class MosArrayError(RuntimeError):
@@ -561,7 +565,7 @@ class MosArray:
                 shape("Metal2", strap[0], stub[0], strap[1], stub[1])
                 vias("Via2", strap[0], stub[0], strap[1], stub[1])
                 if branch == 0 and column % 2:
-                    riser = beyond(number, 0, PAD_HIGH)
+                    riser = beyond(number, 0, PAD_TOP)
                     shape("Metal1", strap[0], riser[0], strap[1], riser[1])
 
             pair = number // 2
@@ -574,7 +578,7 @@ class MosArray:
                 for item in tech.square_array("Cont", gate_left, row_of_contacts[0], gate_right, row_of_contacts[1],
                                               tech.CONTACT_SIZE, tech.CONTACT_SPACE, tech.CONTACT_SPACE, contacts, 1):
                     design.append(item)
-                pad = beyond(number, PAD_LOW, PAD_HIGH)
+                pad = beyond(number, PAD_LOW, PAD_TOP)
                 if branch == 0:
                     # a dummy's gate pad runs to its own drain column, which is on VSS,
                     # since its outer sources are shared with the neighbouring units

@@ -9,13 +9,13 @@ The machine must hold the IHP SG13G2 kit under `$PDK_ROOT` and the tools of Sect
 | Purpose | Command |
 |---|---|
 | Main job: kit templates, every cell's GDS, SPICE, pin list and JSON, the mixer netlist from the schematics, and the tail array's merged netlist, under build/ | `make` |
-| Tests: builds first, checks that every guard ring is closed, has signoff extract every cell with matched legs, then runs pytest (the leg-matching check among it) | `make test` |
+| Tests: builds first, checks that every guard ring is closed and that every cell meets the wide-line metal spacing rules, has signoff extract every cell with matched legs, then runs pytest (the leg-matching check among it) | `make test` |
 
 The first `make` creates a Python 3.11 environment in .venv and installs the package into it. On a fresh clone with an empty HOME, held to two cores, `make` took 26 s to 28 s, most of it in pip, and the whole of .ci/run 2 min 20 s.
 
 ## 2 Sign-off
 
-`signoff run signoff/mixer.toml` (or `make signoff`) judges what make built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell, fault and view of the specification that is not met or not built yet. CI (.ci/run) prints that list after each run, and no release is cut while it holds a row.
+`signoff run signoff/mixer.toml` (or `make signoff`) judges what make built. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell, fault and view of the specification that is not met or not built yet. CI (.ci/run) prints that list after each run, and no release is cut while it holds a row. The kit's KLayout deck, as signoff runs it, does not report a space under the wide-line rules (M1.e, M1.f, Mn.e, Mn.f) between two wide lines, so `make spacing` checks those rules on every cell of the table as part of `make test`.
 
 ## 3 Tools and packages
 
@@ -42,6 +42,7 @@ The sources are arranged as in the following table.
 | flowquad/tech.py | Layers, rule values, laygo2 templates and grids |
 | flowquad/primitives/ | hbt_pair and quad on one shared row builder, rppd_array and rsil_array, guard_ring, diff_route, hv_mirror, mos_array (the two-dimensional common-centroid NMOS array of the tails and MNR), and joined_route, which joins two of them through a diff_route; mixer_bias, the layout of the bias block |
 | flowquad/ring_check.py | Ring check: every ring of a cell's record covered by its tap layers in the GDS and enclosing the rest of the cell but its declared passages (`make rings`) |
+| flowquad/metal_space.py | Metal space check: the wide-line rules M1.e, M1.f, Mn.e and Mn.f of each cell's GDS, with the kit's values, for the spaces between two wide lines that the kit's deck does not report (`make spacing`) |
 | flowquad/pin_check.py | Pin check: the port shapes of each cell's GDS against its pin list and .subckt ports (`make pins`) |
 | flowquad/leg_check.py | Leg-matching check: differential legs equal in R and C, from Magic's netlist or a trace of the GDS (`make legs`) |
 | flowquad/export.py | laygo2 design to GDS through klayout.db |
