@@ -403,3 +403,65 @@ The tails and every device on vbn were halved in width at the same length for th
      - high
      - Listed in signoff/pending.
      - open
+
+9 Review of the metal space change
+==================================
+
+The gate pads of mos_array were shortened to end 0.89 um beyond the Activ, and flowquad.metal_space was added for the wide-line space rules that the kit's deck does not report between two wide lines (primitives datasheet, Sections 5.1.2 and 6.3). The change at a35f47d was reviewed by a reviewer who had only the requirement that every primitive be DRC clean at every accepted value, the four rules as the process specification states them, the report of the faults and the change itself. The reviewer built the five cells of the report at 030216b, six further mos_array cells and five mixer_bias cells at range ends outside the cell table, 24 small GDS cases, and 14 mutants of the check, and ran the kit's KLayout deck, the check and its tests on them. The scripts were not kept in the project. The findings are listed in the following table, each with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Action
+     - Status
+   * - 1
+     - Two lines 0.7 um wide face each other 0.2 um apart over 3 um, and the upper line's edge steps by 5 nm or 10 nm every 0.5 um, so no edge pair runs 1 um. The check passed both, and so did the kit's deck, which also passed a 0.2 um line with such steps beside a wide line.
+     - medium
+     - Spaces are taken at any run, the parts beside a wide line are marked, and the marks are merged before the run is measured.
+     - mended (test_jogged_edge_is_one_run)
+   * - 2
+     - No test drew a subcell. A mutant that reads the top cell's own shapes alone passed all 28 tests and passed two placed pads and a turned array that the check fails.
+     - medium
+     - A test places two instances, one mirrored, and an array turned by 90 degrees.
+     - mended (test_shapes_of_subcells_count)
+   * - 3
+     - No test drew Metal3 or Metal4, or a 10 um rule on Metal1 to Metal4. Mutants that skip those layers or rules passed all tests.
+     - medium
+     - The space and 10 um tests run on every metal.
+     - mended (test_upper_metal_space, test_ten_micron_lines)
+   * - 4
+     - A mutant that takes 0.3 um as the width of every .e rule passed all tests and reported a false M2.e between two 0.35 um Metal2 lines 0.22 um apart.
+     - low
+     - A test holds that pair to a pass.
+     - mended (test_upper_metal_line_of_metal1_width_is_not_wide)
+   * - 5
+     - The database-unit guard and a zero value were untested, a value of 0.0004 um rounded to 0 nm and passed a 0.2 um space, and NaN or Infinity in the table ended in a traceback with exit status 1.
+     - low
+     - A value must be finite and 1 nm or more after rounding, or the check exits with 2; tests cover each case and the database unit.
+     - mended (test_garbled_rule_table_fails, test_fine_database_unit_fails)
+   * - 6
+     - A slit (8/24) 0.2 um wide in a 3 um plate and filler (8/22) 0.2 um from a wide line passed without a word.
+     - low
+     - A cell with shapes on a metal's mask, filler or slit purpose is refused, since the project draws none.
+     - mended (test_filler_and_slits_fail)
+   * - 7
+     - One continuous run was counted as two places where a 5 nm step split the wide line's edge.
+     - low
+     - Mended by the merge of item 1. On the GDS of 030216b the counts are unchanged (12, 88, 4, 12 and 88).
+     - mended
+   * - 8
+     - A 0.2 um line runs 3 um beside a line that is wide over two 0.9 um stretches only. The rule's text does not decide this case, and the check and the deck both passed it.
+     - low
+     - Read as two runs of 0.9 um, so it passes. The check's header and the datasheet say so, and marks that meet only at a corner stay apart.
+     - recorded (test_two_wide_stretches_of_a_line_are_two_runs, test_runs_that_meet_at_a_corner_stay_apart)
+   * - 9
+     - mixer_bias with a 0.3 um ring broke M2.d and M3.d in the kit's deck at four places, squares of 0.3 um by 0.4 um (0.12 um2 against 0.144 um2) on the ring tie stack at x = -3.3 um, near y = 38.8 um and 57.3 um. With the least devices and a 0.3 um ring the block failed to draw ("the Metal3 wire of vcc ... comes within 300 nm of gnd"), although the parameter checks accepted it. mixer_bias is listed at a 1 um ring only.
+     - medium
+     - Outside the change. mixer_bias must be listed at ring widths 0.3 um and 10 um, the tie pads widened to the minimum area, and a value that cannot be drawn refused at the door.
+     - open
+
+The reviewer also ran checks that held. The check gave the report's cells and counts on the GDS of 030216b, and the cells' JSON records were the same byte for byte before and after the change. Six mos_array cells at the ends of its ranges outside the cell table (10 um by 10 um, 0.3 um by 10 um and 10 um by 0.45 um fingers, units of 8 fingers, 8 rows, 2 dummies, four branches, rings of 0.3 um and 10 um) and three mixer_bias cells with a 10 um ring were clean in the check and in the kit's deck. On the planted copy the fault entry's command printed "1 of 1 cell break M1.e" and exited 2, and the kit's deck found nothing in that cell. The items were mended after the review and not reviewed a second time. Against the mended check, 16 mutants of its geometry, guards and report were each failed by tests/test_metal_space.py, in one run outside CI.

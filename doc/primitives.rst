@@ -505,7 +505,7 @@ Every source column carries a 0.3 um Metal1 strap over the Activ with a column o
 
 Every drain column carries a 0.3 um Metal1 strap with two Via1 where it crosses its branch's track. The pair's two tracks lie nearest the outer edge and change places in every second row, so each of OUT1 and OUT2 has the outer track in half its rows. Each track runs to its branch's 3 um Metal3 trunk, OUT1 on the left side of the array and OUT2 on the right at the same distance, so the pair's tracks in a row are of equal length and their trunks are mirror images. The other outputs take trunks beyond OUT2, and without a matched pair every output trunk stands on the right. Each trunk ends in its port pin at the top of the cell. A middle-row reference has its track in every row, and the track is drawn only in the rows that hold its units.
 
-Each gate finger is extended beyond the Activ to a contact row, a Metal1 pad and a Via1 row, as in hv_mirror. The two rows of a pair stand 2 um apart, Activ to Activ, and one Metal2 gate line 1.1 um wide joins the Via1 rows of both. A dummy's gate pad runs to the dummy's own drain column, which rises to the rail, since its outer sources are shared with the next unit. The gate lines of all pairs run to one 3 um Metal3 gate strap outside OUT1. In the diode mode the REF tracks run to the same strap, which carries the REF pin. Without the diode the strap carries the G pin.
+Each gate finger is extended beyond the Activ to a contact row, a Metal1 pad and a Via1 row, as in hv_mirror. The two rows of a pair stand 2 um apart, Activ to Activ, and one Metal2 gate line 1.1 um wide joins the Via1 rows of both. The pads of both rows face each other across the gate line, 0.7 um high and as long as the gate or, for a dummy, longer. A pad therefore ends 0.89 um beyond its Activ edge, 10 nm short of hv_mirror's, which leaves the 0.22 um that M1.e asks beside a line over 0.3 um wide for a run of more than 1 um. A dummy's gate pad runs to the dummy's own drain column, which rises to the rail, since its outer sources are shared with the next unit. The gate lines of all pairs run to one 3 um Metal3 gate strap outside OUT1. In the diode mode the REF tracks run to the same strap, which carries the REF pin. Without the diode the strap carries the G pin.
 
 Between neighbouring pairs a ptap strip of 0.5 um joins the ring's left and right sides in Metal1, 0.5 um clear of the thick oxide and the tracks (TGO.b). It keeps every unit within the 20 um of a substrate tie that LU.b allows. One ThickGateOx region covers each pair of rows with its gate contacts.
 
@@ -615,8 +615,8 @@ tail_array_core holds 3280 um2 of gate in 8743 um2, and at 145.4 um it is narrow
 
 The operating point of the extracted tail array that was run outside CI on the earlier layout has not been repeated on this one.
 
-6 Ring and pin checks
-=====================
+6 Ring, pin and metal space checks
+==================================
 
 6.1 Ring check
 --------------
@@ -674,6 +674,78 @@ The exit status of ``python -m flowquad.pin_check CELL... [--build DIR]`` is lis
      - A GDS, pin list or netlist is missing or unreadable, a pin list line is garbled, or the netlist has no .subckt line for the cell
 
 `make pins` runs it on every cell of the table. On the 37 cells of the table it read 203 port shapes of 189 ports, all in agreement (`make -o .venv/ready pins`, on the commit that lists the range ends). With the four transistor arrays added, it read 217 port shapes of 203 ports on 41 cells, all in agreement (`make pins`, on the commit that adds mos_array). The pin check is not part of `make test`, since tests/test_pin_check.py calls it directly on the built cells and on altered copies.
+
+6.3 Metal space check
+---------------------
+
+flowquad/metal_space.py holds each cell's GDS, flattened, to the wide-line space rules of Metal1 to Metal5, with the values of the kit's rule table (libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json under $PDK_ROOT/ihp-sg13g2). The rules are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 25 25
+
+   * - Rule
+     - Beside a line wider than
+     - Over a run longer than
+     - Least space
+   * - M1.e
+     - 0.3 um
+     - 1.0 um
+     - 0.22 um
+   * - M1.f
+     - 10 um
+     - 10 um
+     - 0.6 um
+   * - M2.e to M5.e (Mn.e)
+     - 0.39 um
+     - 1.0 um
+     - 0.24 um
+   * - M2.f to M5.f (Mn.f)
+     - 10 um
+     - 10 um
+     - 0.6 um
+
+The kit's deck checks each of these rules as the separation of a metal from its own wide part. The metal's edge along a wide line shields the wide edge beneath it, so the deck reports a narrow line beside a wide one but never two wide lines face to face, and signoff's drc, which runs that deck, passes them. The check takes every space or notch of the merged metal under the rule's value between two parallel edges, and marks the part of it that faces a line wider than the rule's width, found by shrinking and growing the metal by half that width. The marks of each cell and rule are merged, and a merged mark that runs longer than the rule's run along its edges is a fault. A jog in an edge therefore does not cut a run in two. A line that is wide over two stretches with a narrow stretch between them, beside a narrow line, gives two runs, and marks that meet only at a corner stay apart. Each failing rule of a cell is reported with its count of merged marks, its least space and up to three places in um, and the last line names the failing cells. A shape that is not Manhattan is refused, since runs are taken along x or y, and so is any shape on a metal's mask, filler or slit purpose, which the project does not draw.
+
+The exit status of ``python -m flowquad.metal_space CELL... [--gds-dir DIR]`` is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Status
+     - Meaning
+   * - 0
+     - Every space of every cell meets the ten rules
+   * - 1
+     - At least one space is under a rule's value
+   * - 2
+     - A GDS is missing or unreadable, has another top cell or a database unit other than 1 nm, a metal holds a shape that is not Manhattan or one on its mask, filler or slit purpose, or PDK_ROOT or the kit's rule table is missing or lacks a finite value of 1 nm or more
+
+`make spacing` runs it on every cell of the table and is part of `make test`. On the GDS that `make` wrote on commit 030216b, whose pads ended 0.9 um beyond the Activ and stood 0.2 um apart, the check as it stands after its review (design review record, Section 9) found the M1.e faults listed in the following table, the same cells and counts that a report against that commit gave. With the pads shortened, `make spacing` passed all 47 cells, on commit a35f47d and again after the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Cell
+     - M1.e faults
+     - Least space
+   * - mixer_bias (mos_array_mnr as its replica)
+     - 12
+     - 0.2 um
+   * - mos_array_max_r0p3
+     - 88
+     - 0.2 um
+   * - mos_array_min_r10 (dummy pads only)
+     - 4
+     - 0.2 um
+   * - mos_array_mnr
+     - 12
+     - 0.2 um
+   * - tail_array_core
+     - 88
+     - 0.2 um
 
 7 Leg check
 ===========
@@ -1136,4 +1208,4 @@ The last four cells are the transistor arrays (Section 5.1). tail_array_core hol
 
 The gate fingers include the dummies, and Magic writes one device for each. tail_array_core is extracted with C only, since it is simulated from its merged netlist. The tail array now lies below the 15000 um2 to 20000 um2 that the area budget holds for it.
 
-Seven planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %). joined_route_via_dropped leaves out the via stack where the P leg of joined_rsil_route_pair meets the pair's C1 track, so the route and the collectors of side 1 are drawn apart while the netlist joins them. `signoff extract` of a patched copy outside CI failed the match ("in the layout, port P lacks 1 npn13g2 collector"), and the entry names lvs of that cell. tail_finger_dropped leaves the first OUT3 unit of tail_array_core (one PCell of two 10 um fingers, 20 um of the 800 um of MT3) out of the layout and keeps its straps and its netlist line. On a patched copy outside CI, `signoff run signoff/mixer.toml --only lvs` caught it ("XM3_1 is sg13_hv_nmos W=800 L=2 in the schematic and W=780 L=2 in the layout"), while the unpatched cell passed lvs. The faults check as a whole has not been run on the paired rows. Its last run, on the earlier layout, passed all ten faults in 1467 s.
+Eight planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %). joined_route_via_dropped leaves out the via stack where the P leg of joined_rsil_route_pair meets the pair's C1 track, so the route and the collectors of side 1 are drawn apart while the netlist joins them. `signoff extract` of a patched copy outside CI failed the match ("in the layout, port P lacks 1 npn13g2 collector"), and the entry names lvs of that cell. tail_finger_dropped leaves the first OUT3 unit of tail_array_core (one PCell of two 10 um fingers, 20 um of the 800 um of MT3) out of the layout and keeps its straps and its netlist line. On a patched copy outside CI, `signoff run signoff/mixer.toml --only lvs` caught it ("XM3_1 is sg13_hv_nmos W=800 L=2 in the schematic and W=780 L=2 in the layout"), while the unpatched cell passed lvs. array_gate_pads_close ends the gate pads of mos_array 0.9 um beyond the Activ, as before the pads were shortened, so the pads of a pair stand 0.2 um apart. signoff's drc passes it, and `make spacing CELLS=mos_array_min_r10` catches it ("break M1.e", four dummy pads). In `signoff run signoff/mixer.toml` on commit a35f47d, held to four cores, the faults check caught all eleven faults in 588 s.

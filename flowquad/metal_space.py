@@ -2,14 +2,18 @@
 # metal_space.py  Wide-line metal spacing of built cells, from the GDS
 # ==============================================================================
 # The kit's deck checks each metal against its own wide part. That finds a
-# narrow line beside a wide one, but the Metal1 edge of a wide line shields
+# narrow line beside a wide one, but the metal edge of a wide line shields
 # its wide edge, so two wide lines face to face are never reported. This
-# check takes every space under the rule's value and keeps those that face a
-# wide part over more than the rule's run.
+# check marks every space under the rule's value where it faces a part of a
+# line wider than the rule's width, merges the marks, and fails each merged
+# mark that runs longer than the rule's run. A jog in an edge therefore
+# does not cut a run in two, while two wide stretches of one line with a
+# narrow stretch between them are two runs.
 
 import argparse
 import dataclasses
 import json
+import math
 import os
 import sys
 
@@ -21,6 +25,10 @@ from .tech import LAYERS
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 METALS     = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 PLACES     = 3
+
+# mask, filler and slit purposes add or take away metal that this check does
+# not judge, and the project draws none of them
+UNJUDGED = {20: "mask", 22: "filler", 24: "slit"}
 
 
 class SpaceError(Exception):
@@ -68,8 +76,9 @@ def rules(table, path="the rule table"):
     """M1.e, M1.f and Mn.e, Mn.f for Metal2 to Metal5, in nm."""
     def value(key):
         number = table.get(key)
-        if isinstance(number, bool) or not isinstance(number, (int, float)) or number <= 0:
-            raise SpaceError("%s gives no positive value for %s (%r)" % (path, key, number))
+        if (isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number)
+                or round(number * 1000) <= 0):
+            raise SpaceError("%s gives no value of 1 nm or more for %s (%r)" % (path, key, number))
         return round(number * 1000)
 
     found = []
@@ -86,20 +95,35 @@ def rules(table, path="the rule table"):
 # Geometry
 # ------------------------------------------------------------------------------
 
-def overlap(part, other):
-    """Length of part projected onto the parallel edge other (nm)."""
-    if part.dy() == 0 and other.dy() == 0:
-        low, high = sorted((part.p1.x, part.p2.x)), sorted((other.p1.x, other.p2.x))
-    elif part.dx() == 0 and other.dx() == 0:
-        low, high = sorted((part.p1.y, part.p2.y)), sorted((other.p1.y, other.p2.y))
+def marks(pair, wide_edges):
+    """Boxes of the space between the two edges of a pair, where either edge
+    bounds a wide part; the second item is True for edges along x."""
+    first, second = pair.first, pair.second
+    if first.dy() == 0 and second.dy() == 0:
+        along_x = True
+    elif first.dx() == 0 and second.dx() == 0:
+        along_x = False
     else:
-        return None
-    return min(low[1], high[1]) - max(low[0], high[0])
+        return None, None
+    boxes = []
+    for edge, other in ((first, second), (second, first)):
+        for part in (kdb.Edges([edge]) & wide_edges).each():
+            if along_x:
+                low = max(min(part.p1.x, part.p2.x), min(other.p1.x, other.p2.x))
+                high = min(max(part.p1.x, part.p2.x), max(other.p1.x, other.p2.x))
+                box = kdb.Box(low, min(edge.p1.y, other.p1.y), high, max(edge.p1.y, other.p1.y))
+            else:
+                low = max(min(part.p1.y, part.p2.y), min(other.p1.y, other.p2.y))
+                high = min(max(part.p1.y, part.p2.y), max(other.p1.y, other.p2.y))
+                box = kdb.Box(min(edge.p1.x, other.p1.x), low, max(edge.p1.x, other.p1.x), high)
+            if high > low:
+                boxes.append(box)
+    return boxes, along_x
 
 
 def faults_of(region, rule, where):
-    """Spaces under rule.space that face a part wider than rule.width over
-    more than rule.run."""
+    """Merged spaces under rule.space beside a part wider than rule.width
+    that run longer than rule.run."""
     region = region.merged()
     if not region.edges().with_angle(kdb.Edges.OrthoEdges, True).is_empty():
         raise SpaceError("%s: %s holds a shape that is not Manhattan, which this check cannot judge"
@@ -108,27 +132,40 @@ def faults_of(region, rule, where):
     if wide.is_empty():
         return []
     wide_edges = wide.edges()
-    spaces = region.space_check(rule.space, False, kdb.Metrics.Projection, None, rule.run + 1, None)
+    spaces = region.space_check(rule.space, False, kdb.Metrics.Projection)
 
-    found = []
+    boxes = {True: [], False: []}
     for pair in spaces.each():
-        runs = []
-        for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
-            for part in (kdb.Edges([edge]) & wide_edges).each():
-                length = overlap(part, other)
-                if length is None:
-                    raise SpaceError("%s: %s has a space between edges that are not parallel at %s"
-                                     % (where, rule.layer, pair))
-                runs.append(length)
-        if runs and max(runs) > rule.run:
-            box = pair.bbox()
-            found.append(Fault(rule, int(round(pair.distance())), ((box.left + box.right) / 2, (box.bottom + box.top) / 2)))
-    return found
+        found, along_x = marks(pair, wide_edges)
+        if found is None:
+            raise SpaceError("%s: %s has a space between edges that are not parallel at %s"
+                             % (where, rule.layer, pair))
+        boxes[along_x] += found
+
+    faults = []
+    for along_x, items in boxes.items():
+        # kept apart where two marks touch at a corner only
+        merged = kdb.Region(items).merged(True, 0)
+        for mark in merged.each():
+            box = mark.bbox()
+            if (box.width() if along_x else box.height()) <= rule.run:
+                continue
+            inside = [item for item in items if mark.inside(item.center())]
+            space = min(item.height() if along_x else item.width() for item in inside)
+            faults.append(Fault(rule, space, ((box.left + box.right) / 2, (box.bottom + box.top) / 2)))
+    return faults
 
 
 def check_layout(layout, cell, rule_list, where):
     """Every fault of every rule in the one top cell of a layout."""
     top = top_cell(layout, cell, where)
+    for layer in METALS:
+        number = LAYERS[(layer, "drawing")][0]
+        for datatype, purpose in UNJUDGED.items():
+            index = layout.find_layer(number, datatype)
+            if index is not None and not top.begin_shapes_rec(index).at_end():
+                raise SpaceError("%s: %s has shapes on its %s purpose (%d/%d), which this check cannot judge"
+                                 % (where, layer, purpose, number, datatype))
     found = []
     for rule in rule_list:
         number, datatype = LAYERS[(rule.layer, "drawing")]

@@ -11,21 +11,27 @@ import pytest
 from flowquad import metal_space
 from flowquad.metal_space import Rule, SpaceError, kit_table, main, rules
 
-LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal5": (67, 0)}
+LAYERS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+          "Metal1 filler": (8, 22), "Metal3 slit": (30, 24)}
 RULES  = {rule.name: rule for rule in rules(*kit_table())}
 
 
-def write_cell(folder, name, shapes, extra_top=False):
-    """gds/NAME.gds in folder: (layer, box in nm) or (layer, polygon points)."""
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(name)
+def draw(layout, cell, shapes):
+    """(layer, box in nm) or (layer, polygon points)."""
     for layer, shape in shapes:
-        target = top.shapes(layout.layer(*LAYERS[layer]))
+        target = cell.shapes(layout.layer(*LAYERS[layer]))
         if len(shape) == 4 and not isinstance(shape[0], tuple):
             target.insert(kdb.Box(*shape))
         else:
             target.insert(kdb.Polygon([kdb.Point(*point) for point in shape]))
+
+
+def write_cell(folder, name, shapes, extra_top=False, dbu=0.001, layout=None):
+    """gds/NAME.gds in folder."""
+    if layout is None:
+        layout = kdb.Layout()
+        layout.dbu = dbu
+        draw(layout, layout.create_cell(name), shapes)
     if extra_top:
         layout.create_cell("stray")
     (folder / "gds").mkdir(exist_ok=True)
@@ -114,22 +120,87 @@ def test_notch_of_one_polygon_fails(tmp_path, capsys):
     assert lines[0].startswith("fork  M1.e  1 under 0.22 um, least 0.2 um at (1, 1.75)")
 
 
+@pytest.mark.parametrize("layer", ["Metal2", "Metal3", "Metal4", "Metal5"])
 @pytest.mark.parametrize("space, fails", [(240, False), (235, True)])
-def test_upper_metal_space(tmp_path, capsys, space, fails):
-    write_cell(tmp_path, "m2", facing(space, width=400, length=2000, layer="Metal2"))
-    status, lines, _ = check(tmp_path, capsys, "m2")
+def test_upper_metal_space(tmp_path, capsys, layer, space, fails):
+    write_cell(tmp_path, "line", facing(space, width=400, length=2000, layer=layer))
+    status, lines, _ = check(tmp_path, capsys, "line")
     assert status == (1 if fails else 0), lines
     if fails:
-        assert lines[0].startswith("m2  M2.e  1 under 0.24 um, least 0.235 um")
+        assert lines[0].startswith("line  M%s.e  1 under 0.24 um, least 0.235 um" % layer[-1])
 
 
+def test_upper_metal_line_of_metal1_width_is_not_wide(tmp_path, capsys):
+    write_cell(tmp_path, "line", facing(220, width=350, length=2000, layer="Metal2"))
+    status, lines, _ = check(tmp_path, capsys, "line")
+    assert status == 0, lines
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"])
 @pytest.mark.parametrize("width, space, fails", [(10000, 595, False), (10005, 600, False), (10005, 595, True)])
-def test_ten_micron_lines(tmp_path, capsys, width, space, fails):
-    write_cell(tmp_path, "plate", facing(space, width=width, length=12000, layer="Metal5"))
+def test_ten_micron_lines(tmp_path, capsys, layer, width, space, fails):
+    write_cell(tmp_path, "plate", facing(space, width=width, length=12000, layer=layer))
     status, lines, _ = check(tmp_path, capsys, "plate")
     assert status == (1 if fails else 0), lines
     if fails:
-        assert lines[0].startswith("plate  M5.f  1 under 0.6 um, least 0.595 um")
+        assert lines[0].startswith("plate  M%s.f  1 under 0.6 um, least 0.595 um" % layer[-1])
+
+
+# ------------------------------------------------------------------------------
+# Runs cut by jogs, runs in pieces, and shapes in subcells
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("step", [5, 10])
+def test_jogged_edge_is_one_run(tmp_path, capsys, step):
+    # the upper line's lower edge steps up by step every 0.5 um, so no edge of it runs 1 um
+    bottom = [(x, 900 + (index % 2) * step) for index, x in enumerate(range(0, 3000, 500))]
+    points = [(0, 1600)]
+    for x, y in bottom:
+        points += [(x, y), (x + 500, y)]
+    points.append((3000, 1600))
+    write_cell(tmp_path, "stair", [("Metal1", (0, 0, 3000, 700)), ("Metal1", points)])
+    status, lines, _ = check(tmp_path, capsys, "stair")
+    assert status == 1
+    middle = "%g" % ((700 + 900 + step) / 2000)
+    assert lines[0] == "stair  M1.e  1 under 0.22 um, least 0.2 um at (1.5, %s); at (1.5, %s)" % (middle, middle)
+
+
+@pytest.mark.parametrize("stretch, fails", [(900, False), (1100, True)])
+def test_two_wide_stretches_of_a_line_are_two_runs(tmp_path, capsys, stretch, fails):
+    # a 0.2 um line beside a 0.2 um line that widens to 0.7 um at both ends
+    upper = ((0, 400), (4000, 400), (4000, 1100), (4000 - stretch, 1100), (4000 - stretch, 600),
+             (stretch, 600), (stretch, 1100), (0, 1100))
+    write_cell(tmp_path, "ends", [("Metal1", (0, 0, 4000, 200)), ("Metal1", upper)])
+    status, lines, _ = check(tmp_path, capsys, "ends")
+    assert status == (1 if fails else 0), lines
+    if fails:
+        assert lines[0].startswith("ends  M1.e  2 under 0.22 um")
+
+
+def test_runs_that_meet_at_a_corner_stay_apart(tmp_path, capsys):
+    # two notches of 0.9 um, the second up and to the right of the first
+    shapes = [("Metal1", box) for box in ((0, 0, 900, 700), (0, 900, 900, 1600),
+                                          (900, 200, 1800, 900), (900, 1100, 1800, 1800))]
+    write_cell(tmp_path, "corner", shapes)
+    status, lines, _ = check(tmp_path, capsys, "corner")
+    assert status == 0, lines
+
+
+def test_shapes_of_subcells_count(tmp_path, capsys):
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    pad = layout.create_cell("pad")
+    draw(layout, pad, [("Metal1", (0, 0, 1280, 700))])
+    top.insert(kdb.CellInstArray(pad.cell_index(), kdb.Trans(0, 0)))
+    top.insert(kdb.CellInstArray(pad.cell_index(), kdb.Trans(kdb.Trans.M0, 0, 1600)))
+    # a column of pads turned by 90 degrees, 0.21 um apart
+    top.insert(kdb.CellInstArray(pad.cell_index(), kdb.Trans(kdb.Trans.R90, 5000, 0),
+                                 kdb.Vector(910, 0), kdb.Vector(0, 0), 2, 1))
+    write_cell(tmp_path, "top", [], layout=layout)
+    status, lines, _ = check(tmp_path, capsys, "top")
+    assert status == 1
+    assert lines[0] == "top  M1.e  2 under 0.22 um, least 0.2 um at (0.64, 0.8); at (5.105, 0.64), (0.64, 0.8)"
 
 
 # ------------------------------------------------------------------------------
@@ -178,6 +249,17 @@ def test_top_cell_of_another_name_fails(tmp_path, capsys):
     bad_input(tmp_path, capsys, "top cell is inner, not outer", "outer")
 
 
+def test_fine_database_unit_fails(tmp_path, capsys):
+    write_cell(tmp_path, "fine", facing(2000, width=7000, length=12800), dbu=0.0001)
+    bad_input(tmp_path, capsys, "database unit is 0.0001 um", "fine")
+
+
+@pytest.mark.parametrize("layer", ["Metal1 filler", "Metal3 slit"])
+def test_filler_and_slits_fail(tmp_path, capsys, layer):
+    write_cell(tmp_path, "fill", facing(300) + [(layer, (0, 3000, 1000, 4000))])
+    bad_input(tmp_path, capsys, "which this check cannot judge", "fill")
+
+
 def test_slanted_metal_fails(tmp_path, capsys):
     write_cell(tmp_path, "slant", [("Metal1", ((0, 0), (2000, 0), (2500, 700), (0, 700)))])
     bad_input(tmp_path, capsys, "not Manhattan", "slant")
@@ -194,8 +276,11 @@ def test_missing_kit_fails(tmp_path, capsys, monkeypatch):
 @pytest.mark.parametrize("table, message", [
     ("{", "is not valid JSON"),
     ("[]", "holds no drc_rules table"),
-    (json.dumps({"drc_rules": {"M1_e": 0.22, "M1_e_w": 0.3}}), "no positive value for M1_e_cr"),
-    (json.dumps({"drc_rules": {"M1_e": "0.22", "M1_e_w": 0.3, "M1_e_cr": 1.0}}), "no positive value for M1_e"),
+    (json.dumps({"drc_rules": {"M1_e": 0.22, "M1_e_w": 0.3}}), "no value of 1 nm or more for M1_e_cr"),
+    (json.dumps({"drc_rules": {"M1_e": "0.22", "M1_e_w": 0.3, "M1_e_cr": 1.0}}), "for M1_e "),
+    ('{"drc_rules": {"M1_e": 0.0004, "M1_e_w": 0.3, "M1_e_cr": 1.0}}', "for M1_e "),
+    ('{"drc_rules": {"M1_e": NaN, "M1_e_w": 0.3, "M1_e_cr": 1.0}}', "for M1_e "),
+    ('{"drc_rules": {"M1_e": 0.22, "M1_e_w": Infinity, "M1_e_cr": 1.0}}', "for M1_e_w "),
 ])
 def test_garbled_rule_table_fails(tmp_path, table, message):
     path = tmp_path / metal_space.RULE_TABLE

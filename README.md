@@ -59,3 +59,12 @@ The sources are arranged as in the following table.
 | signoff/ | Sign-off configuration, the locked specification table and the open items |
 | tests/ | pytest cases; tests/cases holds the project's own inputs, tests/faults the planted faults |
 | doc/ | Design review record, the mixer core sizing record, the start-up crossings record, the hand analysis, the primitives datasheet, the bias block datasheet and the laygo2 report |
+
+## 5 Known issues
+
+Faults that break the kit's rules or the project's own limits, and that `signoff run signoff/mixer.toml` does not show, are listed in the following table. What signoff shows as failing stands in signoff/pending instead.
+
+| Name | Figure | State |
+|---|---|---|
+| Kit deck: M1.e, M1.f, Mn.e, Mn.f | The kit's KLayout deck reports no space under these rules between two wide lines face to face, nor beside an edge whose jogs keep every edge pair under the rule's run | `make spacing` checks the four rules on every listed cell (primitives datasheet, Section 6.3), and all 47 pass |
+| mixer_bias at a 0.3 um ring | Four Metal2 and Metal3 squares of 0.12 um2 on the ring tie stack, under the 0.144 um2 of M2.d and M3.d, in the kit's deck on a cell built outside the table at a35f47d. With the least devices and that ring the block does not draw. | Not listed and not mended (design review record, Section 9, item 9) |
