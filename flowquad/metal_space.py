@@ -128,7 +128,8 @@ def faults_of(region, rule, where):
     if not region.edges().with_angle(kdb.Edges.OrthoEdges, True).is_empty():
         raise SpaceError("%s: %s holds a shape that is not Manhattan, which this check cannot judge"
                          % (where, rule.layer))
-    wide = region.sized(-(rule.width // 2)).sized(rule.width // 2)
+    half = (rule.width + 1) // 2
+    wide = region.sized(-half).sized(half)
     if wide.is_empty():
         return []
     wide_edges = wide.edges()

@@ -92,6 +92,13 @@ def test_only_a_line_wider_than_the_rule_counts(tmp_path, capsys, width, other, 
     assert ("M1.e  1 under 0.22 um, least 0.2 um" in lines[0]) == fails
 
 
+@pytest.mark.parametrize("width, fails", [(305, False), (310, True)])
+def test_odd_rule_width_counts_only_wider_lines(width, fails):
+    rule = Rule("odd", "Metal1", 305, 1000, 220)
+    lines = kdb.Region([kdb.Box(*box) for _, box in facing(200, width=width, length=3000)])
+    assert bool(metal_space.faults_of(lines, rule, "odd")) == fails
+
+
 @pytest.mark.parametrize("run, fails", [(1000, False), (1005, True)])
 def test_only_a_run_longer_than_the_rule_counts(tmp_path, capsys, run, fails):
     write_cell(tmp_path, "run", facing(200, run=run, length=3000))
