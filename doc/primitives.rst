@@ -1208,4 +1208,4 @@ The last four cells are the transistor arrays (Section 5.1). tail_array_core hol
 
 The gate fingers include the dummies, and Magic writes one device for each. tail_array_core is extracted with C only, since it is simulated from its merged netlist. The tail array now lies below the 15000 um2 to 20000 um2 that the area budget holds for it.
 
-Eight planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %). joined_route_via_dropped leaves out the via stack where the P leg of joined_rsil_route_pair meets the pair's C1 track, so the route and the collectors of side 1 are drawn apart while the netlist joins them. `signoff extract` of a patched copy outside CI failed the match ("in the layout, port P lacks 1 npn13g2 collector"), and the entry names lvs of that cell. tail_finger_dropped leaves the first OUT3 unit of tail_array_core (one PCell of two 10 um fingers, 20 um of the 800 um of MT3) out of the layout and keeps its straps and its netlist line. On a patched copy outside CI, `signoff run signoff/mixer.toml --only lvs` caught it ("XM3_1 is sg13_hv_nmos W=800 L=2 in the schematic and W=780 L=2 in the layout"), while the unpatched cell passed lvs. array_gate_pads_close ends the gate pads of mos_array 0.9 um beyond the Activ, as before the pads were shortened, so the pads of a pair stand 0.2 um apart. signoff's drc passes it, and `make spacing CELLS=mos_array_min_r10` catches it ("break M1.e", four dummy pads). In `signoff run signoff/mixer.toml` on commit a35f47d, held to four cores, the faults check caught all eleven faults in 588 s.
+Eight planted faults guard these primitives. guard_ring_gap cuts a 1 um gap into the bottom side of every ring, which keeps DRC and LVS clean, and is caught by `make rings`. ring_crosses_bus moves the bottom side of the ring around the HBT rows up by 3 um, in the drawing and the record alike, so the ring stays closed and crosses the lowest track. `make rings` catches it ("crossed: Metal4", 1.5 um past the inner edge in quad_nx2 and quad_nx4). resistor_spacing_cut places the strips 0.6 um apart and is caught by DRC of rppd_array_4x2_w6 (pSD.b). mirror_finger_dropped leaves the first OUT1 finger of hv_mirror_nmos_2_4 out of the layout and keeps its netlist line, and is caught by LVS (OUT1 is 40 um wide in the schematic and 30 um in the layout). The same patch on an output branch at the cap of 16 fingers of 1 um was caught by LVS as well (16 um against 15 um), in one run outside CI. array_strip_shields_removed leaves out the Metal2 shields between neighbouring strips of every resistor array; DRC and LVS stay clean and `make legs` catches it (`signoff run signoff/mixer.toml --only faults` caught all five layout faults in its last run); in one run of `make legs` on a patched copy outside CI the legs of rsil_array_4x4_w0p5 came out 5.27 % apart in C (limit 2 %). joined_route_via_dropped leaves out the via stack where the P leg of joined_rsil_route_pair meets the pair's C1 track, so the route and the collectors of side 1 are drawn apart while the netlist joins them. `signoff extract` of a patched copy outside CI failed the match ("in the layout, port P lacks 1 npn13g2 collector"), and the entry names lvs of that cell. tail_finger_dropped leaves the first OUT3 unit of tail_array_core (one PCell of two 10 um fingers, 20 um of the 800 um of MT3) out of the layout and keeps its straps and its netlist line. On a patched copy outside CI, `signoff run signoff/mixer.toml --only lvs` caught it ("XM3_1 is sg13_hv_nmos W=800 L=2 in the schematic and W=780 L=2 in the layout"), while the unpatched cell passed lvs. array_gate_pads_close ends the gate pads of mos_array 0.9 um beyond the Activ, as hv_mirror's do, so the pads of a pair stand 0.2 um apart. signoff's drc passes it, and `make spacing CELLS=mos_array_min_r10` catches it ("break M1.e", four dummy pads). In `signoff run signoff/mixer.toml` on commit a35f47d, held to four cores, the faults check caught all eleven faults in 588 s.
